@@ -1,0 +1,42 @@
+# Guistep: build, main job and tests. `make convert` converts the eight DC levels at typical on
+# transistors; `make test` builds everything and runs the project's tests and the whole sign-off.
+PY       ?= python3
+SIGNOFF  ?= signoff
+CFG      := signoff/guistep.toml
+LOGIC    := build/logic
+
+.PHONY: all logic deps convert test unit logic-test signoff corners clean
+
+all: logic
+
+$(LOGIC)/gs_logic.vvp: rtl/gs_logic.sv rtl/gs_logic_cosim.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $@ -s gs_logic_cosim rtl/gs_logic.sv rtl/gs_logic_cosim.sv
+
+$(LOGIC)/gs_logic_syn.spice: rtl/gs_logic.sv scripts/synth_logic.sh scripts/vlog2spice.py
+	bash scripts/synth_logic.sh
+
+logic: $(LOGIC)/gs_logic.vvp $(LOGIC)/gs_logic_syn.spice
+
+# Python packages that the measurements and their tests import.
+deps:
+	$(PY) -c "import numpy, pytest" 2>/dev/null || $(PY) -m pip install -q numpy pytest
+
+# The main job: the eight DC levels through the converter on transistors at typical.
+convert: logic deps
+	$(SIGNOFF) sim $(CFG) conv_dc --corner tt
+
+unit: deps
+	$(PY) -m pytest -q tests/cases
+
+logic-test: logic
+	bash tests/cases/logic/run.sh
+
+signoff: logic deps
+	$(SIGNOFF) run $(CFG)
+
+# Everything CI runs: build, the project's own tests, then the whole sign-off.
+test: logic unit logic-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+* amp_ac: gs_ota with gs_bias in the step-1 amplification state; differential and common-mode loops broken
+.param vodt=0
+* Bench sources: supplies 1 ohm; REFP/REFN 50 ohm; VCM 1 kohm; clock levels 50 ohm.
+Vdd vdds 0 {vdd}
+Rdd vdds vdda 1
+Vdh vdhs 0 {vddd}
+Rdh vdhs hi 50
+Vdl vdls 0 0
+Rdl vdls lo 50
+Vcm vcms 0 0.6
+Rcm vcms vcm 1k
+Vrp vrps 0 0.85
+Rrp vrps refp 50
+Vrn vrns 0 0.35
+Rrn vrns refn 50
+* Step state: P2 low (CMFB sense capacitors in parallel), CMRST low.
+* Copy 1: the gs_ota cell, differential loop broken, output held at vodt: gain, phase margin, crossover.
+XBIASd vdda 0 ib_d gs_bias
+XOTAd vdda 0 tp_d tn_d outp_d outn_d vcm vcmi_d ib_d lo hi lo hi gs_ota
+* Differential loop break: voltage injection between the outputs and the feedback capacitors' switches.
+Vfpd fp_d outp_d dc 0 ac 0
+Vfnd fn_d outn_d dc 0 ac 0
+* Set A in feedback: Cf bottom plates to the outputs, Cs bottom plates to the DAC references (D = +-1).
+Xad tp_d tn_d bsp_d bfp_d bsn_d bfn_d 0 gs_caps
+Xsfpd bfp_d fp_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xsfnd bfn_d fn_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xsspd bsp_d refn hi lo vdda 0 gs_sw wn=4u wp=8u
+Xssnd bsn_d refp hi lo vdda 0 gs_sw wn=4u wp=8u
+* Set B sampling the residue: both bottom plates on the outputs, top plates to VCMI.
+Xbd tpb_d tnb_d bspb_d bfpb_d bsnb_d bfnb_d 0 gs_caps
+Xb1d bspb_d outp_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb2d bfpb_d outp_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb3d bsnb_d outn_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb4d bfnb_d outn_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb5d tpb_d vcmi_d hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb6d tnb_d vcmi_d hi lo vdda 0 gs_sw wn=4u wp=8u
+* Comparator inputs (estimate until gs_cmp exists): 2 x 15 fF per side behind a TG.
+Xkpd outp_d kp_d hi lo vdda 0 gs_sw wn=1u wp=2u
+Xknd outn_d kn_d hi lo vdda 0 gs_sw wn=1u wp=2u
+Ckpd kp_d 0 30f
+Cknd kn_d 0 30f
+* DC bias of the floating nodes at their transient values through 1 Tohm bench resistors. Gate
+* leakage through 1 Tohm would move a node by volts, so each resistor is driven by a servo that holds
+* its node at the target (the source follows the node, so the resistor carries only the servo's
+* filtered DC; the 1 F filters make every servo invisible above a microhertz):
+* top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
+* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
+Bsdd sd1_d 0 V = 1e3*(v(outp_d)-v(outn_d)-vodt)
+Rsdd sd1_d sd_d 1e6
+Csdd sd_d 0 1
+Bscd sc1_d 0 V = 1e6*(v(vcmi_d)-0.5*(v(tp_d)+v(tn_d)))
+Rscd sc1_d sc_d 1e6
+Cscd sc_d 0 1
+Btpd etp_d 0 V = v(tp_d)+v(sc_d)+v(sd_d)
+Btnd etn_d 0 V = v(tn_d)+v(sc_d)-v(sd_d)
+Rtpd etp_d tp_d 1e12
+Rtnd etn_d tn_d 1e12
+Bs2d s21_d 0 V = 1e6*(v(xotad.bp)+0.5*(v(outp_d)+v(outn_d))-v(vcm)-v(xotad.vcm2))
+Rs2d s21_d s2_d 1e6
+Cs2d s2_d 0 1
+Bc2d ec2_d 0 V = v(xotad.vcm2)+v(s2_d)
+Rc2d ec2_d xotad.vcm2 1e12
+Bs1d s11_d 0 V = 1e6*(v(xotad.xcore.vbn)+0.5*(v(xotad.xcore.o1p)+v(xotad.xcore.o1n))-v(xotad.xcore.vo1r)-v(xotad.vcm1))
+Rs1d s11_d s1_d 1e6
+Cs1d s1_d 0 1
+Bc1d ec1_d 0 V = v(xotad.vcm1)+v(s1_d)
+Rc1d ec1_d xotad.vcm1 1e12
+
+* Copy 2: the common-mode loop, output at 0 V differential.
+XBIAS vdda 0 ib gs_bias
+* Its two subcircuits (the gs_ota cell above instantiates the same pair) with the common-mode loop
+* broken between the outputs and the CMFB2 sense capacitors; its differential loop stays closed.
+XCORE vdda 0 tp tn outp outn vcm vcmi ib lo hi lo hi hi lo vcm2 bp vcm1 gs_ota_core
+XCMFB vdda 0 sp sn vcm2 vcm bp lo hi lo hi hi lo gs_ota_cmfb
+* Common-mode loop break: voltage injection between the outputs (low impedance) and the CMFB sense
+* capacitors (high impedance).
+Vcp outp sp dc 0 ac 0
+Vcn outn sn dc 0 ac 0
+* Feedback path (closed here: no differential injection).
+* Set A in feedback: Cf bottom plates to the outputs, Cs bottom plates to the DAC references (D = +-1).
+Xa tp tn bsp bfp bsn bfn 0 gs_caps
+Xsfp bfp outp hi lo vdda 0 gs_sw wn=4u wp=8u
+Xsfn bfn outn hi lo vdda 0 gs_sw wn=4u wp=8u
+Xssp bsp refn hi lo vdda 0 gs_sw wn=4u wp=8u
+Xssn bsn refp hi lo vdda 0 gs_sw wn=4u wp=8u
+* Set B sampling the residue: both bottom plates on the outputs, top plates to VCMI.
+Xb tpb tnb bspb bfpb bsnb bfnb 0 gs_caps
+Xb1 bspb outp hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb2 bfpb outp hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb3 bsnb outn hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb4 bfnb outn hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb5 tpb vcmi hi lo vdda 0 gs_sw wn=4u wp=8u
+Xb6 tnb vcmi hi lo vdda 0 gs_sw wn=4u wp=8u
+* Comparator inputs (estimate until gs_cmp exists): 2 x 15 fF per side behind a TG.
+Xkp outp kp hi lo vdda 0 gs_sw wn=1u wp=2u
+Xkn outn kn hi lo vdda 0 gs_sw wn=1u wp=2u
+Ckp kp 0 30f
+Ckn kn 0 30f
+* DC bias of the floating nodes at their transient values through 1 Tohm bench resistors. Gate
+* leakage through 1 Tohm would move a node by volts, so each resistor is driven by a servo that holds
+* its node at the target (the source follows the node, so the resistor carries only the servo's
+* filtered DC; the 1 F filters make every servo invisible above a microhertz):
+* top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
+* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
+Bsd sd1 0 V = 1e3*(v(outp)-v(outn))
+Rsd sd1 sd 1e6
+Csd sd 0 1
+Bsc sc1 0 V = 1e6*(v(vcmi)-0.5*(v(tp)+v(tn)))
+Rsc sc1 sc 1e6
+Csc sc 0 1
+Btp etp 0 V = v(tp)+v(sc)+v(sd)
+Btn etn 0 V = v(tn)+v(sc)-v(sd)
+Rtp etp tp 1e12
+Rtn etn tn 1e12
+Bs2 s21 0 V = 1e6*(v(bp)+0.5*(v(outp)+v(outn))-v(vcm)-v(vcm2))
+Rs2 s21 s2 1e6
+Cs2 s2 0 1
+Bc2 ec2 0 V = v(vcm2)+v(s2)
+Rc2 ec2 vcm2 1e12
+Bs1 s11 0 V = 1e6*(v(xcore.vbn)+0.5*(v(xcore.o1p)+v(xcore.o1n))-v(xcore.vo1r)-v(vcm1))
+Rs1 s11 s1 1e6
+Cs1 s1 0 1
+Bc1 ec1 0 V = v(vcm1)+v(s1)
+Rc1 ec1 vcm1 1e12
+* Initial guess for the operating point (a guess only; the servos set the values).
+.nodeset v(outp_d)={0.6+vodt/2} v(outn_d)={0.6-vodt/2} v(outp)=0.6 v(outn)=0.6 v(tp_d)=0.5 v(tn_d)=0.5 v(tp)=0.5 v(tn)=0.5
+.control
+set num_threads=1
+* Open-loop gain A = -Vod/Vid at 10 Hz with the output held at +0.5, -0.5 and 0 V differential.
+* Differential loop (at 0 V): Vfpd/Vfnd inject +-1, T = -Vod/Vfd. Common-mode loop: Vcp/Vcn inject +1
+* each, T = -Vocm/Vscm.
+foreach vt 0.5 -0.5 0
+  alterparam vodt = $vt
+  reset
+  alter vfpd acmag = 1
+  alter vfnd acmag = -1
+  alter vcp acmag = 0
+  alter vcn acmag = 0
+  ac dec 20 10 1e9
+  let a = -(v(outp_d)-v(outn_d))/(v(tp_d)-v(tn_d))
+  let adb = db(a)
+  let gain = adb[0]
+  echo "gain_db = $&gain"
+end
+let tdm = -(v(outp_d)-v(outn_d))/(v(fp_d)-v(fn_d))
+let tdmag = mag(tdm)
+let tdph = 180/PI*cph(tdm)
+meas ac fc when tdmag=1 fall=1
+meas ac phc find tdph at=fc
+let pm = 180 + phc
+let ugf = fc/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf"
+reset
+alter vfpd acmag = 0
+alter vfnd acmag = 0
+alter vcp acmag = 1
+alter vcn acmag = 1
+ac dec 20 10 1e9
+let tcm = -(v(outp)+v(outn))/(v(sp)+v(sn))
+let tcmag = mag(tcm)
+let tcph = 180/PI*cph(tcm)
+meas ac fcm when tcmag=1 fall=1
+meas ac phcm find tcph at=fcm
+let cmpm = 180 + phcm
+let cmugf = fcm/1e6
+echo "cm_pm_deg = $&cmpm"
+echo "info: common-mode loop crossover $&cmugf MHz"
+.endc
+.end

@@ -1,0 +1,27 @@
+* conv_dc: eight DC levels through Guistep from reset, gs_logic co-simulated; CLKF leads CLKS by 1 ns
+*
+* Levels (differential, V): two near +-90% of full scale, +-(VREF/4 + 3 mV) beside the comparator
+* thresholds, -0.1 mV (ideal code 511), +0.3 V (ideal 819), and two more inside the range.
+* Conversion n samples at the CLKS edge 2.25 us + n 0.5 us; its level is applied 20 ns after the previous
+* sampling edge. tools/gsmeas.py reads the codes from DOUT during each DONE pulse.
+.include benches/conv_bench.inc
+* KLU: the sparse solver that keeps a whole-converter transient within minutes
+.option klu
+acosim [d_cmpl d_cmph d_rst_n d_clks d_clkf] [d_n_fin d_n_arst d_n_sin d_n_ampb d_n_ampa d_ens d_enf d_done
++ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] gs_logic_cosim
+.model gs_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gs_logic.vvp"] delay=100p
+.param l0=-0.45 l1=-0.3301 l2=-0.128 l3=-0.0001 l4=0.128 l5=0.2002 l6=0.3 l7=0.45
+.csparam l0={l0} l1={l1} l2={l2} l3={l3} l4={l4} l5={l5} l6={l6} l7={l7}
+* CLKF leads the CLKS edges by 1 ns (the order that DR5 guards against)
+.param tf_lead=1n tf_per=15.625n
+VVD vd 0 pwl(0 {l0} 2.27u {l0} 2.271u {l1} 2.77u {l1} 2.771u {l2} 3.27u {l2} 3.271u {l3}
++ 3.77u {l3} 3.771u {l4} 4.27u {l4} 4.271u {l5} 4.77u {l5} 4.771u {l6} 5.27u {l6} 5.271u {l7})
+.control
+set num_threads=1
+set filetype=binary
+save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 0.1n 6.22u uic
+write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+echo "$&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7" > levels.txt
+.endc
+.end

@@ -1,0 +1,121 @@
+* gs_core: the MDAC loop of Guistep: one amplifier, two capacitor sets, comparators, DAC decode,
+* phase generator and bias, wired as the conversion frame of the architecture (Conversion frame).
+* Included by the benches; its leaf blocks come from the configuration's library.
+*
+* Conventions: the residue is V = V(OUTP) - V(OUTN); V(k+1) = 2 V(k) - Dk VREF with Dk = +1 when the upper
+* comparator (CMPH) fires, -1 when the lower (CMPL) does not, else 0. Set A samples VIN; odd steps amplify
+* on set A while set B samples the residue, even steps the reverse.
+.subckt gs_core VDDA VDDD VSS VINP VINN REFP REFN VCM CLKS CLKF RST_N
++ ENF ENS NAMPA NAMPB NSIN NARST NFIN CMPH CMPL
+
+* ---------------- bias and amplifier
+XBIAS VDDA VSS ib gs_bias
+XOTA VDDA VSS inp inn outp outn VCM vcmi ib p2 p2b cmrst cmrstb gs_ota
+
+* ---------------- capacitor sets (Cs = Cf = 0.5 pF per side)
+XCA tap tan bsap bfap bsan bfan VSS gs_caps
+XCB tbp tbn bsbp bfbp bsbn bfbn VSS gs_caps
+
+* ---------------- set A switches
+* input sampling: 20u/40u so the on-resistance spread over 0.35-0.85 V times 0.53 pF stays near 0.1 ns at tt
+XSIAS VINP bsap sina sinab VDDA VSS gs_sw wn=20u wp=40u
+XSIAF VINP bfap sina sinab VDDA VSS gs_sw wn=20u wp=40u
+XSIBS VINN bsan sina sinab VDDA VSS gs_sw wn=20u wp=40u
+XSIBF VINN bfan sina sinab VDDA VSS gs_sw wn=20u wp=40u
+* top plates to VCMI while sampling, plus a direct short of the two plates for the differential charge
+XTAP tap vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u
+XTAN tan vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u
+XTAS tap tan tcma tcmab VDDA VSS gs_sw wn=4u wp=8u
+* top plates to the amplifier inputs while amplifying: inside the loop, so a low 8u/16u on-resistance
+XIAP tap inp ampa ampab VDDA VSS gs_sw wn=8u wp=16u
+XIAN tan inn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
+* feedback capacitor to the output (amplifying, and sampling the residue)
+XFAP bfap outp fo fob VDDA VSS gs_sw wn=8u wp=16u
+XFAN bfan outn fo fob VDDA VSS gs_sw wn=8u wp=16u
+* Cs to the output while set A samples the residue (set B amplifies)
+XOAP bsap outp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
+XOAN bsan outn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
+* DAC: Cs bottom plates to REFP / VCM / REFN by the decision (4u/8u: 0.5 pF within ~0.3 ns)
+XDSA VDDD VSS cmph cmpl ampa spa spab sza szab sna snab gs_dacsel
+XRAP1 bsap REFP spa spab VDDA VSS gs_sw wn=4u wp=8u
+XRAN1 bsan REFN spa spab VDDA VSS gs_sw wn=4u wp=8u
+XRAP0 bsap VCM sza szab VDDA VSS gs_sw wn=4u wp=8u
+XRAN0 bsan VCM sza szab VDDA VSS gs_sw wn=4u wp=8u
+XRAP2 bsap REFN sna snab VDDA VSS gs_sw wn=4u wp=8u
+XRAN2 bsan REFP sna snab VDDA VSS gs_sw wn=4u wp=8u
+
+* ---------------- set B switches (no input sampling)
+XTBP tbp vcmi tcmb tcmbb VDDA VSS gs_sw wn=8u wp=16u
+XTBN tbn vcmi tcmb tcmbb VDDA VSS gs_sw wn=8u wp=16u
+XTBS tbp tbn tcmb tcmbb VDDA VSS gs_sw wn=4u wp=8u
+XIBP tbp inp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
+XIBN tbn inn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
+XFBP bfbp outp fo fob VDDA VSS gs_sw wn=8u wp=16u
+XFBN bfbn outn fo fob VDDA VSS gs_sw wn=8u wp=16u
+XOBP bsbp outp ampa ampab VDDA VSS gs_sw wn=8u wp=16u
+XOBN bsbn outn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
+XDSB VDDD VSS cmph cmpl ampb spb spbb szb szbb snb snbb gs_dacsel
+XRBP1 bsbp REFP spb spbb VDDA VSS gs_sw wn=4u wp=8u
+XRBN1 bsbn REFN spb spbb VDDA VSS gs_sw wn=4u wp=8u
+XRBP0 bsbp VCM szb szbb VDDA VSS gs_sw wn=4u wp=8u
+XRBN0 bsbn VCM szb szbb VDDA VSS gs_sw wn=4u wp=8u
+XRBP2 bsbp REFN snb snbb VDDA VSS gs_sw wn=4u wp=8u
+XRBN2 bsbn REFP snb snbb VDDA VSS gs_sw wn=4u wp=8u
+
+* ---------------- amplifier reset (sampling and final cycles): outputs shorted together (the CMFB holds
+* their common mode; tying them to VCM would fight the CMFB through VCM's 1 kohm), inputs to VCMI
+XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
+XRI1 inp vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
+XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
+
+* ---------------- comparators: inputs on VIN while sampling, on the residue during the steps
+XCVP VINP cip sina sinab VDDA VSS gs_sw wn=2u wp=4u
+XCVN VINN cin sina sinab VDDA VSS gs_sw wn=2u wp=4u
+XCOP outp cip cout coutb VDDA VSS gs_sw wn=2u wp=4u
+XCON outn cin cout coutb VDDA VSS gs_sw wn=2u wp=4u
+* threshold ladder REFP-REFN, eight equal rppd segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5);
+* 19 squares of 1 um rppd, about 5 kohm a segment, 12.5 uA in all
+XL1 REFP th1 VSS rppd w=1u l=19u b=0
+XL2 th1 th2 VSS rppd w=1u l=19u b=0
+XL3 th2 th3 VSS rppd w=1u l=19u b=0
+XL4 th3 th4 VSS rppd w=1u l=19u b=0
+XL5 th4 th5 VSS rppd w=1u l=19u b=0
+XL6 th5 th6 VSS rppd w=1u l=19u b=0
+XL7 th6 th7 VSS rppd w=1u l=19u b=0
+XL8 th7 REFN VSS rppd w=1u l=19u b=0
+* tap decoupling (0.3 pF) so comparator kickback is absorbed before the next decision
+XCT3 th3 VSS cap_cmim w=14u l=14u
+XCT5 th5 VSS cap_cmim w=14u l=14u
+* upper comparator thresholds: ladder taps, or VCM for the final decision (D10 = sign of V10)
+XFHP th3 thp finbg finbgb VDDA VSS gs_sw wn=1u wp=2u
+XFHN th5 thn finbg finbgb VDDA VSS gs_sw wn=1u wp=2u
+XFZP VCM thp fing fingb VDDA VSS gs_sw wn=1u wp=2u
+XFZN VCM thn fing fingb VDDA VSS gs_sw wn=1u wp=2u
+XCMPH VDDA VSS cip cin thp thn latch CMPH cmphb gs_cmp
+XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
+
+* ---------------- phase generator
+XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
++ tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cout coutb
++ fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
+
+* ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn
+XWOP outp VSS cparasitic c=25f
+XWON outn VSS cparasitic c=25f
+XWIP inp VSS cparasitic c=8f
+XWIN inn VSS cparasitic c=8f
+XWCP cip VSS cparasitic c=10f
+XWCN cin VSS cparasitic c=10f
+XWVC vcmi VSS cparasitic c=20f
+XWL1 latch VSS cparasitic c=15f
+XWS1 sina VSS cparasitic c=20f
+XWS2 sinab VSS cparasitic c=20f
+XWS3 tcma VSS cparasitic c=10f
+XWS4 tcmab VSS cparasitic c=10f
+XWS5 ampa VSS cparasitic c=20f
+XWS6 ampab VSS cparasitic c=20f
+XWS7 ampb VSS cparasitic c=20f
+XWS8 ampbb VSS cparasitic c=20f
+XWS9 fo VSS cparasitic c=20f
+XWS10 fob VSS cparasitic c=20f
+.ends gs_core

@@ -1,0 +1,111 @@
+* gs_phase: step-boundary timing, phase state and switch drivers of the MDAC.
+*
+* A step boundary is the rising edge of BCLK = (CLKF & ENF) | (CLKS & ENS). gs_logic enables only the
+* CLKF edges that start a step, and the CLKS edge alone at c0, so the sampling instant comes straight from
+* the 2 MHz clock with no retiming. Every edge of a boundary follows from the one before it through
+* transistor delays (kit standard cells), in this order:
+*   t0        sampling set's top-plate switches open (TCMA/TCMB, gated by P1)
+*   t0+~0.3n  comparators latch (LATCH)
+*   t0+~0.5n  every bottom-plate, feedback, input, DAC and reset switch opens (P2 rises)
+*   t0+~0.6n  the state flops take the next-state levels from gs_logic (CK)
+*   t0+~1.2n  P1 and P2 end: the next step's switches close (gap ~0.6 ns at tt)
+* State flops are reset by RST_N into the sampling state (set A tracks VIN, amplifier reset).
+* Outputs come in pairs NAME (on = high, NMOS gate) and NAMEB (PMOS gate).
+*   TCMA  set A top plates to VCMI (sampling VIN or the residue)   TCMB  set B top plates to VCMI
+*   AMPA  set A amplifies: top plates to the amplifier input, Cs of set B to the output, DAC A
+*   AMPB  set B amplifies: the mirror of AMPA
+*   SINA  set A bottom plates and the comparator inputs to VIN
+*   FO    feedback capacitors of both sets to the output (both while amplifying and while sampling)
+*   RSTG  amplifier reset (outputs to VCM, inputs to VCMI)
+*   COUT  comparator inputs to the amplifier output
+*   FING  upper comparator thresholds to VCM (final decision); FINBG: thresholds to the ladder
+*   LATCH comparator clock; P2/P2B CMFB refresh; CMRST/CMRSTB amplifier CMFB reset (RST_N low)
+.subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
++ TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB COUT COUTB
++ FING FINGB FINBG FINBGB LATCH P2 P2B CMRST CMRSTB
+
+* ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
+XBG bclkb CLKS ENS CLKF ENF VDD VSS sg13g2_a22oi_1
+XBI bclk bclkb VDD VSS sg13g2_inv_2
+
+* ---- delay line from the boundary edge (kit delay cells; all taps scale together over corners)
+* d1: comparator latch start, two buffer stages after the top-plate path has turned off (~0.2 ns tt)
+XD1 d1 bclk VDD VSS sg13g2_dlygate4sd2_1
+* d2: bottom plates open ~0.2 ns after the latch edge (~0.38 ns tt)
+XD2 d2 d1 VDD VSS sg13g2_dlygate4sd2_1
+* ck: state flop clock, after every switch has been told to open
+XDC ck d2 VDD VSS sg13g2_buf_2
+* dw: end of the blank, ~0.6 ns after d2 at tt so the gap between opening and closing switches stays
+* above 0.3 ns at ff_cold; the flops' outputs (ck + ~0.25 ns) are settled well before it
+XDW1 dwa d2 VDD VSS sg13g2_dlygate4sd3_1
+XDW2 dwb dwa VDD VSS sg13g2_dlygate4sd2_1
+XDW dw dwb VDD VSS sg13g2_buf_1
+* dl: end of the comparator clock pulse, ~1.9 ns wide at tt, so a slow decision at ss_cold still
+* regenerates fully before the latch resets (the SR latch holds it afterwards)
+XDL1 dla dw VDD VSS sg13g2_dlygate4sd3_1
+XDL2 dlb dla VDD VSS sg13g2_dlygate4sd3_1
+XDL3 dl dlb VDD VSS sg13g2_dlygate4sd3_1
+
+* ---- pulses
+* P1 = BCLK & !dw: top-plate blank, from t0
+XP1 p1 bclkb dw VDD VSS sg13g2_nor2_2
+* P2 = d2 & !dw: blank of every other switch
+XD2I d2b d2 VDD VSS sg13g2_inv_1
+XP2 p2i d2b dw VDD VSS sg13g2_nor2_2
+* LATCH = d1 & !dl, buffered for two comparators and their wiring
+XD1I d1b d1 VDD VSS sg13g2_inv_1
+XLA lat d1b dl VDD VSS sg13g2_nor2_1
+XLAB LATCH lat VDD VSS sg13g2_buf_4
+XP2O P2 p2i VDD VSS sg13g2_buf_2
+XP2B P2B p2i VDD VSS sg13g2_inv_2
+
+* ---- state flops (reset state: SIN = ARST = 1, the rest 0)
+XQA qa qan ck NAMPA RST_N VDD VSS sg13g2_dfrbp_1
+XQB qb qbn ck NAMPB RST_N VDD VSS sg13g2_dfrbp_1
+XQF qf qfn ck NFIN RST_N VDD VSS sg13g2_dfrbp_1
+XNSI nsinb NSIN VDD VSS sg13g2_inv_1
+XQS sinb sin ck nsinb RST_N VDD VSS sg13g2_dfrbp_1
+XNRI narstb NARST VDD VSS sg13g2_inv_1
+XQR arstb arst ck narstb RST_N VDD VSS sg13g2_dfrbp_1
+
+* ---- gated controls (x = state & !blank), then complementary drivers
+* top plates of the sampling set: opened by P1 straight from the boundary edge
+XO1 o1 sin qb VDD VSS sg13g2_nor2_1
+XGTA gta o1 p1 VDD VSS sg13g2_nor2_2
+XGTB gtb qan p1 VDD VSS sg13g2_nor2_2
+* the rest: opened by P2
+XGAA gaa qan p2i VDD VSS sg13g2_nor2_2
+XGAB gab qbn p2i VDD VSS sg13g2_nor2_2
+XGSI gsi sinb p2i VDD VSS sg13g2_nor2_2
+XO2 o2 qa qb VDD VSS sg13g2_nor2_1
+XGFO gfo o2 p2i VDD VSS sg13g2_nor2_2
+XGRS grs arstb p2i VDD VSS sg13g2_nor2_1
+XGCO gco sin p2i VDD VSS sg13g2_nor2_1
+XGFI gfi qfn p2i VDD VSS sg13g2_nor2_1
+XGFB gfb qf p2i VDD VSS sg13g2_nor2_1
+
+* drivers: NAME through two inverters, NAMEB through one, so the pair is skewed by one stage only.
+* inv_8 where the load is the input switches or many MDAC switches (tens of um of gate), inv_4 elsewhere.
+XTAB1 TCMAB gta VDD VSS sg13g2_inv_4
+XTA TCMA TCMAB VDD VSS sg13g2_inv_8
+XTBB1 TCMBB gtb VDD VSS sg13g2_inv_4
+XTB TCMB TCMBB VDD VSS sg13g2_inv_8
+XAAB AMPAB gaa VDD VSS sg13g2_inv_4
+XAA AMPA AMPAB VDD VSS sg13g2_inv_8
+XABB AMPBB gab VDD VSS sg13g2_inv_4
+XAB AMPB AMPBB VDD VSS sg13g2_inv_8
+XSIB SINAB gsi VDD VSS sg13g2_inv_4
+XSI SINA SINAB VDD VSS sg13g2_inv_8
+XFOB FOB gfo VDD VSS sg13g2_inv_4
+XFO FO FOB VDD VSS sg13g2_inv_8
+XRSB RSTGB grs VDD VSS sg13g2_inv_2
+XRS RSTG RSTGB VDD VSS sg13g2_inv_4
+XCOB COUTB gco VDD VSS sg13g2_inv_2
+XCO COUT COUTB VDD VSS sg13g2_inv_4
+XFIB FINGB gfi VDD VSS sg13g2_inv_1
+XFI FING FINGB VDD VSS sg13g2_inv_2
+XFBB FINBGB gfb VDD VSS sg13g2_inv_1
+XFB FINBG FINBGB VDD VSS sg13g2_inv_2
+XCRS CMRST RST_N VDD VSS sg13g2_inv_1
+XCRB CMRSTB CMRST VDD VSS sg13g2_inv_1
+.ends gs_phase

@@ -1,0 +1,330 @@
+"""Guistep's own measurements: codes from the converter's outputs, code error against the ideal transfer,
+the fitted tracking delay of the near-Nyquist sine, the first-step settling error and the power sum.
+
+Every function refuses a missing or malformed input with MeasureError rather than returning a number.
+The command line (`python3 tools/gsmeas.py KIND`) reads what a bench deck wrote in $SIGNOFF_DIR and prints
+`name = number` lines, which the sign-off reads as figures.
+"""
+import math
+import os
+import struct
+import sys
+
+import numpy as np
+
+VREF = 0.5          # differential reference, V (REFP - REFN)
+NBITS = 10
+LATENCY = 437.5e-9  # sampling edge to DOUT valid (c28)
+
+
+class MeasureError(Exception):
+    """An input that cannot give a figure."""
+
+
+# ----------------------------------------------------------------------------- ngspice raw files
+
+def read_raw(path):
+    """Read an ngspice rawfile (binary or ascii, real, one or more plots). Returns a list of dicts
+    {vector name (lower case): numpy array}."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"no rawfile {path}: {error}") from None
+    plots, pos = [], 0
+    while pos < len(data):
+        header, names, npoints, nvars, kind = {}, [], None, None, None
+        while True:
+            end = data.find(b"\n", pos)
+            if end < 0:
+                raise MeasureError(f"{path}: rawfile header cut short")
+            line = data[pos:end].decode("latin-1").rstrip("\r")
+            pos = end + 1
+            if ":" not in line:
+                raise MeasureError(f"{path}: unreadable rawfile header line {line!r}")
+            key, _, value = line.partition(":")
+            key = key.strip().lower()
+            if key == "flags" and "complex" in value:
+                raise MeasureError(f"{path}: complex data is not a transient")
+            if key == "no. variables":
+                nvars = int(value)
+            elif key == "no. points":
+                npoints = int(value)
+            elif key == "variables":
+                if nvars is None:
+                    raise MeasureError(f"{path}: variables before their count")
+                for _ in range(nvars):
+                    end = data.find(b"\n", pos)
+                    fields = data[pos:end].decode("latin-1").split()
+                    pos = end + 1
+                    if len(fields) < 3:
+                        raise MeasureError(f"{path}: bad variable line {fields}")
+                    names.append(fields[1].lower())
+            elif key in ("binary", "values"):
+                kind = key
+                break
+        if not names or npoints is None:
+            raise MeasureError(f"{path}: a plot without variables or points")
+        if kind == "binary":
+            size = 8 * nvars * npoints
+            if pos + size > len(data):
+                raise MeasureError(f"{path}: binary data cut short")
+            array = np.frombuffer(data, dtype="<f8", count=nvars * npoints, offset=pos).reshape(npoints, nvars)
+            pos += size
+            if pos < len(data) and data[pos:pos + 1] == b"\n":
+                pos += 1
+        else:
+            rows = []
+            for _ in range(npoints):
+                row = []
+                while len(row) < nvars:
+                    end = data.find(b"\n", pos)
+                    if end < 0:
+                        raise MeasureError(f"{path}: ascii data cut short")
+                    fields = data[pos:end].decode("latin-1").split()
+                    pos = end + 1
+                    if not fields:
+                        continue
+                    row.append(float(fields[-1]))
+                rows.append(row)
+            array = np.array(rows)
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{path}: data that is not a number")
+        plots.append({name: array[:, i].copy() for i, name in enumerate(names)})
+    if not plots:
+        raise MeasureError(f"{path}: no plot")
+    return plots
+
+
+def vector(plot, name):
+    try:
+        return plot[name.lower()]
+    except KeyError:
+        raise MeasureError(f"vector {name} is not in the rawfile (it has {', '.join(sorted(plot))})") from None
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level, linearly interpolated; edge 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if (edge == "rise") != bool(above[i + 1]):
+            continue
+        frac = (level - v[i]) / (v[i + 1] - v[i])
+        out.append(t[i] + frac * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def at(t, v, when):
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:.4g} s is outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.interp(when, t, v))
+
+
+# ----------------------------------------------------------------------------- codes
+
+def ideal_code(vd):
+    """The ideal 10-bit code of a differential input: floor(512 (1 + Vd/VREF)), in 0..1023."""
+    return int(min(max(math.floor(512 * (1 + vd / VREF)), 0), 1023))
+
+
+def read_codes(plot, vddd):
+    """(time, code) of each conversion: DOUT read 2 ns before DONE falls (DONE is one cycle wide and
+    DOUT is valid for the whole of it). A bit between 20% and 80% of VDDD is an error."""
+    t = vector(plot, "time")
+    done = vector(plot, "v(done)")
+    falls = crossings(t, done, vddd / 2, "fall")
+    rises = crossings(t, done, vddd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasureError("DONE never rose: no conversion finished")
+    out = []
+    for r in rises:
+        later = falls[falls > r]
+        if len(later) == 0:
+            continue  # the last DONE still high at the end of the run: DOUT not read
+        when = later[0] - 2e-9
+        code = 0
+        for bit in range(NBITS):
+            level = at(t, vector(plot, f"v(dout{bit})"), when)
+            if 0.2 * vddd < level < 0.8 * vddd:
+                raise MeasureError(f"DOUT{bit} at {level:.3f} V at {when:.4g} s is no logic level")
+            code |= (level > vddd / 2) << bit
+        out.append((float(r), code))
+    return out
+
+
+def dc_errors(codes, levels):
+    """Code minus ideal code for each DC level, paired in order."""
+    if len(codes) != len(levels):
+        raise MeasureError(f"{len(codes)} conversions for {len(levels)} levels")
+    return [code - ideal_code(vd) for (_, code), vd in zip(codes, levels)]
+
+
+def max_abs(errors):
+    if not errors:
+        raise MeasureError("no error to take the worst of")
+    return max(abs(e) for e in errors)
+
+
+# ----------------------------------------------------------------------------- near-Nyquist sine
+
+def sine(amplitude, freq, phase, t):
+    return amplitude * np.sin(2 * np.pi * freq * np.asarray(t) + phase)
+
+
+def fit_delay(times, codes, amplitude, freq, phase, span=(-5e-9, 10e-9), step=1e-12):
+    """The one tracking delay d that best explains the codes: least squares of the continuous error
+    code + 0.5 - 512 (1 + v(t - d)/VREF) over all conversions. Returns (d, max |code - ideal code|)."""
+    times, codes = np.asarray(times, float), np.asarray(codes, float)
+    if len(times) < 3 or len(times) != len(codes):
+        raise MeasureError("the delay fit needs at least three conversions with their times")
+    grid = np.arange(span[0], span[1] + step / 2, step)
+    v = sine(amplitude, freq, phase, times[None, :] - grid[:, None])
+    cost = np.sum((codes[None, :] + 0.5 - 512 * (1 + v / VREF)) ** 2, axis=1)
+    best = int(np.argmin(cost))
+    if best in (0, len(grid) - 1):
+        raise MeasureError("the fitted delay lies at the edge of its search span")
+    delay = grid[best]
+    ideal = [ideal_code(x) for x in sine(amplitude, freq, phase, times - delay)]
+    return float(delay), int(max(abs(c - i) for c, i in zip(codes.astype(int), ideal)))
+
+
+# ----------------------------------------------------------------------------- settling
+
+def settle_error(fast, slow, step_start, after=55e-9, settled_at=None):
+    """|residue of the normal run at step_start + after - the slowed run's settled residue|, in mV.
+    fast and slow are (t, vdiff) arrays; settled_at is the slowed run's read time."""
+    t1, v1 = fast
+    t2, v2 = slow
+    if settled_at is None:
+        raise MeasureError("the slowed run needs its read time")
+    if settled_at <= step_start + after:
+        raise MeasureError("the slowed run must be read later than the normal one")
+    return abs(at(t1, v1, step_start + after) - at(t2, v2, settled_at)) * 1e3
+
+
+# ----------------------------------------------------------------------------- power
+
+def average_power(t, v, i, start, stop):
+    """Mean of v*i over [start, stop] (i into the circuit from the source, in A), in mW."""
+    t, v, i = map(np.asarray, (t, v, i))
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError("the power window is empty or outside the run")
+    keep = (t >= start) & (t <= stop)
+    tt = np.concatenate(([start], t[keep], [stop]))
+    p = np.interp(tt, t, v * i)
+    return float(np.trapezoid(p, tt) / (stop - start) * 1e3)
+
+
+# ----------------------------------------------------------------------------- command line
+
+def _env_float(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise MeasureError(f"${name} is not set to a number") from None
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("$SIGNOFF_DIR is not a folder")
+    return folder
+
+
+def _levels(path):
+    try:
+        text = open(path).read().split()
+        return [float(x) for x in text]
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"levels file {path}: {error}") from None
+
+
+def main_dc(folder, vddd):
+    plot = read_raw(os.path.join(folder, "conv_dc.raw"))[0]
+    levels = _levels(os.path.join(folder, "levels.txt"))
+    codes = read_codes(plot, vddd)
+    errors = dc_errors(codes, levels)
+    for (t, code), vd, e in zip(codes, levels, errors):
+        print(f"* level {vd:+.4f} V: code {code}, ideal {ideal_code(vd)}, error {e:+d}")
+    print(f"max_err_lsb = {max_abs(errors)}")
+
+
+def main_sine(folder, vddd):
+    plot = read_raw(os.path.join(folder, "conv_sine.raw"))[0]
+    amplitude, freq, phase = _levels(os.path.join(folder, "sine.txt"))
+    t = vector(plot, "time")
+    clks = crossings(t, vector(plot, "v(clks)"), vddd / 2, "rise")
+    opens = crossings(t, vector(plot, "v(xdut.xcore.tcma)"), vddd / 2, "fall")
+    codes = read_codes(plot, vddd)
+    times, values, apertures = [], [], []
+    for done, code in codes:
+        edge = clks[(clks < done - LATENCY + 5e-9) & (clks > done - LATENCY - 5e-9)]
+        if len(edge) != 1:
+            raise MeasureError(f"no single CLKS edge {LATENCY * 1e9} ns before DONE at {done:.4g} s")
+        top = opens[(opens > edge[0]) & (opens < edge[0] + 5e-9)]
+        if len(top) == 0:
+            raise MeasureError(f"the top plate did not open within 5 ns of the CLKS edge at {edge[0]:.4g} s")
+        times.append(top[0])
+        values.append(code)
+        apertures.append(top[0] - edge[0])
+    delay, worst = fit_delay(times, values, amplitude, freq, phase)
+    for tt, code in zip(times, values):
+        print(f"* sampled at {tt * 1e9:.3f} ns: code {code}, ideal {ideal_code(float(sine(amplitude, freq, phase, tt - delay)))}")
+    print(f"max_err_lsb = {worst}")
+    print(f"aperture_ns = {max(apertures) * 1e9:.4f}")
+    print(f"delay_ns = {delay * 1e9:.4f}")
+
+
+def first_edge_after_reset(plot, vddd):
+    """The first CLKS rising edge after RST_N rises: the first conversion's sampling instant."""
+    t = vector(plot, "time")
+    release = crossings(t, vector(plot, "v(rst_n)"), vddd / 2, "rise")
+    if len(release) == 0:
+        raise MeasureError("RST_N never rose")
+    edges = crossings(t, vector(plot, "v(clks)"), vddd / 2, "rise")
+    edges = edges[edges > release[0]]
+    if len(edges) == 0:
+        raise MeasureError("no CLKS edge after reset")
+    return float(edges[0])
+
+
+def main_settle(folder):
+    plots = read_raw(os.path.join(folder, "settle.raw"))
+    if len(plots) != 4:
+        raise MeasureError(f"settle.raw holds {len(plots)} runs, not 4 (fast and slow at +0.49 V and -0.49 V)")
+    vddd = _env_float("SIGNOFF_VDDD")
+    for sign, (fast, slow) in zip(("+", "-"), ((plots[0], plots[1]), (plots[2], plots[3]))):
+        waves = []
+        for plot in (fast, slow):
+            t = vector(plot, "time")
+            waves.append((t, vector(plot, "v(xdut.xcore.outp)") - vector(plot, "v(xdut.xcore.outn)"),
+                          first_edge_after_reset(plot, vddd)))
+        start = waves[0][2]
+        if abs(waves[1][2] - start) > 1e-12:
+            raise MeasureError("the two settle runs have different sampling edges")
+        err = settle_error(waves[0][:2], waves[1][:2], start, 55e-9, settled_at=start + 240e-9)
+        print(f"* input {sign}0.49 V: residue at +55 ns {at(waves[0][0], waves[0][1], start + 55e-9) * 1e3:.3f} mV, "
+              f"settled {at(waves[1][0], waves[1][1], start + 240e-9) * 1e3:.3f} mV")
+        print(f"err_mv = {err:.4f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dc", "sine", "settle"):
+        raise MeasureError("usage: gsmeas.py dc|sine|settle")
+    folder = _folder()
+    if argv[1] == "settle":
+        main_settle(folder)
+    else:
+        vddd = _env_float("SIGNOFF_VDDD")
+        (main_dc if argv[1] == "dc" else main_sine)(folder, vddd)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"gsmeas: {error}", file=sys.stderr)
+        sys.exit(1)
