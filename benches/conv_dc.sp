@@ -19,9 +19,9 @@ VVD vd 0 pwl(0 {l0} 2.27u {l0} 2.271u {l1} 2.77u {l1} 2.771u {l2} 3.27u {l2} 3.2
 .control
 set num_threads=1
 set filetype=binary
-save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 0.1n 6.22u uic
-write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
+tran 0.5n 6.22u uic
+write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
 echo "$&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7" > levels.txt
 .endc
 .end

@@ -73,19 +73,22 @@ XCVP VINP cip sina sinab VDDA VSS gs_sw wn=2u wp=4u
 XCVN VINN cin sina sinab VDDA VSS gs_sw wn=2u wp=4u
 XCOP outp cip cout coutb VDDA VSS gs_sw wn=2u wp=4u
 XCON outn cin cout coutb VDDA VSS gs_sw wn=2u wp=4u
-* threshold ladder REFP-REFN, eight equal rppd segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5);
-* 19 squares of 1 um rppd, about 5 kohm a segment, 12.5 uA in all
-XL1 REFP th1 VSS rppd w=1u l=19u b=0
-XL2 th1 th2 VSS rppd w=1u l=19u b=0
-XL3 th2 th3 VSS rppd w=1u l=19u b=0
-XL4 th3 th4 VSS rppd w=1u l=19u b=0
-XL5 th4 th5 VSS rppd w=1u l=19u b=0
-XL6 th5 th6 VSS rppd w=1u l=19u b=0
-XL7 th6 th7 VSS rppd w=1u l=19u b=0
-XL8 th7 REFN VSS rppd w=1u l=19u b=0
-* tap decoupling (0.3 pF) so comparator kickback is absorbed before the next decision
-XCT3 th3 VSS cap_cmim w=14u l=14u
-XCT5 th5 VSS cap_cmim w=14u l=14u
+* threshold ladder REFP-REFN, eight equal rhigh segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5).
+* About 50 kohm a segment (35 squares of 1 um rhigh), 1.25 uA in all: the ladder's current through the
+* 50 ohm reference sources lowers VREF by 0.025% only (5 kohm rppd segments, 12.5 uA, took 0.25% off VREF
+* and showed as a 0.3% gain error of the converter).
+XL1 REFP th1 VSS rhigh w=1u l=35u b=0
+XL2 th1 th2 VSS rhigh w=1u l=35u b=0
+XL3 th2 th3 VSS rhigh w=1u l=35u b=0
+XL4 th3 th4 VSS rhigh w=1u l=35u b=0
+XL5 th4 th5 VSS rhigh w=1u l=35u b=0
+XL6 th5 th6 VSS rhigh w=1u l=35u b=0
+XL7 th6 th7 VSS rhigh w=1u l=35u b=0
+XL8 th7 REFN VSS rhigh w=1u l=35u b=0
+* tap decoupling, 1 pF each: a comparator's kickback charge moves a tap by a few mV only, and the taps
+* (about 90 kohm Thevenin) recover within a frame; the redundancy absorbs up to +-125 mV anyway
+XCT3 th3 VSS cap_cmim w=25u l=25u
+XCT5 th5 VSS cap_cmim w=25u l=25u
 * upper comparator thresholds: ladder taps, or VCM for the final decision (D10 = sign of V10)
 XFHP th3 thp finbg finbgb VDDA VSS gs_sw wn=1u wp=2u
 XFHN th5 thn finbg finbgb VDDA VSS gs_sw wn=1u wp=2u

@@ -14,7 +14,9 @@ import numpy as np
 
 VREF = 0.5          # differential reference, V (REFP - REFN)
 NBITS = 10
-LATENCY = 437.5e-9  # sampling edge to DOUT valid (c28)
+# DONE rises at the falling CLKF edge in c27 (27.5 cycles of 15.625 ns after the sampling edge, 429.7 ns);
+# a conversion's sampling edge is the one CLKS edge in this window before its DONE
+DONE_AFTER = (420e-9, 440e-9)
 
 
 class MeasureError(Exception):
@@ -261,9 +263,10 @@ def main_sine(folder, vddd):
     codes = read_codes(plot, vddd)
     times, values, apertures = [], [], []
     for done, code in codes:
-        edge = clks[(clks < done - LATENCY + 5e-9) & (clks > done - LATENCY - 5e-9)]
+        edge = clks[(clks < done - DONE_AFTER[0]) & (clks > done - DONE_AFTER[1])]
         if len(edge) != 1:
-            raise MeasureError(f"no single CLKS edge {LATENCY * 1e9} ns before DONE at {done:.4g} s")
+            raise MeasureError(f"no single CLKS edge {DONE_AFTER[0] * 1e9:.0f} to {DONE_AFTER[1] * 1e9:.0f} ns "
+                               f"before DONE at {done:.4g} s")
         top = opens[(opens > edge[0]) & (opens < edge[0] + 5e-9)]
         if len(top) == 0:
             raise MeasureError(f"the top plate did not open within 5 ns of the CLKS edge at {edge[0]:.4g} s")
@@ -291,35 +294,10 @@ def first_edge_after_reset(plot, vddd):
     return float(edges[0])
 
 
-def main_settle(folder):
-    plots = read_raw(os.path.join(folder, "settle.raw"))
-    if len(plots) != 4:
-        raise MeasureError(f"settle.raw holds {len(plots)} runs, not 4 (fast and slow at +0.49 V and -0.49 V)")
-    vddd = _env_float("SIGNOFF_VDDD")
-    for sign, (fast, slow) in zip(("+", "-"), ((plots[0], plots[1]), (plots[2], plots[3]))):
-        waves = []
-        for plot in (fast, slow):
-            t = vector(plot, "time")
-            waves.append((t, vector(plot, "v(xdut.xcore.outp)") - vector(plot, "v(xdut.xcore.outn)"),
-                          first_edge_after_reset(plot, vddd)))
-        start = waves[0][2]
-        if abs(waves[1][2] - start) > 1e-12:
-            raise MeasureError("the two settle runs have different sampling edges")
-        err = settle_error(waves[0][:2], waves[1][:2], start, 55e-9, settled_at=start + 240e-9)
-        print(f"* input {sign}0.49 V: residue at +55 ns {at(waves[0][0], waves[0][1], start + 55e-9) * 1e3:.3f} mV, "
-              f"settled {at(waves[1][0], waves[1][1], start + 240e-9) * 1e3:.3f} mV")
-        print(f"err_mv = {err:.4f}")
-
-
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "sine", "settle"):
-        raise MeasureError("usage: gsmeas.py dc|sine|settle")
-    folder = _folder()
-    if argv[1] == "settle":
-        main_settle(folder)
-    else:
-        vddd = _env_float("SIGNOFF_VDDD")
-        (main_dc if argv[1] == "dc" else main_sine)(folder, vddd)
+    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
+        raise MeasureError("usage: gsmeas.py dc|sine")
+    (main_dc if argv[1] == "dc" else main_sine)(_folder(), _env_float("SIGNOFF_VDDD"))
 
 
 if __name__ == "__main__":

@@ -24,3 +24,66 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: ideal supply and unloaded driver outputs (zero-capacitance nodes switched by large inverters).
 - Fix: the benches feed supplies through 1 ohm, as the bench conventions say, and every driver output sees
   its switch gates and an estimated wire load.
+
+## Comparator offset sigma 10.1 mV on the first cut (gs_cmp)
+- What: 30 mismatch samples at tt gave sigma 10.1 mV against the 10 mV design target.
+- Cause: at the +-125 mV threshold the higher-gate device of each side carries most of the current, so
+  the input-referred sigma is about 2 sqrt(2) sigma(Vt) rather than 2 sigma(Vt); the latch pair added about
+  4.6 mV (found by switching mismatch on one device group at a time).
+- Fix: input devices 4u/0.55u (ng=2), latch NMOS 2u/0.3u and PMOS 2u/0.2u: 8.08 mV over 30 samples.
+
+## Comparator bench decisions depended on the time since the last decision (cmp_offset)
+- What: a single decision taken from the operating point read about 0.7 mV off at ss_cold.
+- Cause: the StrongARM's floating source node precharges to a level that depends on the time since the
+  previous evaluation.
+- Fix: the bench clocks twice at 64 MHz per trial and reads the second decision.
+
+## ngspice control-language traps in the benches
+- What: bench searches took wrong branches and left stray files; `max(a,b)` was undefined.
+- Cause: `>` and `<` inside `let`/`if` are output redirection in ngspice's control language; a vector
+  named `le` collides with the less-or-equal operator.
+- Fix: `gt`, `lt`, `and`, `or`, `vecmax`/`vecmin`, and no vector named after an operator.
+
+## Bootstrapped switch: resistance spread and device stress (gs_bsw)
+- What: first cut spread 38% at tt and 70% at ss_cold over 0.3-0.9 V; 1.55-1.58 V across a device at
+  turn-on at ff_cold; 1.46-1.52 V across the pull-down cascode at turn-off at ss_cold; the boot capacitor
+  came out 603 fF instead of 300 fF.
+- Cause: body effect of the main NMOS (bulk on VSS, no isolated NMOS in the kit) with a 150 fF boot
+  capacitor; the floating capacitor bottom dipping below VSS at turn-on; the pull-down device dropping the
+  cascode source faster than the gate falls; `w` inside the capacitor's `l={w*nsw}` resolved to the
+  capacitor's own w.
+- Fix: 300 fF boot capacitor and a 6u PMOS assist (spread 18% at ss_cold); the recharge device at 6u holds
+  the capacitor top at VDD (1.42 V peak); pull-down 1u against a 3u cascode (1.44 V); a subcircuit
+  parameter for the capacitor length.
+
+## Amplifier: CMFB on the first-stage loads was positive feedback (gs_ota)
+- What: the first CMFB closed on the stage-1 loads latched the output common mode.
+- Cause: two inversions from the stage-1 loads to the output make that loop positive.
+- Fix: CMFB2 senses the outputs and steers the stage-2 PMOS sources; CMFB1 senses the stage-1 outputs and
+  steers the stage-1 loads.
+
+## Amplifier reset drove VCM with up to 150 uA (gs_ota, gs_core)
+- What: in a converter run at tt VCM (1 kohm bench source) sat at 0.72-0.75 V instead of 0.6 V during reset;
+  the amplifier outputs came out of reset near the supply and the residues of the first conversion were
+  20-25 mV off per step.
+- Cause: while RST_N was low both gs_ota (its CMFB sense nodes) and gs_core (reset switches) tied the
+  amplifier outputs to VCM while the CM control was forced to its nominal bias; the output stage imbalance
+  flowed into VCM.
+- Fix: gs_core's reset only shorts the outputs together; gs_ota's CMFB sense capacitors sit behind switches,
+  on their references during CMRST and on the outputs otherwise, with break-before-make ordering from a
+  delayed copy of CMRST. VCM now carries about 3 nA during reset.
+
+## Amplifier crossover below 45 MHz at the slow corners (gs_ota)
+- What: loop crossover 37.7 MHz at ss_cold and 43.0 MHz at ss_hot (phase margin 70-94 deg).
+- Cause: Miller capacitor of 0.4 pF sized for margin at tt.
+- Fix: 0.27 pF: 46.2 MHz and 61.7 deg at ss_cold, 52.2 MHz and 79.4 deg at ss_hot.
+
+## Open: steady output common-mode error of the SC CMFB (gs_ota)
+- What: the output common mode settles 7.6 mV above VCM at tt and 28 mV above at ss_cold, so the startup
+  row's 5 mV window is never reached (startup t_us = 24.1 us at tt, 1 us ramp).
+- Cause: a switched-capacitor CMFB without an integrator leaves an error equal to the difference between the
+  control voltage that the stage needs and its nominal bias; CMFB1's replica reference is about 15 mV off,
+  and the control node's 0.5 pF of gate against 160 fF of sense capacitors multiplies the offset at reset
+  release.
+- Fix: not in yet. Candidates: a replica that gives the needed control voltage within 1 mV at every corner,
+  larger refresh than sense capacitors, or a low-capacitance control node.
