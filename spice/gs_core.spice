@@ -69,10 +69,16 @@ XRI1 inp vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 
 * ---------------- comparators: inputs on VIN while sampling, on the residue during the steps
-XCVP VINP cip sina sinab VDDA VSS gs_sw wn=2u wp=4u
-XCVN VINN cin sina sinab VDDA VSS gs_sw wn=2u wp=4u
-XCOP outp cip cout coutb VDDA VSS gs_sw wn=2u wp=4u
-XCON outn cin cout coutb VDDA VSS gs_sw wn=2u wp=4u
+* 4u/8u: the inputs stay driven through the whole comparator clock pulse, and the kickback on them
+* (about 27 fF of input each, two comparators) decays within ~0.1 ns
+XCVP VINP cip cvin cvinb VDDA VSS gs_sw wn=4u wp=8u
+XCVN VINN cin cvin cvinb VDDA VSS gs_sw wn=4u wp=8u
+XCOP outp cip cout coutb VDDA VSS gs_sw wn=4u wp=8u
+XCON outn cin cout coutb VDDA VSS gs_sw wn=4u wp=8u
+* 0.5 pF on each comparator input: the StrongARM's kickback on a bare input node (about 40 fF) moved the
+* lower comparator's threshold from -125 mV to about -270 mV; with 0.5 pF it trips within ~10 mV of it
+XCIP cip VSS cap_cmim w=18u l=18u
+XCIN cin VSS cap_cmim w=18u l=18u
 * threshold ladder REFP-REFN, eight equal rhigh segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5).
 * About 50 kohm a segment (35 squares of 1 um rhigh), 1.25 uA in all: the ladder's current through the
 * 50 ohm reference sources lowers VREF by 0.025% only (5 kohm rppd segments, 12.5 uA, took 0.25% off VREF
@@ -99,7 +105,7 @@ XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
 
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
-+ tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cout coutb
++ tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
 + fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
 
 * ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn

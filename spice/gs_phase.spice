@@ -14,14 +14,17 @@
 *   TCMA  set A top plates to VCMI (sampling VIN or the residue)   TCMB  set B top plates to VCMI
 *   AMPA  set A amplifies: top plates to the amplifier input, Cs of set B to the output, DAC A
 *   AMPB  set B amplifies: the mirror of AMPA
-*   SINA  set A bottom plates and the comparator inputs to VIN
+*   SINA  set A bottom plates to VIN
 *   FO    feedback capacitors of both sets to the output (both while amplifying and while sampling)
-*   RSTG  amplifier reset (outputs to VCM, inputs to VCMI)
-*   COUT  comparator inputs to the amplifier output
+*   RSTG  amplifier reset (outputs shorted together, inputs to VCMI)
+*   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output
 *   FING  upper comparator thresholds to VCM (final decision); FINBG: thresholds to the ladder
+* The comparator input and threshold muxes are never blanked: they change only at the end of the
+* comparator clock pulse (dl), so the comparators evaluate with driven inputs and thresholds (with floating
+* inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock; P2/P2B CMFB refresh; CMRST/CMRSTB amplifier CMFB reset (RST_N low)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
-+ TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB COUT COUTB
++ TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
 + FING FINGB FINBG FINBGB LATCH P2 P2B CMRST CMRSTB
 
 * ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
@@ -67,6 +70,9 @@ XNSI nsinb NSIN VDD VSS sg13g2_inv_1
 XQS sinb sin ck nsinb RST_N VDD VSS sg13g2_dfrbp_1
 XNRI narstb NARST VDD VSS sg13g2_inv_1
 XQR arstb arst ck narstb RST_N VDD VSS sg13g2_dfrbp_1
+* comparator-side copies of SIN and FIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
+XQSD sindb sind dl sinb RST_N VDD VSS sg13g2_dfrbp_1
+XQFD find findb dl qf RST_N VDD VSS sg13g2_dfrbp_1
 
 * ---- gated controls (x = state & !blank), then complementary drivers
 * top plates of the sampling set: opened by P1 straight from the boundary edge
@@ -80,9 +86,9 @@ XGSI gsi sinb p2i VDD VSS sg13g2_nor2_2
 XO2 o2 qa qb VDD VSS sg13g2_nor2_1
 XGFO gfo o2 p2i VDD VSS sg13g2_nor2_2
 XGRS grs arstb p2i VDD VSS sg13g2_nor2_1
-XGCO gco sin p2i VDD VSS sg13g2_nor2_1
-XGFI gfi qfn p2i VDD VSS sg13g2_nor2_1
-XGFB gfb qf p2i VDD VSS sg13g2_nor2_1
+* comparator muxes: COUT = !SIN & !SIN_d (off as soon as sampling starts, on once the c0 decision is
+* taken), CVIN = SIN_d; thresholds to VCM = FIN_d
+XGCO gco sin sind VDD VSS sg13g2_nor2_1
 
 * drivers: NAME through two inverters, NAMEB through one, so the pair is skewed by one stage only.
 * inv_8 where the load is the input switches or many MDAC switches (tens of um of gate), inv_4 elsewhere.
@@ -102,9 +108,11 @@ XRSB RSTGB grs VDD VSS sg13g2_inv_2
 XRS RSTG RSTGB VDD VSS sg13g2_inv_4
 XCOB COUTB gco VDD VSS sg13g2_inv_2
 XCO COUT COUTB VDD VSS sg13g2_inv_4
-XFIB FINGB gfi VDD VSS sg13g2_inv_1
+XCVB CVINB sind VDD VSS sg13g2_inv_2
+XCV CVIN CVINB VDD VSS sg13g2_inv_4
+XFIB FINGB find VDD VSS sg13g2_inv_1
 XFI FING FINGB VDD VSS sg13g2_inv_2
-XFBB FINBGB gfb VDD VSS sg13g2_inv_1
+XFBB FINBGB findb VDD VSS sg13g2_inv_1
 XFB FINBG FINBGB VDD VSS sg13g2_inv_2
 XCRS CMRST RST_N VDD VSS sg13g2_inv_1
 XCRB CMRSTB CMRST VDD VSS sg13g2_inv_1

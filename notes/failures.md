@@ -87,3 +87,31 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   release.
 - Fix: not in yet. Candidates: a replica that gives the needed control voltage within 1 mV at every corner,
   larger refresh than sense capacitors, or a low-capacitance control node.
+
+## Comparator decisions wrong by up to 150 mV inside the converter (gs_phase, gs_core)
+- What: in conv_dc at tt the lower comparator reported "above -125 mV" for residues down to -260 mV; three
+  residues left the +-VREF range and one level converted 4 LSB off. Alone, with its inputs behind 1 kohm and
+  1 pF, the comparator was right.
+- Cause: two things. The comparator input and threshold muxes were blanked by P2 while the comparators
+  evaluated, so their inputs floated; and even driven, a bare input node (about 40 fF) takes the StrongARM's
+  kickback (cip/cin moved by 50-150 mV), which moved the lower comparator's trip point to about -270 mV.
+- Fix: the muxes change only at the end of the comparator clock pulse (flops on dl in gs_phase), the mux
+  switches are 4u/8u, and each comparator input carries 0.5 pF (trip within about 10 mV of -125 mV alone).
+
+## Reference ladder current showed as converter gain error (gs_core)
+- What: step-1 residue 481.7 mV for +0.49 V in (480 mV ideal); the DC levels showed a 0.3-0.5% gain error.
+- Cause: 12.5 uA through the 5 kohm-segment rppd ladder flowed through the 50 ohm REFP and REFN sources
+  and lowered VREF by 1.25 mV.
+- Fix: rhigh ladder of 50 kohm segments (1.25 uA), 1 pF on each tap.
+
+## conv_sine could not pair codes with sampling edges (tools/gsmeas.py)
+- What: the post script stopped with "no single CLKS edge 437.5 ns before DONE".
+- Cause: DONE rises at the falling CLKF edge in c27, 429.7 ns after the sampling edge, not at c28.
+- Fix: the sampling edge is the one CLKS edge 420 to 440 ns before DONE.
+
+## Settle with four runs in one deck lost its logic (benches)
+- What: after the first `reset`, ngspice printed "This VVP simulation has already run and can not be reused"
+  and the co-simulated logic was absent from the three later runs.
+- Cause: d_cosim's Icarus image runs once per ngspice process.
+- Fix: settle (and power) are command benches that start one ngspice process a run (tools/settle.py,
+  tools/convdeck.py); their runner fails on that message.
