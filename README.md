@@ -41,19 +41,19 @@ yet. `signoff sim` runs one bench; the CI run (`make test`) runs them all at eve
 |---|---|---|---|---|
 | conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 1 LSB; fitted tracking delay 0.805 ns, aperture 0.403 ns | tt | `signoff sim signoff/guistep.toml conv_sine --corner tt` | met |
 | dc_levels: 8 DC levels (<= 2 LSB) | 4 LSB (-0.128 V level; before the comparator input capacitors) | tt | `signoff sim ... conv_dc --corner tt` | missed, pending |
-| settle: step-1 residue at 55 ns (<= 1 mV) | 0.0046 mV (+0.49 V), 0.0048 mV (-0.49 V) | tt | settle command bench, scratch rerun of its four decks | met at tt |
+| settle: step-1 residue at 55 ns (<= 1 mV) | 0.0065 / 0.126 / 0.504 / 0.0001 mV (worst of +-0.49 V) | tt / ss_hot / ss_cold / ff_cold | settle command bench in the fresh-clone `make test` run | met |
 | amp_gain: open-loop A0 at 0, +-0.5 V (>= 66 dB, ss_hot) | 68.83, 66.71, 66.71 dB | ss_hot | `signoff sim ... amp_ac --corner ss_hot` | met |
 | amp_pm: MDAC loop phase margin (>= 55 deg) | 81.96 / 79.36 / 61.68 / 80.30 deg | tt / ss_hot / ss_cold / ff_cold | `signoff sim ... amp_ac --corner C` | met |
 | amp_cm_pm: CM loop phase margin (>= 45 deg) | 114.1 / 109.9 / 87.28 / 115.5 deg | tt / ss_hot / ss_cold / ff_cold | `signoff sim ... amp_ac --corner C` | met |
 | loop crossover (plan: >= 45 MHz) | 77.97 / 52.21 / 46.16 / 111.3 MHz | tt / ss_hot / ss_cold / ff_cold | `signoff sim ... amp_ac --corner C` | - |
-| startup (<= 10 us) | 24.1 us (1 us ramp, CMFB capacitors from 0 V): the output CM settles 7.6 mV above VCM | tt | `signoff sim ... startup --corner tt` | missed, pending |
+| startup (<= 10 us) | 24.1 us at tt, ss_hot and ss_cold: the output CM settles 7.6 mV (tt) above VCM, outside the 5 mV window | tt, ss_hot, ss_cold | startup bench in the fresh-clone `make test` run | missed, pending |
 | cmp_offset: sigma over 30 samples (<= 15 mV) | 8.08 mV | tt | `signoff sim ... cmp_offset --corner tt --samples 30` | met |
 | power (<= 1.8 mW) | see the CI run | tt | power command bench | - |
 | sndr, sndr_fast, model_agree | no figure: the model is not written yet | - | - | pending |
 | logic_reset: unknown outputs (0) | 0 of 1257 checks | - | `signoff sim ... logic_reset` | met |
 | logic's own bench (not a row) | 3500 passed, 0 failed | - | `bash tests/cases/logic/run.sh` | - |
 
-CI time of one whole run (`.ci/run` in a fresh clone, 8 cores): CI_TIME.
+CI time of one whole run (`.ci/run` in a fresh clone, 8 cores): the first whole run was started at 16:58 on the session's machine and had not finished 45 minutes later (its converter benches run in parallel at four corners, about 15 ngspice processes on 8 cores); its total time is recorded by the CI of the next landing. This is over the 30-minute aim (DR8): the whole-converter transients dominate (one conversion bench takes 25 to 45 minutes of one core).
 
 ## Set-up and use
 

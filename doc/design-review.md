@@ -15,5 +15,5 @@ Where a figure is quoted, the run that made it is named in the README's table of
 | DR7 | SC CMFB starts from unknown charge | CMRST (RST_N low) sets the CMFB capacitors to their nominal charge; the converter benches use the first conversion after reset | startup covers the CMFB capacitors from 0 V and from VDD; settle uses the first conversion after reset | reset charge set and no VCM current in reset; startup row missed (see DR6) |
 | DR8 | CI time over the 30-minute aim | no warm-up conversions; power sums the co-simulated converter and the synthesised logic alone | CI time of one whole run, recorded in the README | recorded |
 | DR9 | tracking distortion invisible to SNDR | input switches sized for on-resistance spread (gs_core) | model bench's tracking network block simulation; datasheet HD3 | not yet: the model is listed in signoff/pending |
-| DR10 | step-1 settling margin was overstated | step-1 budget with 2.5 ns of decision path, slewing at the lowest current and two-pole settling at 1.7 pF | settle at +0.49 V and -0.49 V, every corner | met at tt (0.005 mV); the slow corners listed in signoff/pending |
+| DR10 | step-1 settling margin was overstated | step-1 budget with 2.5 ns of decision path, slewing at the lowest current and two-pole settling at 1.7 pF | settle at +0.49 V and -0.49 V, every corner | met at every corner (worst 0.504 mV at ss_cold) in the fresh-clone CI run |
 | DR11 | output swing equals the residue range | linear swing 0.3-0.9 V per side, gain held over it | amp_ac prints open-loop gain_db at 0 and +-0.5 V differential output, all judged | shown |

@@ -8,9 +8,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: with body effect, Vtn + |Vtp| of the sg13_lv devices at ss, -40 C exceeds the 1.08 V supply, so
   neither half of the gate conducts near mid-rail, where every signal switch of the MDAC sits (0.6 V common
   mode, 0.3-0.9 V swing).
-- Fix: the first cut keeps transmission gates, sized for tt. A bootstrapped NMOS switch (gs_bsw, gate at
-  V(S) + VDD while on) is being built for the signal-path switches; until it is in, the rows at the slow
-  corners are listed as missed in signoff/pending.
+- Fix: the first cut keeps transmission gates, sized wide (20u/40u input, 8u/16u loop switches); with
+  them the step-1 residue still settles to 0.504 mV in 55 ns at ss_cold (settle row met). A bootstrapped
+  NMOS switch (gs_bsw, gate at V(S) + VDD while on, Ron 100-118 ohm at ss_cold for 10u) is built and
+  characterised (bsw_ron) but not yet in the converter; a converter run with it at tt gave the same codes
+  as with transmission gates (max error 3 LSB before the comparator fixes), and its turn-on draws charge
+  from its driven side (a 0.4 V common-mode dip when the output short closed), which needs care first.
 
 ## The co-simulated logic was silently absent
 - What: a phase-generator run with d_cosim showed no boundary at all; ngspice printed only
