@@ -53,7 +53,7 @@ yet. `signoff sim` runs one bench; the CI run (`make test`) runs them all at eve
 | logic_reset: unknown outputs (0) | 0 of 1257 checks | - | `signoff sim ... logic_reset` | met |
 | logic's own bench (not a row) | 3500 passed, 0 failed | - | `bash tests/cases/logic/run.sh` | - |
 
-CI time of one whole run (`.ci/run` in a fresh clone, 8 cores): the first whole run was started at 16:58 on the session's machine and had not finished 45 minutes later (its converter benches run in parallel at four corners, about 15 ngspice processes on 8 cores); its total time is recorded by the CI of the next landing. This is over the 30-minute aim (DR8): the whole-converter transients dominate (one conversion bench takes 25 to 45 minutes of one core).
+CI time of one whole run (`.ci/run` in a fresh clone, 8 cores): not yet recorded in full. The first whole run had not finished after 45 minutes: its converter benches run in parallel at four corners, about 15 ngspice processes on 8 cores, and one whole-converter bench takes 25 to 45 minutes of one core. This is over the 30-minute aim (DR8).
 
 ## Set-up and use
 
