@@ -39,8 +39,8 @@ yet. `signoff sim` runs one bench; the CI run (`make test`) runs them all at eve
 
 | row (limit) | figure | corner | run | status |
 |---|---|---|---|---|
-| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 1 LSB; fitted tracking delay 0.805 ns, aperture 0.403 ns | tt | `signoff sim signoff/guistep.toml conv_sine --corner tt` | met |
-| dc_levels: 8 DC levels (<= 2 LSB) | 4 LSB (-0.128 V level; before the comparator input capacitors) | tt | `signoff sim ... conv_dc --corner tt` | missed, pending |
+| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 1 LSB; fitted tracking delay 1.071 ns, aperture 0.403 ns | tt | conv_sine in the fresh-clone `make test` run | met |
+| dc_levels: 8 DC levels (<= 2 LSB) | 1 LSB at tt (-0.1 mV gives 511, +0.3 V gives 819) and 1 LSB at ss_hot; 1 LSB at ff_cold; 39 LSB at ss_cold (+0.2002 V level) | tt, ss_hot, ss_cold, ff_cold | conv_dc in the fresh-clone `make test` run | met at tt, ss_hot, ff_cold; missed at ss_cold, pending |
 | settle: step-1 residue at 55 ns (<= 1 mV) | 0.0065 / 0.126 / 0.504 / 0.0001 mV (worst of +-0.49 V) | tt / ss_hot / ss_cold / ff_cold | settle command bench in the fresh-clone `make test` run | met |
 | amp_gain: open-loop A0 at 0, +-0.5 V (>= 66 dB, ss_hot) | 68.83, 66.71, 66.71 dB | ss_hot | `signoff sim ... amp_ac --corner ss_hot` | met |
 | amp_pm: MDAC loop phase margin (>= 55 deg) | 81.96 / 79.36 / 61.68 / 80.30 deg | tt / ss_hot / ss_cold / ff_cold | `signoff sim ... amp_ac --corner C` | met |
