@@ -53,6 +53,12 @@ yet. `signoff sim` runs one bench; the CI run (`make test`) runs them all at eve
 | logic_reset: unknown outputs (0) | 0 of 1257 checks | - | `signoff sim ... logic_reset` | met |
 | logic's own bench (not a row) | 3500 passed, 0 failed | - | `bash tests/cases/logic/run.sh` | - |
 
+![Residue of one conversion at tt](doc/residue_tt.png)
+
+doc/residue_tt.png: the residue V(OUTP) - V(OUTN) of the +0.3 V conversion (code 819) at tt, schematic, from
+conv_dc in the fresh-clone `make test` run; made by `python3 tools/plot_conv.py RAW 6 doc/residue_tt.png TITLE`
+(needs matplotlib). The dashed lines are the comparator thresholds, the grey lines the step boundaries.
+
 CI time of one whole run (`.ci/run` in a fresh clone, 8 cores): not yet recorded in full. The first whole run had not finished after 45 minutes: its converter benches run in parallel at four corners, about 15 ngspice processes on 8 cores, and one whole-converter bench takes 25 to 45 minutes of one core. This is over the 30-minute aim (DR8).
 
 ## Set-up and use
