@@ -48,7 +48,7 @@ yet. `signoff sim` runs one bench; the CI run (`make test`) runs them all at eve
 | loop crossover (plan: >= 45 MHz) | 77.97 / 52.21 / 46.16 / 111.3 MHz | tt / ss_hot / ss_cold / ff_cold | `signoff sim ... amp_ac --corner C` | - |
 | startup (<= 10 us) | 24.1 us at tt, ss_hot and ss_cold: the output CM settles 7.6 mV (tt) above VCM, outside the 5 mV window | tt, ss_hot, ss_cold | startup bench in the fresh-clone `make test` run | missed, pending |
 | cmp_offset: sigma over 30 samples (<= 15 mV) | 8.08 mV | tt | `signoff sim ... cmp_offset --corner tt --samples 30` | met |
-| power (<= 1.8 mW) | see the CI run | tt | power command bench | - |
+| power (<= 1.8 mW) | converter 0.598 mW (VDDA 0.556, VDDD 0.042) over two conversion frames; the synthesised logic on kit transistors drew 0.102 mW in its own run (`bash tests/cases/logic/run.sh --spice`), so about 0.70 mW in all | tt | power command bench (converter part) in the fresh-clone `make test` run; its logic part had not finished at the time of writing | expected met |
 | sndr, sndr_fast, model_agree | no figure: the model is not written yet | - | - | pending |
 | logic_reset: unknown outputs (0) | 0 of 1257 checks | - | `signoff sim ... logic_reset` | met |
 | logic's own bench (not a row) | 3500 passed, 0 failed | - | `bash tests/cases/logic/run.sh` | - |
