@@ -1,4 +1,5 @@
 * amp_ac: gs_ota with gs_bias in the step-1 amplification state; differential and common-mode loops broken
+.include spice/gs_ota.spice
 .param vodt=0
 * Bench sources: supplies 1 ohm; REFP/REFN 50 ohm; VCM 1 kohm; clock levels 50 ohm.
 Vdd vdds 0 {vdd}

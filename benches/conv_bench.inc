@@ -6,9 +6,10 @@
 * Sources and impedances as the architecture's bench conventions (Ports of the converter).
 .include spice/guistep.spice
 .include spice/gs_core.spice
+.include spice/gs_ota.spice
 .include benches/gs_logic_bridges.inc
 * supplies through 1 ohm, ramped from 0 V in 50 ns: the run starts from power-up (tran ... uic) rather
-* than from an operating point, and the bias and CMFB start during the 2 us of reset that follow
+* than from an operating point, and the bias and CMFB start during the 0.75 us that precede the first sampling edge
 VDDA vdda_s 0 pwl(0 0 50n {vdd})
 RDDA vdda_s vdda 1
 VDDD vddd_s 0 pwl(0 0 50n {vddd})
@@ -31,8 +32,8 @@ VCS clks_s 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 249.8n 500n)
 RCS clks_s clks 50
 VCF clkf_s 0 pulse(0 {vddd} {tf_per - tf_lead} 0.2n 0.2n {tf_per/2 - 0.2n} {tf_per})
 RCF clkf_s clkf 50
-* reset low until 2.05 us; the first conversion samples at the CLKS edge of 2.25 us
-VRS rst_s 0 pwl(0 0 2.05u 0 2.0502u {vddd})
+* reset low until 0.45 us; the first conversion samples at the CLKS edge of 0.75 us
+VRS rst_s 0 pwl(0 0 0.45u 0 0.4502u {vddd})
 RRS rst_s rst_n 50
 * the IP
 XDUT vdda vddd 0 vinp vinn refp refn vcm clks clkf rst_n

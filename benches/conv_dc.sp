@@ -2,7 +2,7 @@
 *
 * Levels (differential, V): two near +-90% of full scale, +-(VREF/4 + 3 mV) beside the comparator
 * thresholds, -0.1 mV (ideal code 511), +0.3 V (ideal 819), and two more inside the range.
-* Conversion n samples at the CLKS edge 2.25 us + n 0.5 us; its level is applied 20 ns after the previous
+* Conversion n samples at the CLKS edge 0.75 us + n 0.5 us; its level is applied 20 ns after the previous
 * sampling edge. tools/gsmeas.py reads the codes from DOUT during each DONE pulse.
 .include benches/conv_bench.inc
 * KLU: the sparse solver that keeps a whole-converter transient within minutes
@@ -14,13 +14,15 @@ acosim [d_cmpl d_cmph d_rst_n d_clks d_clkf] [d_n_fin d_n_arst d_n_sin d_n_ampb 
 .csparam l0={l0} l1={l1} l2={l2} l3={l3} l4={l4} l5={l5} l6={l6} l7={l7}
 * CLKF leads the CLKS edges by 1 ns (the order that DR5 guards against)
 .param tf_lead=1n tf_per=15.625n
-VVD vd 0 pwl(0 {l0} 2.27u {l0} 2.271u {l1} 2.77u {l1} 2.771u {l2} 3.27u {l2} 3.271u {l3}
-+ 3.77u {l3} 3.771u {l4} 4.27u {l4} 4.271u {l5} 4.77u {l5} 4.771u {l6} 5.27u {l6} 5.271u {l7})
+VVD vd 0 pwl(0 {l0} 0.77u {l0} 0.771u {l1} 1.27u {l1} 1.271u {l2} 1.77u {l2} 1.771u {l3}
++ 2.27u {l3} 2.271u {l4} 2.77u {l4} 2.771u {l5} 3.27u {l5} 3.271u {l6} 3.77u {l6} 3.771u {l7})
 .control
 set num_threads=1
 set filetype=binary
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
-tran 0.5n 6.22u uic
+option reltol=1e-3
+set xtrtol=7
+tran 0.5n 4.72u uic
 write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
 echo "$&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7" > levels.txt
 .endc

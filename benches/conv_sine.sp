@@ -17,7 +17,9 @@ VVD vd 0 sin(0 0.49 953.125k 0 0 {0.7*180/3.14159265358979})
 set num_threads=1
 set filetype=binary
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(rst_n) v(xdut.xcore.tcma) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn) v(vinp) v(vinn)
-tran 0.5n 6.22u uic
+option reltol=1e-3
+set xtrtol=7
+tran 0.5n 4.72u uic
 write conv_sine.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(rst_n) v(xdut.xcore.tcma) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn) v(vinp) v(vinn)
 echo "$&sin_amp $&sin_freq $&sin_phase" > sine.txt
 .endc

@@ -1,4 +1,5 @@
 * startup: gs_bias and gs_ota (with its CMFB) from 0 V supply, 1 us and 100 us ramps, CMFB capacitors from 0 V and from VDD, converter reset loads
+.include spice/gs_ota.spice
 .param tr=1u icsel=0
 * Supplies (1 ohm) ramp from 0 V at t = 0 over tr; the logic supply follows the same ramp.
 Vdd vdds 0 PWL(0 0 {tr} {vdd})

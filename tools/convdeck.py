@@ -20,6 +20,8 @@ VVD vd 0 {vd}
 set num_threads=1
 set filetype=binary
 save {saves}
+option reltol=1e-3
+set xtrtol=7
 tran {step} {stop} uic
 write {raw} {saves}
 .endc

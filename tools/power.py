@@ -15,7 +15,7 @@ from gsmeas import MeasureError  # noqa: E402
 
 FRAME = 500e-9
 LEVELS = (0.3, -0.1)          # the two conversions' differential inputs, V
-START = 2.25e-6               # first sampling edge after reset (benches/conv_bench.inc)
+START = 0.75e-6               # first sampling edge after reset (benches/conv_bench.inc)
 STOP = START + 2 * FRAME
 
 LOGIC = """* power: the synthesised gs_logic alone on kit-cell transistors, same clocks, reset and decisions
@@ -30,7 +30,7 @@ VCS clks_s 0 pulse(0 {{vddd}} 0.25u 0.2n 0.2n 249.8n 500n)
 RCS clks_s clks 50
 VCF clkf_s 0 pulse(0 {{vddd}} {{tf_per - tf_lead}} 0.2n 0.2n {{tf_per/2 - 0.2n}} {{tf_per}})
 RCF clkf_s clkf 50
-VRS rst_s 0 pwl(0 0 2.05u 0 2.0502u {{vddd}})
+VRS rst_s 0 pwl(0 0 0.45u 0 0.4502u {{vddd}})
 RRS rst_s rst_n 50
 * the comparator decisions of the converter run, as recorded there
 VH cmph 0 pwl({cmph})
@@ -43,7 +43,7 @@ XL clkf clks rst_n cmph cmpl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dou
 set num_threads=1
 set filetype=binary
 save v(vddd_s) i(vddd)
-tran 0.1n {stop} uic
+tran 0.1n {stop} 0 1n uic
 write {folder}/logic.raw v(vddd_s) i(vddd)
 .endc
 .end
@@ -74,7 +74,7 @@ def main():
         raise MeasureError("build/logic/gs_logic_syn.spice is not built (make logic)")
     stop = f"{STOP + 20e-9:.4e}"
     saves = ["v(vdda_s)", "i(vdda)", "v(vddd_s)", "i(vddd)", "v(cmph)", "v(cmpl)"]
-    vd = f"pwl(0 {LEVELS[0]} 2.27u {LEVELS[0]} 2.271u {LEVELS[1]})"
+    vd = f"pwl(0 {LEVELS[0]} 0.77u {LEVELS[0]} 0.771u {LEVELS[1]})"
     convdeck.run(convdeck.converter_deck("power: the converter with co-simulated logic, two conversions",
                                          header, netlist, vd, saves, os.path.join(folder, "converter.raw"), stop), "converter", folder)
     conv = gsmeas.read_raw(os.path.join(folder, "converter.raw"))[0]

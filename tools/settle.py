@@ -1,7 +1,7 @@
 """settle bench (a command of the sign-off configuration): first-step residue of the first conversion
 after reset, at +0.49 V and at -0.49 V differential input.
 
-Each input runs twice with the same sampling edge (the first CLKS edge after reset, 2.25 us): once with
+Each input runs twice with the same sampling edge (the first CLKS edge after reset, 0.75 us): once with
 the 64 MHz step clock, once with the step clock slowed to 16 MHz so that step 1 lasts 250 ns and settles
 fully. The error is the first run's residue V(OUTP) - V(OUTN) at the step start + 55 ns against the
 second run's at the step start + 240 ns. CLKF lags the CLKS edges by 1 ns. The four runs are separate
@@ -34,7 +34,7 @@ def main():
         for speed, per in (("fast", "15.625n"), ("slow", "62.5n")):
             name = f"settle_{sign}_{speed}"
             deck = convdeck.converter_deck(f"settle: {vd:+} V, step clock period {per}", header, netlist, vd,
-                                           SAVES, os.path.join(folder, name + ".raw"), "2.55u", tf_lead="-1n", tf_per=per)
+                                           SAVES, os.path.join(folder, name + ".raw"), "1.05u", tf_lead="-1n", tf_per=per)
             runs[name] = convdeck.start(deck, name, folder)
     for name, process in runs.items():
         convdeck.finish(process, name, folder)
