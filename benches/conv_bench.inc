@@ -1,8 +1,8 @@
 * The converter's bench surroundings, shared by the converter benches: supplies, references, clocks,
 * reset, the input generator (differential level from node vd), the IP with its co-simulated logic,
-* and its output loads. The including deck sets tf_lead (how far CLKF's edges lead the CLKS edges, s)
-* and tf_per (the CLKF period, 15.625 ns for 64 MHz), drives node vd, and holds the co-simulated logic's
-* d_cosim instance (its path names the project root, which only a deck's own text can).
+* and its output loads. The including deck drives node vd and the clock nodes clks_s and clkf_s, and
+* holds the co-simulated logic's d_cosim instance (its path names the project root, which only a deck's
+* own text can).
 * Sources and impedances as the architecture's bench conventions (Ports of the converter).
 .include spice/guistep.spice
 .include spice/gs_core.spice
@@ -26,11 +26,8 @@ EVP vinp_s 0 vol='0.6 + 0.5*v(vd)'
 EVN vinn_s 0 vol='0.6 - 0.5*v(vd)'
 RVP vinp_s vinp 500
 RVN vinn_s vinn 500
-* clocks through 50 ohm with 200 ps edges: CLKS 2 MHz rising at 0.25 us + n 0.5 us; CLKF phase-locked,
-* a rising edge tf_lead before each CLKS rising edge
-VCS clks_s 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 249.8n 500n)
+* clocks through 50 ohm; the including deck drives clks_s and clkf_s (200 ps edges)
 RCS clks_s clks 50
-VCF clkf_s 0 pulse(0 {vddd} {tf_per - tf_lead} 0.2n 0.2n {tf_per/2 - 0.2n} {tf_per})
 RCF clkf_s clkf 50
 * reset low until 0.45 us; the first conversion samples at the CLKS edge of 0.75 us
 VRS rst_s 0 pwl(0 0 0.45u 0 0.4502u {vddd})

@@ -14,16 +14,19 @@ acosim [d_cmpl d_cmph d_rst_n d_clks d_clkf] [d_n_fin d_n_arst d_n_sin d_n_ampb 
 .csparam l0={l0} l1={l1} l2={l2} l3={l3} l4={l4} l5={l5} l6={l6} l7={l7}
 * CLKF leads the CLKS edges by 1 ns (the order that DR5 guards against)
 .param tf_lead=1n tf_per=15.625n
+* CLKS 2 MHz rising at 0.25 us + n 0.5 us; CLKF phase-locked, a rising edge tf_lead before each CLKS edge
+VCS clks_s 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 249.8n 500n)
+VCF clkf_s 0 pulse(0 {vddd} {tf_per - tf_lead} 0.2n 0.2n {tf_per/2 - 0.2n} {tf_per})
 VVD vd 0 pwl(0 {l0} 0.77u {l0} 0.771u {l1} 1.27u {l1} 1.271u {l2} 1.77u {l2} 1.771u {l3}
 + 2.27u {l3} 2.271u {l4} 2.77u {l4} 2.771u {l5} 3.27u {l5} 3.271u {l6} 3.77u {l6} 3.771u {l7})
 .control
 set num_threads=1
 set filetype=binary
-save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
+save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(clkf) v(rst_n) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
 option reltol=1e-3
 set xtrtol=7
 tran 0.5n 4.72u uic
-write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
+write conv_dc.raw v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(clks) v(clkf) v(rst_n) v(cmph) v(cmpl) v(xdut.xcore.outp) v(xdut.xcore.outn)
 echo "$&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7" > levels.txt
 .endc
 .end

@@ -207,6 +207,83 @@ def settle_error(fast, slow, step_start, after=55e-9, settled_at=None):
     return abs(at(t1, v1, step_start + after) - at(t2, v2, settled_at)) * 1e3
 
 
+# ----------------------------------------------------------------------------- frame timing and output levels
+
+# CLKF cycles after c0 at whose rising edge steps 1 to 9 end (step 9 ends where the final cycle c27 starts)
+STEP_ENDS = (4, 8, 12, 16, 19, 22, 24, 26, 27)
+CLKF_PERIOD = 15.625e-9
+
+
+def conversion_starts(plot, vddd):
+    """Sampling edges (CLKS rising) after RST_N rises: one a conversion, in order."""
+    t = vector(plot, "time")
+    release = crossings(t, vector(plot, "v(rst_n)"), vddd / 2, "rise")
+    if len(release) == 0:
+        raise MeasureError("RST_N never rose")
+    edges = crossings(t, vector(plot, "v(clks)"), vddd / 2, "rise")
+    edges = edges[edges > release[0]]
+    if len(edges) == 0:
+        raise MeasureError("no CLKS edge after reset")
+    return [float(x) for x in edges]
+
+
+def cycle_edges(c0, clkf_rises, count=27):
+    """The CLKF rising edges that start cycles 1..count after the sampling edge c0. CLKF's own edge of
+    cycle 0 lies within a few ns of c0 (either side), so cycle 1 is the first rise after c0 + half a period."""
+    later = np.asarray(clkf_rises)
+    later = later[later > c0 + CLKF_PERIOD / 2]
+    if len(later) < count:
+        raise MeasureError(f"only {len(later)} CLKF edges after the sampling edge at {c0:.4g} s, {count} needed")
+    return [float(x) for x in later[:count]]
+
+
+def step_end_times(c0, clkf_rises, before=0.5e-9):
+    """Read times of the nine step residues: `before` ahead of each step-ending boundary."""
+    edges = cycle_edges(c0, clkf_rises)
+    return [edges[k - 1] - before for k in STEP_ENDS]
+
+
+def output_levels(t, outp, outn, c0, ends, vcm=0.6, reset_read=2e-9):
+    """Output figures of one conversion: common mode minus vcm at each step end (V), the lowest and highest
+    single-ended output from c0 to the end of step 9, and the differential output in reset just before c0."""
+    t, outp, outn = map(np.asarray, (t, outp, outn))
+    if not ends or c0 - reset_read < t[0] or ends[-1] > t[-1] or list(ends) != sorted(ends) or ends[0] <= c0:
+        raise MeasureError("the conversion's step ends are not inside the run, in order, after its sampling edge")
+    cm = [at(t, (outp + outn) / 2, e) - vcm for e in ends]
+    window = (t >= c0) & (t <= ends[-1])
+    low = float(min(outp[window].min(), outn[window].min()))
+    high = float(max(outp[window].max(), outn[window].max()))
+    reset = at(t, outp - outn, c0 - reset_read)
+    return {"cm": cm, "low": low, "high": high, "reset": reset}
+
+
+def report_output_levels(plot, vddd, vcm=0.6):
+    """Prints the output common mode at each step end of every conversion, and the worst of each output
+    figure over the run: out_cm_mv (|CM - VCM| at step ends), out_low_v, out_high_v, reset_mv."""
+    t = vector(plot, "time")
+    outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
+    rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
+    found = []
+    for c0 in conversion_starts(plot, vddd):
+        try:
+            ends = step_end_times(c0, rises)
+        except MeasureError:
+            continue  # the run ends inside this frame
+        if ends[-1] > t[-1]:
+            continue
+        one = output_levels(t, outp, outn, c0, ends, vcm)
+        print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
+              + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
+              + f"; outputs {one['low']:.3f} to {one['high']:.3f} V; differential in reset {one['reset'] * 1e3:+.2f} mV")
+        found.append(one)
+    if not found:
+        raise MeasureError("no whole conversion in the run to read the output levels from")
+    print(f"out_cm_mv = {max(abs(x) for one in found for x in one['cm']) * 1e3:.2f}")
+    print(f"out_low_v = {min(one['low'] for one in found):.4f}")
+    print(f"out_high_v = {max(one['high'] for one in found):.4f}")
+    print(f"reset_mv = {max(abs(one['reset']) for one in found) * 1e3:.2f}")
+
+
 # ----------------------------------------------------------------------------- power
 
 def average_power(t, v, i, start, stop):
@@ -252,6 +329,7 @@ def main_dc(folder, vddd):
     for (t, code), vd, e in zip(codes, levels, errors):
         print(f"* level {vd:+.4f} V: code {code}, ideal {ideal_code(vd)}, error {e:+d}")
     print(f"max_err_lsb = {max_abs(errors)}")
+    report_output_levels(plot, vddd)
 
 
 def main_sine(folder, vddd):
@@ -279,19 +357,12 @@ def main_sine(folder, vddd):
     print(f"max_err_lsb = {worst}")
     print(f"aperture_ns = {max(apertures) * 1e9:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
+    report_output_levels(plot, vddd)
 
 
 def first_edge_after_reset(plot, vddd):
     """The first CLKS rising edge after RST_N rises: the first conversion's sampling instant."""
-    t = vector(plot, "time")
-    release = crossings(t, vector(plot, "v(rst_n)"), vddd / 2, "rise")
-    if len(release) == 0:
-        raise MeasureError("RST_N never rose")
-    edges = crossings(t, vector(plot, "v(clks)"), vddd / 2, "rise")
-    edges = edges[edges > release[0]]
-    if len(edges) == 0:
-        raise MeasureError("no CLKS edge after reset")
-    return float(edges[0])
+    return conversion_starts(plot, vddd)[0]
 
 
 def main(argv):

@@ -1,10 +1,4 @@
-"""power bench (a command of the sign-off configuration): two conversions of the converter with its
-co-simulated logic, and the synthesised gs_logic alone on the kit's standard-cell transistors driven by
-the same clocks, reset and comparator decisions; every supply of both, averaged over the two conversion
-frames and summed. Prints total_mw, vdda_mw and vddd_mw (the logic's supply is VDDD).
-
-Runs in $SIGNOFF_DIR; includes $SIGNOFF_HEADER (models, corner, parameters) and $SIGNOFF_NETLIST (the
-library's cells). Exits non-zero when a simulation fails or a figure can't be measured."""
+"""power bench: the converter with co-simulated logic, and the synthesised gs_logic on kit-cell transistors."""
 import os
 import sys
 
@@ -15,29 +9,30 @@ from gsmeas import MeasureError  # noqa: E402
 
 FRAME = 500e-9
 LEVELS = (0.3, -0.1)          # the two conversions' differential inputs, V
-START = 0.75e-6               # first sampling edge after reset (benches/conv_bench.inc)
+START = convdeck.FIRST_C0
 STOP = START + 2 * FRAME
+# The logic alone starts closer to its first sampling edge: its own reset needs a few cycles only.
+LOGIC_C0 = 0.125e-6
+SHIFT = START - LOGIC_C0       # a whole number of CLKF periods, so both runs see the same clock phase
 
-LOGIC = """* power: the synthesised gs_logic alone on kit-cell transistors, same clocks, reset and decisions
+LOGIC = """* power: the synthesised gs_logic alone on kit-cell transistors
 .include {header}
 .include {netlist}
 .include {root}/build/logic/gs_logic_syn.spice
 .option klu
-.param tf_lead=0 tf_per=15.625n
-VDDD vddd_s 0 pwl(0 0 50n {{vddd}})
+VDDD vddd_s 0 pwl(0 0 20n {{vddd}})
 RDDD vddd_s vddd 1
-VCS clks_s 0 pulse(0 {{vddd}} 0.25u 0.2n 0.2n 249.8n 500n)
+VCS clks_s 0 pulse(0 {{vddd}} {c0} 0.2n 0.2n 249.8n 500n)
 RCS clks_s clks 50
-VCF clkf_s 0 pulse(0 {{vddd}} {{tf_per - tf_lead}} 0.2n 0.2n {{tf_per/2 - 0.2n}} {{tf_per}})
+VCF clkf_s 0 pulse(0 {{vddd}} 15.625n 0.2n 0.2n 7.6125n 15.625n)
 RCF clkf_s clkf 50
-VRS rst_s 0 pwl(0 0 0.45u 0 0.4502u {{vddd}})
+VRS rst_s 0 pwl(0 0 50n 0 50.2n {{vddd}})
 RRS rst_s rst_n 50
-* the comparator decisions of the converter run, as recorded there
-VH cmph 0 pwl({cmph})
-VL cmpl 0 pwl({cmpl})
+VH cmph 0 {cmph}
+VL cmpl 0 {cmpl}
 XL clkf clks rst_n cmph cmpl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done
 + enf ens n_ampa n_ampb n_sin n_arst n_fin vddd 0 gs_logic_syn
-* loads: DOUT and DONE 10 fF each (the converter's pins); the phase generator's inputs about 5 fF each
+* DOUT and DONE 10 fF each as at the converter's pins; the phase generator's inputs about 5 fF each
 {loads}
 .control
 set num_threads=1
@@ -50,21 +45,28 @@ write {folder}/logic.raw v(vddd_s) i(vddd)
 """
 
 
-def pwl_of(t, v, vddd):
-    """A logic waveform as PWL points with 100 ps edges, from its threshold crossings."""
-    level = 0.0 if v[0] < vddd / 2 else vddd
-    points = [(0.0, level)]
+def pwl_of(t, v, vddd, shift=0.0):
+    """A logic waveform as PWL points with 100 ps edges at its threshold crossings, moved `shift` earlier;
+    crossings that fall before zero set the starting level."""
     up = gsmeas.crossings(t, v, vddd / 2, "rise")
     down = gsmeas.crossings(t, v, vddd / 2, "fall")
+    level = 0.0 if v[0] < vddd / 2 else vddd
+    points = []
     for when, new in sorted([(x, vddd) for x in up] + [(x, 0.0) for x in down]):
-        points += [(when - 50e-12, points[-1][1]), (when + 50e-12, new)]
-    return " ".join(f"{a:.6e} {b:.4g}" for a, b in points)
+        when -= shift
+        if when - 50e-12 <= 0:
+            level = new
+            continue
+        points += [(when - 50e-12, level), (when + 50e-12, new)]
+        level = new
+    points.insert(0, (0.0, points[0][1] if points else level))
+    return "pwl(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
 
 
-def supply_mw(plot, source, node):
+def supply_mw(plot, source, node, start, stop):
     t = gsmeas.vector(plot, "time")
     current = -gsmeas.vector(plot, f"i({source})")   # into the circuit from the source
-    return gsmeas.average_power(t, gsmeas.vector(plot, f"v({node})"), current, START, STOP)
+    return gsmeas.average_power(t, gsmeas.vector(plot, f"v({node})"), current, start, stop)
 
 
 def main():
@@ -72,22 +74,25 @@ def main():
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
     if not os.path.exists(os.path.join(os.getcwd(), "build/logic/gs_logic_syn.spice")):
         raise MeasureError("build/logic/gs_logic_syn.spice is not built (make logic)")
-    stop = f"{STOP + 20e-9:.4e}"
+
+    # the converter, then the logic alone with the converter's own decisions
     saves = ["v(vdda_s)", "i(vdda)", "v(vddd_s)", "i(vddd)", "v(cmph)", "v(cmpl)"]
-    vd = f"pwl(0 {LEVELS[0]} 0.77u {LEVELS[0]} 0.771u {LEVELS[1]})"
+    vd = f"pwl(0 {LEVELS[0]} {START + 20e-9:.6e} {LEVELS[0]} {START + 21e-9:.6e} {LEVELS[1]})"
     convdeck.run(convdeck.converter_deck("power: the converter with co-simulated logic, two conversions",
-                                         header, netlist, vd, saves, os.path.join(folder, "converter.raw"), stop), "converter", folder)
+                                         header, netlist, vd, saves, os.path.join(folder, "converter.raw"),
+                                         f"{STOP + 20e-9:.4e}"), "converter", folder)
     conv = gsmeas.read_raw(os.path.join(folder, "converter.raw"))[0]
     t = gsmeas.vector(conv, "time")
     loads = [f"CD{b} dout{b} 0 10f" for b in range(10)] + ["CDN done 0 10f"]
     loads += [f"CN{n} {n} 0 5f" for n in ("enf", "ens", "n_ampa", "n_ampb", "n_sin", "n_arst", "n_fin")]
-    convdeck.run(LOGIC.format(header=header, netlist=netlist, root=os.getcwd(), stop=stop, folder=folder, loads="\n".join(loads),
-                              cmph=pwl_of(t, gsmeas.vector(conv, "v(cmph)"), vddd),
-                              cmpl=pwl_of(t, gsmeas.vector(conv, "v(cmpl)"), vddd)), "logic", folder)
-    logic = gsmeas.read_raw(os.path.join(folder, "logic.raw"))[0]
-    vdda = supply_mw(conv, "vdda", "vdda_s")
-    vddd_conv = supply_mw(conv, "vddd", "vddd_s")
-    vddd_logic = supply_mw(logic, "vddd", "vddd_s")
+    convdeck.run(LOGIC.format(header=header, netlist=netlist, root=os.getcwd(), c0=f"{LOGIC_C0:.6e}",
+                              stop=f"{STOP - SHIFT + 20e-9:.4e}", folder=folder, loads="\n".join(loads),
+                              cmph=pwl_of(t, gsmeas.vector(conv, "v(cmph)"), vddd, SHIFT),
+                              cmpl=pwl_of(t, gsmeas.vector(conv, "v(cmpl)"), vddd, SHIFT)), "logic", folder)
+    alone = gsmeas.read_raw(os.path.join(folder, "logic.raw"))[0]
+    vdda = supply_mw(conv, "vdda", "vdda_s", START, STOP)
+    vddd_conv = supply_mw(conv, "vddd", "vddd_s", START, STOP)
+    vddd_logic = supply_mw(alone, "vddd", "vddd_s", START - SHIFT, STOP - SHIFT)
     print(f"* converter VDDA {vdda:.4f} mW, converter VDDD {vddd_conv:.4f} mW, logic {vddd_logic:.4f} mW")
     print(f"vdda_mw = {vdda:.4f}")
     print(f"vddd_mw = {vddd_conv + vddd_logic:.4f}")

@@ -164,14 +164,54 @@ def test_first_edge_after_reset_skips_edges_in_reset():
         gsmeas.first_edge_after_reset(plot, 1.2)
 
 
-def test_power_pwl_of_follows_edges():
-    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
-    import power
-    t = np.linspace(0, 10e-9, 1001)
-    v = np.where((t > 2e-9) & (t < 6e-9), 1.2, 0.0)
-    pts = [float(x) for x in power.pwl_of(t, v, 1.2).split()]
-    times, levels = pts[0::2], pts[1::2]
-    assert levels[0] == 0 and levels[-1] == 0 and max(levels) == 1.2
-    rise = times[levels.index(1.2)]
-    assert abs(rise - 2.05e-9) < 0.1e-9
-    assert times == sorted(times)
+
+def frame_clocks(c0, lead, stretch=None):
+    """CLKF rising edges around one frame at 64 MHz, CLKF leading c0 by `lead`, cycle k stretched by stretch[k]."""
+    stretch = stretch or {}
+    rises, offset = [c0 - lead - 15.625e-9], 0.0
+    for k in range(33):
+        rises.append(c0 - lead + k * 15.625e-9 + offset)
+        offset += stretch.get(k, 0.0)
+    return sorted(rises)
+
+
+@pytest.mark.parametrize("lead", [1e-9, -1e-9])
+def test_step_end_times_both_skews(lead):
+    c0 = 1e-6
+    ends = gsmeas.step_end_times(c0, frame_clocks(c0, lead), before=0.5e-9)
+    cycles = np.array([4, 8, 12, 16, 19, 22, 24, 26, 27])
+    assert np.allclose(ends, c0 - lead + cycles * 15.625e-9 - 0.5e-9, atol=1e-15)
+    # a stretched cycle c3 moves every later step end by the stretch, and none before it
+    late = gsmeas.step_end_times(c0, frame_clocks(c0, lead, {3: 190e-9}))
+    assert late[0] - ends[0] == pytest.approx(190e-9) and late[-1] - ends[-1] == pytest.approx(190e-9)
+    with pytest.raises(MeasureError):
+        gsmeas.step_end_times(c0, frame_clocks(c0, lead)[:20])
+
+
+def test_output_levels_known_answer():
+    t = np.linspace(0, 1e-6, 10001)
+    c0 = 0.4e-6
+    ends = [0.45e-6, 0.5e-6, 0.7e-6]
+    cm = np.where(t < 0.6e-6, 0.61, 0.57)
+    diff = np.where(t < c0, 0.004, 0.3 * np.sin(2 * np.pi * 5e6 * (t - c0)))
+    outp, outn = cm + diff / 2, cm - diff / 2
+    got = gsmeas.output_levels(t, outp, outn, c0, ends)
+    assert got["cm"] == pytest.approx([0.01, 0.01, -0.03], abs=1e-9)
+    assert got["low"] == pytest.approx(0.57 - 0.15, abs=1e-3) and got["high"] == pytest.approx(0.61 + 0.15, abs=1e-3)
+    assert got["reset"] == pytest.approx(0.004, abs=1e-9)
+    # the outputs swapped: the same levels, the reset differential with its sign turned
+    swapped = gsmeas.output_levels(t, outn, outp, c0, ends)
+    assert swapped["reset"] == pytest.approx(-0.004, abs=1e-9) and swapped["low"] == pytest.approx(got["low"])
+    with pytest.raises(MeasureError):
+        gsmeas.output_levels(t, outp, outn, c0, [0.7e-6, 0.5e-6])
+    with pytest.raises(MeasureError):
+        gsmeas.output_levels(t, outp, outn, c0, [1.2e-6])
+
+
+def test_conversion_starts_in_order_after_reset():
+    t = np.linspace(0, 2e-6, 20001)
+    clks = np.where(((t - 0.25e-6) % 0.5e-6) < 0.25e-6, 1.2, 0.0)
+    clks[t < 0.25e-6] = 0.0
+    rst = np.where(t > 0.45e-6, 1.2, 0.0)
+    starts = gsmeas.conversion_starts({"time": t, "v(clks)": clks, "v(rst_n)": rst}, 1.2)
+    assert starts == pytest.approx([0.75e-6, 1.25e-6, 1.75e-6], abs=2e-10)

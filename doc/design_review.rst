@@ -1,0 +1,181 @@
+Guistep design review
+=====================
+
+The plan was reviewed before any circuit was drawn (findings DR1 to DR11), the first cut was reviewed
+on its simulations (R1 to R8), a second reading of the plan added SR1 and SR2, and the plan's changes
+for them were read once more (CR1 to CR4). Each finding has a failing case, a severity, the fix or the
+reason for none, and the row, bench or test that covers it. Severity is high where a specification row
+fails or the converter gives wrong codes, medium where a margin or a cost is lost, low where only a
+measurement or a document was wrong. Figures quoted here come from the schematic and name their run in
+the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 30 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - Each step adds about 2 Vos to the residue, so the converter's offset is about 2.3 Vos; corner runs
+       have no mismatch and never see it.
+     - high
+     - Budget the converter's offset rather than the pair's; the polarity reversal of SR1 carries it.
+     - project row conv_offset (10 fixed-seed samples at tt)
+     - STATUS_DR1
+   * - DR2
+     - A near-Nyquist sine slews 3 mV/ns; a tracking delay of about 1 ns scored as 3 LSB of error.
+     - medium
+     - The ideal code is taken at the measured top-plate opening less one tracking delay fitted over the
+       eight conversions.
+     - conv_sine prints delay_ns and aperture_ns; tests/cases/test_gsmeas.py recovers known delays
+     - shown
+   * - DR3
+     - A 1.5-bit final decision shifts every code edge by 0.25 LSB: -0.1 mV gives 512, not 511.
+     - high
+     - D10 = sign(V10): the upper comparator's thresholds go to VCM in step 9.
+     - conv_dc level at -0.1 mV; the logic's own bench checks code edges
+     - shown
+   * - DR4
+     - The specification writes V(k+1) = 2V(k) + D(k)VREF and the plan -Dk; mixing the two diverges after
+       the first nonzero decision.
+     - high
+     - The plan's Dk is -D(k) of the specification, used throughout.
+     - conv_dc level at +0.3 V (819); the logic's own bench
+     - shown
+   * - DR5
+     - Coincident CLKS and CLKF edges make c0 a race.
+     - high
+     - gs_logic samples CLKS on the falling CLKF edge; gs_phase takes the c0 edges from CLKS itself.
+     - CLKF leads CLKS by 1 ns in conv_dc and lags by 1 ns in settle; the logic's bench runs both skews
+     - shown
+   * - DR6
+     - The start-up threshold at 90% of the design current is never crossed at ss_cold, and a slow ramp
+       gives a negative time.
+     - medium
+     - Threshold at 90% of the run's own settled current, 0 if already there, no figure below 25% of design.
+     - startup bench, both ramps, every corner
+     - STATUS_DR6
+   * - DR7
+     - An SC CMFB that starts from unknown charge drives an output past its swing for several conversions.
+     - high
+     - The CMFB capacitors are precharged at the start of reset (reworked for CR3).
+     - startup bench (capacitors from 0 V and from VDD)
+     - STATUS_DR7
+   * - DR8
+     - About 116 transistor conversions at 3 CPU-minutes put CI far over its 30-minute aim.
+     - medium
+     - See R6 and CR4.
+     - CI time of a whole run, in the README
+     - STATUS_DR8
+   * - DR9
+     - Input switch resistance spread over the signal range gives tracking distortion that an SNDR model
+       without it cannot see (HD3 about -59 dBc).
+     - high
+     - Input gates sized for resistance spread times capacitance; the model gets a level-dependent
+       tracking delay from a block simulation.
+     - the model bench's tracking-network simulation and the datasheet's HD3
+     - not built: the model is pending
+   * - DR10
+     - Step-1 settling was budgeted with the crossover as decay rate, 1.1 pF and 1.5 ns of decision path.
+     - high
+     - Budget with 0.71 wc at 55 deg, 1.7 pF per side and 2.5 ns of decision path; crossover >= 45 MHz.
+     - settle at +-0.49 V, every corner
+     - STATUS_DR10
+   * - DR11
+     - The residue's full-scale fixed point holds the output at the swing edge, where gain collapses.
+     - high
+     - Linear swing 0.3 to 0.9 V per side with the gain held over it.
+     - amp_ac prints gain_db at 0 and +-0.5 V differential output, all judged
+     - shown
+   * - SR1
+     - The plan's offset budget (sigma 2 LSB) lets about one converter in three miss 2 LSB untrimmed.
+     - high
+     - The residue's polarity is reversed once, at step 1's transfer to set B (CR1).
+     - conv_offset, judged as mean +- 3 sigma within 2 LSB
+     - STATUS_SR1
+   * - SR2
+     - Set B holds the previous conversion's charge at step 1: after -0.4999 V, a +0.49 V conversion starts
+       about 0.8 V away from its residue.
+     - high
+     - Set B is cleared to zero differential charge in the sampling phase.
+     - settle converts +0.49 V after -0.4999 V and -0.49 V after +0.4999 V
+     - STATUS_SR2
+   * - R1
+     - Output CM 0.51 to 0.63 V in a conversion at tt and 0.79 V in reset; one side at 0.13 V at ss_cold.
+     - high
+     - STATUS_R1_FIX
+     - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
+     - STATUS_R1
+   * - R2
+     - In reset the outputs stay 26 to 111 mV apart at tt and 274 mV at ss_cold.
+     - medium
+     - STATUS_R2_FIX
+     - converter benches print reset_mv; project row on it
+     - STATUS_R2
+   * - R3
+     - At ss_cold the +0.2002 V level converts 39 LSB low.
+     - high
+     - STATUS_R3_FIX
+     - dc_levels at ss_cold
+     - STATUS_R3
+   * - R4
+     - Startup misses by the output CM alone (8 to 28 mV from VCM).
+     - medium
+     - Closes with R1.
+     - startup
+     - STATUS_R4
+   * - R5
+     - The bootstrapped switch puts 1.42 to 1.58 V across 1.2 V devices, and the specification asks for
+       CMOS transmission gates.
+     - medium
+     - The cell and its bench are gone; the dead zone is met with transmission gates.
+     - spice/ holds transmission gates only
+     - fixed
+   * - R6
+     - The first cut's CI took 140 minutes and 635 CPU-minutes.
+     - high
+     - STATUS_R6_FIX
+     - CI time and CPU time of a whole fresh-clone run, in the README
+     - STATUS_R6
+   * - R7
+     - The review table was not where the specification names it and had no severity.
+     - low
+     - This file.
+     - this file
+     - fixed
+   * - R8
+     - The comparator input capacitors (0.5 pF each) load the amplifier beyond the plan's 1.7 pF budget.
+     - medium
+     - STATUS_R8_FIX
+     - settle at ss_cold (margin 1.5x or more)
+     - STATUS_R8
+   * - CR1
+     - Reversing the polarity on every even step moves the output 1.0 V on steps 2, 4, 6 and 8; step 8
+       then misses its 0.5T.
+     - high
+     - Reverse once, at step 1's transfer; only step 2 (a full T) moves up to 1.0 V.
+     - settle prints step 2's settling (err2_mv); conv_offset
+     - STATUS_CR1
+   * - CR2
+     - A model that hands true decisions to a logic that negates some converts +0.3 V to 683.
+     - high
+     - The model carries the amplifier-side value and hands raw comparator levels to gs_logic.
+     - logic_tb (+0.3 V gives 819 with raw levels); model_agree
+     - not built: the model is pending
+   * - CR3
+     - An SC CMFB held at nominal charge in reset leaves its loop open (CM 0.79 V in reset).
+     - high
+     - CMFB refresh clocked from CLKF in reset too, capacitors precharged at the start of reset, 20 or more
+       refreshes before the first c0.
+     - converter benches' output figures; startup
+     - STATUS_CR3
+   * - CR4
+     - About 72 conversions at 4 to 5 CPU-minutes each do not fit 200 CPU-minutes.
+     - medium
+     - Each bench budgeted as conversions times measured cost; settle reads its settled value in the same run.
+     - CI time and CPU time in the README
+     - STATUS_CR4
