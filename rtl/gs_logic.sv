@@ -16,9 +16,12 @@
 // lies (cyc_d below), so an output "set at the falling edge in cycle n" is
 // decoded from cyc_d == n.
 //
-// Decisions, with the sign convention of the plan (V(k+1) = 2V(k) - Dk*VREF):
-//   k <= 9: Dk = +1 if cmph, -1 if !cmpl, else 0 (cmph has priority);
-//   k = 10: D10 = +1 if cmph else -1 (upper threshold at zero in step 9).
+// Decisions, with the sign convention of the plan (V(k+1) = 2V(k) - Dk*VREF).
+// The comparators see the physical residue, whose sign the MDAC reverses once
+// at step 1's transfer to set B: it is +V(k) for k <= 2 and -V(k) from k = 3
+// on. With the raw decision r = +1 if cmph, -1 if !cmpl, else 0 (cmph has
+// priority), Dk = r for k <= 2 and Dk = -r for k = 3..9; D10 = -1 if cmph
+// else +1 (upper threshold at zero in step 9).
 // Correction: N = sum_{k=1..9} Dk*2^(10-k) + D10 + 1024, code = floor(N/2).
 // An unknown comparator level that the decision depends on propagates as
 // unknown into dout for that conversion (no if() on cmph/cmpl), so a
@@ -66,6 +69,7 @@ module gs_logic (
     logic [4:0] cyc_d;          // cycle in which this falling edge lies
     logic       dpos, dneg;     // 1.5-bit decision now at the inputs
     logic [8:0] w;              // weight 2^(9-k) of decision k read at this edge
+    logic       flip;           // decision k read at this edge is taken on -V(k)
     logic [9:0] acc_up, acc_dn, acc_d;
 
     assign go   = rdy_q[1];
@@ -90,8 +94,9 @@ module gs_logic (
     // sum from 512; D2..D9 are read at edges decoded from the registered
     // count, so the adder never waits on the CLKS edge detection.
     always_comb begin
+        flip = 1'b1;
         case (cyc_q + 5'd1)
-            5'd4:    w = 9'd128;   // D2
+            5'd4:    begin w = 9'd128; flip = 1'b0; end   // D2
             5'd8:    w = 9'd64;    // D3
             5'd12:   w = 9'd32;    // D4
             5'd16:   w = 9'd16;    // D5
@@ -110,7 +115,8 @@ module gs_logic (
     assign acc_up = acc_q + {1'b0, w};
     assign acc_dn = acc_q - {1'b0, w};
     assign acc_d  = rise ? (dpos ? 10'd768 : (dneg ? 10'd256 : 10'd512))
-                         : (dpos ? acc_up : (dneg ? acc_dn : acc_q));
+                         : (dpos ? (flip ? acc_dn : acc_up)
+                                 : (dneg ? (flip ? acc_up : acc_dn) : acc_q));
 
     always_ff @(negedge clkf or negedge rst_n) begin
         if (!rst_n) begin
@@ -172,9 +178,9 @@ module gs_logic (
                     acc_q <= acc_d;
 
                 // D10 and the corrected code at the edge in c27:
-                // code = acc + (D10 - 1)/2: acc if cmph, else acc - 1.
+                // code = acc + (D10 - 1)/2: acc - 1 if cmph, else acc.
                 if (cyc_d == 5'd27)
-                    dout <= cmph ? acc_q : acc_q - 10'd1;
+                    dout <= cmph ? acc_q - 10'd1 : acc_q;
                 done <= (cyc_d == 5'd27);
             end
         end

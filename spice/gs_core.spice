@@ -2,9 +2,12 @@
 * phase generator and bias, wired as the conversion frame of the architecture (Conversion frame).
 * Included by the benches; its leaf blocks come from the configuration's library.
 *
-* Conventions: the residue is V = V(OUTP) - V(OUTN); V(k+1) = 2 V(k) - Dk VREF with Dk = +1 when the upper
-* comparator (CMPH) fires, -1 when the lower (CMPL) does not, else 0. Set A samples VIN; odd steps amplify
-* on set A while set B samples the residue, even steps the reverse.
+* Conventions: the residue is V = V(OUTP) - V(OUTN); V(k+1) = 2 V(k) - Dk VREF. Set A samples VIN; odd
+* steps amplify on set A while set B samples the residue, even steps the reverse. Set B samples step 1's
+* output crossed and step 2's DAC select is negated, so the output is +V(k+1) after step 1 and -V(k+1)
+* after every later step (the amplifier's offset no longer doubles along the steps). The comparators and
+* the DAC decode see the physical level: +1 when the upper comparator (CMPH) fires, -1 when the lower
+* (CMPL) does not, else 0; gs_logic negates D3 to D10.
 .subckt gs_core VDDA VDDD VSS VINP VINN REFP REFN VCM CLKS CLKF RST_N
 + ENF ENS NAMPA NAMPB NSIN NARST NFIN CMPH CMPL
 
@@ -32,7 +35,7 @@ XIAN tan inn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
 * feedback capacitor to the output (amplifying, and sampling the residue)
 XFAP bfap outp fo fob VDDA VSS gs_sw wn=8u wp=16u
 XFAN bfan outn fo fob VDDA VSS gs_sw wn=8u wp=16u
-* Cs to the output while set A samples the residue (set B amplifies)
+* Cs to the output while set A samples the residue (set B amplifies), always straight
 XOAP bsap outp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
 XOAN bsan outn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
 * DAC: Cs bottom plates to REFP / VCM / REFN by the decision (4u/8u: 0.5 pF within ~0.3 ns)
@@ -50,11 +53,25 @@ XTBN tbn vcmi tcmb tcmbb VDDA VSS gs_sw wn=8u wp=16u
 XTBS tbp tbn tcmb tcmbb VDDA VSS gs_sw wn=4u wp=8u
 XIBP tbp inp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
 XIBN tbn inn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
-XFBP bfbp outp fo fob VDDA VSS gs_sw wn=8u wp=16u
-XFBN bfbn outn fo fob VDDA VSS gs_sw wn=8u wp=16u
-XOBP bsbp outp ampa ampab VDDA VSS gs_sw wn=8u wp=16u
-XOBN bsbn outn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
-XDSB VDDD VSS cmph cmpl ampb spb spbb szb szbb snb snbb gs_dacsel
+XFBP bfbp outp fb fbb VDDA VSS gs_sw wn=8u wp=16u
+XFBN bfbn outn fb fbb VDDA VSS gs_sw wn=8u wp=16u
+XOBP bsbp outp obs obsb VDDA VSS gs_sw wn=8u wp=16u
+XOBN bsbn outn obs obsb VDDA VSS gs_sw wn=8u wp=16u
+* step 1 only: both capacitors of set B take the output crossed, the same size as the straight switches
+XXSP bsbp outn obx obxb VDDA VSS gs_sw wn=8u wp=16u
+XXSN bsbn outp obx obxb VDDA VSS gs_sw wn=8u wp=16u
+XXFP bfbp outn obx obxb VDDA VSS gs_sw wn=8u wp=16u
+XXFN bfbn outp obx obxb VDDA VSS gs_sw wn=8u wp=16u
+* cleared while set A samples VIN: bottom plates shorted P to N, top plates on VCMI (TCMB), so set B
+* joins step 1 with no charge left from the previous conversion. 4u/8u settles 0.5 pF well within the
+* 62 ns of the sampling phase even in the mid-rail dead zone at ss_cold.
+XCLS bsbp bsbn clb clbb VDDA VSS gs_sw wn=4u wp=8u
+XCLF bfbp bfbn clb clbb VDDA VSS gs_sw wn=4u wp=8u
+* DAC B decisions, negated in step 2 (DNEG): upper above = lower below and the reverse. Exact because
+* the lower comparator is above whenever the upper one is (thresholds 250 mV apart).
+XNBH hb cmph cmplb dneg VDDD VSS sg13g2_mux2_1
+XNBL lb cmpl cmphb dneg VDDD VSS sg13g2_mux2_1
+XDSB VDDD VSS hb lb ampb spb spbb szb szbb snb snbb gs_dacsel
 XRBP1 bsbp REFP spb spbb VDDA VSS gs_sw wn=4u wp=8u
 XRBN1 bsbn REFN spb spbb VDDA VSS gs_sw wn=4u wp=8u
 XRBP0 bsbp VCM szb szbb VDDA VSS gs_sw wn=4u wp=8u
@@ -105,6 +122,7 @@ XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
 
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
++ obs obsb obx obxb fb fbb clb clbb dneg
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
 + fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
 
@@ -127,4 +145,10 @@ XWS7 ampb VSS cparasitic c=20f
 XWS8 ampbb VSS cparasitic c=20f
 XWS9 fo VSS cparasitic c=20f
 XWS10 fob VSS cparasitic c=20f
+XWS11 obx VSS cparasitic c=20f
+XWS12 obxb VSS cparasitic c=20f
+XWS13 fb VSS cparasitic c=10f
+XWS14 fbb VSS cparasitic c=10f
+XWS15 obs VSS cparasitic c=10f
+XWS16 obsb VSS cparasitic c=10f
 .ends gs_core

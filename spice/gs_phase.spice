@@ -10,12 +10,20 @@
 *   t0+~0.6n  the state flops take the next-state levels from gs_logic (CK)
 *   t0+~1.2n  P1 and P2 end: the next step's switches close (gap ~0.6 ns at tt)
 * State flops are reset by RST_N into the sampling state (set A tracks VIN, amplifier reset).
+* Steps 1 and 2 are found here, not in gs_logic: step 1 is the step that follows the sampling state,
+* step 2 the one after it (two flops shifting SIN along the boundaries).
 * Outputs come in pairs NAME (on = high, NMOS gate) and NAMEB (PMOS gate).
-*   TCMA  set A top plates to VCMI (sampling VIN or the residue)   TCMB  set B top plates to VCMI
-*   AMPA  set A amplifies: top plates to the amplifier input, Cs of set B to the output, DAC A
-*   AMPB  set B amplifies: the mirror of AMPA
+*   TCMA  set A top plates to VCMI (sampling VIN or the residue)
+*   TCMB  set B top plates to VCMI (sampling the residue, and cleared while set A samples VIN)
+*   AMPA  set A amplifies: top plates to the amplifier input, DAC A
+*   AMPB  set B amplifies: top plates to the amplifier input, Cs of set A to the output, DAC B
 *   SINA  set A bottom plates to VIN
-*   FO    feedback capacitors of both sets to the output (both while amplifying and while sampling)
+*   FO    feedback capacitors of set A to the output (both while amplifying and while sampling)
+*   OBS   Cs of set B to the output, straight (steps 3, 5, 7, 9)
+*   OBX   Cs and Cf of set B to the output, crossed (step 1 only): the residue's one polarity reversal
+*   FB    feedback capacitors of set B to the output, straight (every amplifying step but step 1)
+*   CLB   bottom plates of set B shorted P to N while set A samples VIN (with TCMB: zero charge)
+*   DNEG  DAC select of set B negated (step 2); a level, gated in gs_core's decode by AMPB
 *   RSTG  amplifier reset (outputs shorted together, inputs to VCMI)
 *   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output
 *   FING  upper comparator thresholds to VCM (final decision); FINBG: thresholds to the ladder
@@ -24,6 +32,7 @@
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock; P2/P2B CMFB refresh; CMRST/CMRSTB amplifier CMFB reset (RST_N low)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
++ OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
 + FING FINGB FINBG FINBGB LATCH P2 P2B CMRST CMRSTB
 
@@ -73,12 +82,16 @@ XQR arstb arst ck narstb RST_N VDD VSS sg13g2_dfrbp_1
 * comparator-side copies of SIN and FIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
 XQSD sindb sind dl sinb RST_N VDD VSS sg13g2_dfrbp_1
 XQFD find findb dl qf RST_N VDD VSS sg13g2_dfrbp_1
+* step 1 (x1) and step 2 (x2): SIN one and two boundaries back (reset 0)
+XQX1 x1 x1b ck sin RST_N VDD VSS sg13g2_dfrbp_1
+XQX2 x2 x2b ck x1 RST_N VDD VSS sg13g2_dfrbp_1
 
 * ---- gated controls (x = state & !blank), then complementary drivers
 * top plates of the sampling set: opened by P1 straight from the boundary edge
 XO1 o1 sin qb VDD VSS sg13g2_nor2_1
 XGTA gta o1 p1 VDD VSS sg13g2_nor2_2
-XGTB gtb qan p1 VDD VSS sg13g2_nor2_2
+XO3 o3 qa sin VDD VSS sg13g2_nor2_1
+XGTB gtb o3 p1 VDD VSS sg13g2_nor2_2
 * the rest: opened by P2
 XGAA gaa qan p2i VDD VSS sg13g2_nor2_2
 XGAB gab qbn p2i VDD VSS sg13g2_nor2_2
@@ -86,6 +99,12 @@ XGSI gsi sinb p2i VDD VSS sg13g2_nor2_2
 XO2 o2 qa qb VDD VSS sg13g2_nor2_1
 XGFO gfo o2 p2i VDD VSS sg13g2_nor2_2
 XGRS grs arstb p2i VDD VSS sg13g2_nor2_1
+* set B's output side: crossed in step 1, straight after; cleared in the sampling state
+XGOS gos qan x1 p2i VDD VSS sg13g2_nor3_2
+XGOX gox qan x1b p2i VDD VSS sg13g2_nor3_2
+XO4 o4 qa x1b qb VDD VSS sg13g2_a21oi_1
+XGFB gfb o4 p2i VDD VSS sg13g2_nor2_2
+XGCL gcl sinb p2i VDD VSS sg13g2_nor2_1
 * comparator muxes: COUT = !SIN & !SIN_d (off as soon as sampling starts, on once the c0 decision is
 * taken), CVIN = SIN_d; thresholds to VCM = FIN_d
 XGCO gco sin sind VDD VSS sg13g2_nor2_1
@@ -104,6 +123,15 @@ XSIB SINAB gsi VDD VSS sg13g2_inv_4
 XSI SINA SINAB VDD VSS sg13g2_inv_8
 XFOB FOB gfo VDD VSS sg13g2_inv_4
 XFO FO FOB VDD VSS sg13g2_inv_8
+XOSB OBSB gos VDD VSS sg13g2_inv_2
+XOS OBS OBSB VDD VSS sg13g2_inv_4
+XOXB OBXB gox VDD VSS sg13g2_inv_4
+XOX OBX OBXB VDD VSS sg13g2_inv_8
+XBFB FBB gfb VDD VSS sg13g2_inv_2
+XBF FB FBB VDD VSS sg13g2_inv_4
+XCLB CLBB gcl VDD VSS sg13g2_inv_1
+XCL CLB CLBB VDD VSS sg13g2_inv_2
+XDNG DNEG x2 VDD VSS sg13g2_buf_1
 XRSB RSTGB grs VDD VSS sg13g2_inv_2
 XRS RSTG RSTGB VDD VSS sg13g2_inv_4
 XCOB COUTB gco VDD VSS sg13g2_inv_2

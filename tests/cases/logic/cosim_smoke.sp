@@ -3,12 +3,14 @@ gs_logic co-simulation smoke test (d_cosim, Icarus Verilog)
 * CLKS rises at 100 ns + k*500 ns, CLKF is phase-locked (a rising edge on each
 * CLKS rising edge); RST_N is released at 1 us with CLKS low, so the logic arms
 * ens and the first conversion starts at 1.1 us (c0), the second at 1.6 us.
-* Comparator patterns (levels change 2 ns after the boundary, cycle cX):
-*   frame 1: cmph high c0..c10, cmpl high c10..c26 -> D1..D3 = +1, D4..D8 = 0,
-*            D9 = -1, D10 = -1: N = 1024 + 896 - 2 - 1 = 1917, code 958
-*   frame 2: cmpl high c6..c20, cmph high c20..c28 -> D1 = D2 = -1,
-*            D3..D6 = 0, D7..D9 = +1, D10 = +1: N = 1024 - 768 + 14 + 1 = 271,
-*            code 135
+* Comparator patterns (levels change 2 ns after the boundary, cycle cX), raw
+* decisions r1..r10 as the comparators give them; the logic negates r3..r10:
+*   frame 1: cmph high c0..c10, cmpl high c10..c26 -> r1..r3 = +1, r4..r8 = 0,
+*            r9 = -1, r10 = -1, so D1 = D2 = +1, D3 = -1, D9 = D10 = +1:
+*            N = 1024 + 768 - 128 + 2 + 1 = 1667, code 833
+*   frame 2: cmpl high c6..c20, cmph high c20..c28 -> r1 = r2 = -1,
+*            r3..r6 = 0, r7..r9 = +1, r10 = +1, so D1 = D2 = -1, D7..D10 = -1:
+*            N = 1024 - 768 - 14 - 1 = 241, code 120
 * $ROOT is replaced with the project root before the run. ngspice lowercases
 * the deck, the vvp path included, so the root given must have no capitals
 * (tests/cases/logic/run.sh runs from the root with $ROOT = .).
@@ -158,7 +160,7 @@ else
 end
 * --- codes: read at c28 + 5 ns of each frame, and before the first done ---
 let cexp = vector(3)
-compose cexp values 0 958 135
+compose cexp values 0 833 120
 let tcode = vector(3)
 compose tcode values 1.5e-6 1.5425e-6 2.0425e-6
 let ic = 0

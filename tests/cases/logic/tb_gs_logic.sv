@@ -4,10 +4,14 @@
 // Around the logic sits a behavioural phase generator and MDAC: BCLK =
 // (CLKF & enf) | (CLKS & ens); each rising BCLK captures the n_* levels (the
 // generator is reset to SAMPLE by RST_N), and the comparators latch 1 ns later
-// on the ideal residue V(k+1) = 2V(k) - Dk*VREF, thresholds +-VREF/4, D10 at
-// zero; 2 ns after the falling CLKF edge in the boundary's cycle they turn
-// random, so a decision read in any other cycle is caught. Each conversion's code is compared with floor(512*(1 + Vd/0.5 V))
-// clipped to 0..1023.
+// on the physical residue, thresholds +-VREF/4, D10 at zero. The MDAC model
+// works on raw decisions as the circuit does: step 1 doubles straight, set B
+// takes step 1's output crossed and step 2's DAC select is negated, later
+// steps double straight, so the comparators see +V(k) for k <= 2 and -V(k)
+// after. 2 ns after the falling CLKF edge in the boundary's cycle the levels
+// turn random, so a decision read in any other cycle is caught. Each
+// conversion's code is compared with floor(512*(1 + Vd/0.5 V)) clipped to
+// 0..1023.
 //
 // Plusargs: +skew=<ns> CLKF rising edge relative to the CLKS rising edge
 // (-1: CLKF leads, +1: CLKF lags); +seed=<n> fixed seed of the random levels.
@@ -121,7 +125,7 @@ module tb_gs_logic;
     wire  bclk = (clkf & enf) | (clks & ens);
     logic [4:0] pg = L_SMP;
     integer k_step = 11;
-    real    v_res;
+    real    v_res;             // physical residue at the comparator inputs
     real    t_c0 = -1.0e9;     // time of the last CLKS rising edge
     real    t_f0 = -1.0e9;     // c0 of the running frame (boundary time)
     integer conv_open = 0;     // a sampled conversion awaiting its code
@@ -193,6 +197,8 @@ module tb_gs_logic;
             conv_vd = v_now;
             conv_g = g_now;
             expect_x = 1'b0;
+        end else if (kexp == 3) begin
+            v_res = -2.0 * v_res + dec15(v_res) * VREF;
         end else if (kexp <= 10) begin
             v_res = 2.0 * v_res - dec15(v_res) * VREF;
         end
@@ -386,8 +392,8 @@ module tb_gs_logic;
         vq.push_back(-0.6); gq.push_back(0);
         vq.push_back(0.3);  gq.push_back(1);      // cmph unknown at D3
         vq.push_back(0.3);  gq.push_back(0);      // next conversion clean
-        vq.push_back(0.2);  gq.push_back(2);      // cmpl unknown at D5, D5 = +1
-        vq.push_back(-0.2); gq.push_back(2);      // cmpl unknown at D5, D5 != +1
+        vq.push_back(-0.2); gq.push_back(2);      // cmpl unknown at D5, cmph = 1
+        vq.push_back(0.2);  gq.push_back(2);      // cmpl unknown at D5, cmph = 0
         vq.push_back(0.01); gq.push_back(3);      // cmph unknown at D10
         vq.push_back(-0.1e-3); gq.push_back(0);
 

@@ -118,3 +118,23 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: d_cosim's Icarus image runs once per ngspice process.
 - Fix: settle (and power) are command benches that start one ngspice process a run (tools/settle.py,
   tools/convdeck.py); their runner fails on that message.
+
+## Converter offset about 2 Vos with one residue polarity (gs_core, gs_phase, gs_logic)
+- What: with the residue amplified straight in every step, each step adds the amplifier's output offset
+  (about 2 Vos) to a residue that the next step doubles, so the converter's input-referred offset is about
+  2 Vos; with the input pair as sized, about 2 LSB sigma, and a third of parts would miss the untrimmed
+  2 LSB.
+- Cause: the offsets of all nine steps add with the same sign as the signal they ride on.
+- Fix: the residue's polarity is reversed once. Set B takes step 1's output crossed (four transmission
+  gates on its bottom-plate side, used in step 1 only), step 2's DAC select is negated (two mux cells in
+  front of set B's decode), and gs_logic negates D3 to D10. From step 2 on the stored residue is -V(k+1)
+  and each later step's offset cancels the doubled one, leaving 2 Vos/512 at the input. gs_phase finds
+  steps 1 and 2 itself, as the first and second states after sampling, so the IP's ports stay as they were.
+
+## Set B kept the previous conversion's residue (gs_core, gs_phase)
+- What: set B was never cleared; it joined the output at step 1 still holding the residue it took in
+  step 9 of the previous conversion (about 1.1 pF of the 1.7 pF load), so step 1 started from a level
+  that depended on the previous input.
+- Cause: no switch of set B was on between step 9 and step 1.
+- Fix: while set A samples VIN (and in reset) set B's top plates sit on VCMI, shorted together, and its
+  bottom plates are shorted P to N, so it joins step 1 with zero differential charge.
