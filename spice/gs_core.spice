@@ -72,6 +72,12 @@ XCLF bfbp bfbn clb clbb VDDA VSS gs_sw wn=4u wp=8u
 XNBH hb cmph cmplb dneg VDDD VSS sg13g2_mux2_1
 XNBL lb cmpl cmphb dneg VDDD VSS sg13g2_mux2_1
 XDSB VDDD VSS hb lb ampb spb spbb szb szbb snb snbb gs_dacsel
+* amplifier inputs shorted together and to VCMI in every blank, while neither set is on them, so every
+* step, step 1 included, starts with the same charge on the input pair's gate capacitance (about 0.7 Cf)
+* and its share of the offset cancels with the rest. 16u/32u clears it well within the 0.4 ns of SZR.
+XZS inp inn szr szrb VDDA VSS gs_sw wn=16u wp=32u
+XZP inp vcmi szr szrb VDDA VSS gs_sw wn=4u wp=8u
+XZN inn vcmi szr szrb VDDA VSS gs_sw wn=4u wp=8u
 XRBP1 bsbp REFP spb spbb VDDA VSS gs_sw wn=4u wp=8u
 XRBN1 bsbn REFN spb spbb VDDA VSS gs_sw wn=4u wp=8u
 XRBP0 bsbp VCM szb szbb VDDA VSS gs_sw wn=4u wp=8u
@@ -122,7 +128,7 @@ XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
 
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
-+ obs obsb obx obxb fb fbb clb clbb dneg
++ obs obsb obx obxb fb fbb clb clbb dneg szr szrb
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
 + fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
 

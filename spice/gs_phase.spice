@@ -24,6 +24,8 @@
 *   FB    feedback capacitors of set B to the output, straight (every amplifying step but step 1)
 *   CLB   bottom plates of set B shorted P to N while set A samples VIN (with TCMB: zero charge)
 *   DNEG  DAC select of set B negated (step 2); a level, gated in gs_core's decode by AMPB
+*   SZR   amplifier inputs cleared to VCMI inside every blank (d2 to dwa, so it is off before either set
+*         reconnects at dw)
 *   RSTG  amplifier reset (outputs shorted together, inputs to VCMI)
 *   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output
 *   FING  upper comparator thresholds to VCM (final decision); FINBG: thresholds to the ladder
@@ -32,7 +34,7 @@
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock; P2/P2B CMFB refresh; CMRST/CMRSTB amplifier CMFB reset (RST_N low)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
-+ OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG
++ OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG SZR SZRB
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
 + FING FINGB FINBG FINBGB LATCH P2 P2B CMRST CMRSTB
 
@@ -105,6 +107,9 @@ XGOX gox qan x1b p2i VDD VSS sg13g2_nor3_2
 XO4 o4 qa x1b qb VDD VSS sg13g2_a21oi_1
 XGFB gfb o4 p2i VDD VSS sg13g2_nor2_2
 XGCL gcl sinb p2i VDD VSS sg13g2_nor2_1
+* amplifier inputs cleared in every blank: every step, step 1 included, starts from the same charge on
+* the input pair's gate capacitance, so its share of the offset is the same in every step and cancels
+XGSZ gsz d2b dwa VDD VSS sg13g2_nor2_1
 * comparator muxes: COUT = !SIN & !SIN_d (off as soon as sampling starts, on once the c0 decision is
 * taken), CVIN = SIN_d; thresholds to VCM = FIN_d
 XGCO gco sin sind VDD VSS sg13g2_nor2_1
@@ -132,6 +137,8 @@ XBF FB FBB VDD VSS sg13g2_inv_4
 XCLB CLBB gcl VDD VSS sg13g2_inv_1
 XCL CLB CLBB VDD VSS sg13g2_inv_2
 XDNG DNEG x2 VDD VSS sg13g2_buf_1
+XSZB SZRB gsz VDD VSS sg13g2_inv_2
+XSZ SZR SZRB VDD VSS sg13g2_inv_4
 XRSB RSTGB grs VDD VSS sg13g2_inv_2
 XRS RSTG RSTGB VDD VSS sg13g2_inv_4
 XCOB COUTB gco VDD VSS sg13g2_inv_2

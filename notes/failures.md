@@ -138,3 +138,18 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: no switch of set B was on between step 9 and step 1.
 - Fix: while set A samples VIN (and in reset) set B's top plates sit on VCMI, shorted together, and its
   bottom plates are shorted P to N, so it joins step 1 with zero differential charge.
+
+## The polarity reversal left about 0.35 Vos at the input (gs_core, gs_phase)
+- What: with the reversal built, the first conv_offset run at tt (10 mismatch samples) gave mean
+  -0.15 LSB, sigma 0.59 LSB, two samples at -1.1 LSB; an amplifier offset of 2 mV added in series with
+  one input (a scratch copy) moved the figure by 0.71 LSB, against 5.0 LSB with one polarity and about
+  0.01 LSB expected.
+- Cause: the per-step output offsets read from the residues were equal in steps 2 to 9 but about 30%
+  larger in step 1. The amplifier reset leaves the amplifier inputs at VCMI before step 1, while every
+  later step finds them at the previous step's virtual ground; the input pair's gate capacitance (about
+  0.7 Cf) then adds (Cp/Cf) Vos to step 1 alone, which reaches the input halved. A smaller share came
+  from offsets that differ between steps on set A and on set B (about 0.5 mV at the output, weighted 1/3).
+- Fix: the amplifier inputs are shorted together and to VCMI inside every blank (d2 to dwa), so every
+  step starts from the same charge there and that share cancels too; on the sample with the largest
+  offset the step-1 excess fell from 1.8 mV to 0.3 mV and the figure from -1.08 to -0.33 LSB. Over the
+  10 samples at tt: mean -0.01 LSB, sigma 0.22 LSB (mean +- 3 sigma from -0.67 to +0.65 LSB).
