@@ -118,3 +118,38 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: d_cosim's Icarus image runs once per ngspice process.
 - Fix: settle (and power) are command benches that start one ngspice process a run (tools/settle.py,
   tools/convdeck.py); their runner fails on that message.
+
+## Converter offset about 2 Vos with one residue polarity (gs_core, gs_phase, gs_logic)
+- What: with the residue amplified straight in every step, each step adds the amplifier's output offset
+  (about 2 Vos) to a residue that the next step doubles, so the converter's input-referred offset is about
+  2 Vos; with the input pair as sized, about 2 LSB sigma, and a third of parts would miss the untrimmed
+  2 LSB.
+- Cause: the offsets of all nine steps add with the same sign as the signal they ride on.
+- Fix: the residue's polarity is reversed once. Set B takes step 1's output crossed (four transmission
+  gates on its bottom-plate side, used in step 1 only), step 2's DAC select is negated (two mux cells in
+  front of set B's decode), and gs_logic negates D3 to D10. From step 2 on the stored residue is -V(k+1)
+  and each later step's offset cancels the doubled one, leaving 2 Vos/512 at the input. gs_phase finds
+  steps 1 and 2 itself, as the first and second states after sampling, so the IP's ports stay as they were.
+
+## Set B kept the previous conversion's residue (gs_core, gs_phase)
+- What: set B was never cleared; it joined the output at step 1 still holding the residue it took in
+  step 9 of the previous conversion (about 1.1 pF of the 1.7 pF load), so step 1 started from a level
+  that depended on the previous input.
+- Cause: no switch of set B was on between step 9 and step 1.
+- Fix: while set A samples VIN (and in reset) set B's top plates sit on VCMI, shorted together, and its
+  bottom plates are shorted P to N, so it joins step 1 with zero differential charge.
+
+## The polarity reversal left about 0.35 Vos at the input (gs_core, gs_phase)
+- What: with the reversal built, the first conv_offset run at tt (10 mismatch samples) gave mean
+  -0.15 LSB, sigma 0.59 LSB, two samples at -1.1 LSB; an amplifier offset of 2 mV added in series with
+  one input (a scratch copy) moved the figure by 0.71 LSB, against 5.0 LSB with one polarity and about
+  0.01 LSB expected.
+- Cause: the per-step output offsets read from the residues were equal in steps 2 to 9 but about 30%
+  larger in step 1. The amplifier reset leaves the amplifier inputs at VCMI before step 1, while every
+  later step finds them at the previous step's virtual ground; the input pair's gate capacitance (about
+  0.7 Cf) then adds (Cp/Cf) Vos to step 1 alone, which reaches the input halved. A smaller share came
+  from offsets that differ between steps on set A and on set B (about 0.5 mV at the output, weighted 1/3).
+- Fix: the amplifier inputs are shorted together and to VCMI inside every blank (d2 to dwa), so every
+  step starts from the same charge there and that share cancels too; on the sample with the largest
+  offset the step-1 excess fell from 1.8 mV to 0.3 mV and the figure from -1.08 to -0.33 LSB. Over the
+  10 samples at tt: mean -0.01 LSB, sigma 0.22 LSB (mean +- 3 sigma from -0.67 to +0.65 LSB).
