@@ -14,10 +14,10 @@ Vrp vrps 0 0.85
 Rrp vrps refp 50
 Vrn vrns 0 0.35
 Rrn vrns refn 50
-* Step state: P2 low (CMFB sense capacitors in parallel), CMRST low.
+* Step state: CMFB refresh clock low (sense capacitors in parallel), no precharge, no reset.
 * Copy 1: the gs_ota cell, differential loop broken, output held at vodt: gain, phase margin, crossover.
 XBIASd vdda 0 ib_d gs_bias
-XOTAd vdda 0 tp_d tn_d outp_d outn_d vcm vcmi_d ib_d lo hi lo hi gs_ota
+XOTAd vdda 0 tp_d tn_d outp_d outn_d vcm vcmi_d ib_d lo hi lo hi lo hi gs_ota
 * Differential loop break: voltage injection between the outputs and the feedback capacitors' switches.
 Vfpd fp_d outp_d dc 0 ac 0
 Vfnd fn_d outn_d dc 0 ac 0
@@ -71,7 +71,7 @@ Rc1d ec1_d xotad.vcm1 1e12
 XBIAS vdda 0 ib gs_bias
 * Its two subcircuits (the gs_ota cell above instantiates the same pair) with the common-mode loop
 * broken between the outputs and the CMFB2 sense capacitors; its differential loop stays closed.
-XCORE vdda 0 tp tn outp outn vcm vcmi ib lo hi lo hi hi lo vcm2 bp vcm1 gs_ota_core
+XCORE vdda 0 tp tn outp outn vcm vcmi ib lo hi lo hi hi lo vcm2 bp vcm1 lo hi gs_ota_core
 XCMFB vdda 0 sp sn vcm2 vcm bp lo hi lo hi hi lo gs_ota_cmfb
 * Common-mode loop break: voltage injection between the outputs (low impedance) and the CMFB sense
 * capacitors (high impedance).

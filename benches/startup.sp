@@ -8,22 +8,30 @@ Vdl vdls 0 PWL(0 0 {tr} {vddd})
 Rdl vdls vddd 1
 Vcm vcms 0 0.6
 Rcm vcms vcm 1k
-* CMFB clock as in the converter: P2 high 0.7 ns every 15.625 ns (step boundaries at 7 ns + k*15.625 ns),
-* 200 ps edges, 50 ohm, at the logic supply. CMRST low (not in reset).
-Vclk ck 0 PULSE(0 1 7n 200p 200p 0.5n 15.625n)
+* CMFB clock as in the converter in reset (RST_N low): CLKF high, 64 MHz, 200 ps edges, at the logic
+* supply through 50 ohm; CMCK rises at k*15.625 ns.
+Vclk ck 0 PULSE(0 1 0 200p 200p 7.6125n 15.625n)
 Bp2 p2s 0 V = v(vddd)*v(ck)
 Rp2 p2s p2 50
 Bp2b p2bs 0 V = v(vddd)*(1-v(ck))
 Rp2b p2bs p2b 50
-Vrl rls 0 0
-Rrl rls rst 50
-Brh rhs 0 V = v(vddd)
-Rrh rhs rstb 50
+* CMFB precharge from RST_N low, the timer of gs_phase (kit cells on the logic supply).
+Vrn rns 0 0
+Rrn rns rst_n 50
+XCR1 rsi rst_n vddd 0 sg13g2_inv_1
+XCRR rsi rtn 0 rhigh w=0.5u l=70u b=0
+XCRC rtn 0 cap_cmim w=18u l=18u
+XCR2 rst rst_n rtn vddd 0 sg13g2_nor2_1
+XCRB rstb rst vddd 0 sg13g2_inv_1
+* Amplifier reset (RST_N low): stage-1 outputs shorted.
+Brg rgs 0 V = v(vddd)
+Rrg rgs rg 50
+Vrgb rgb 0 0
 * Bias current probe between gs_bias and the amplifier's bias diode.
 XBIAS vdda 0 ibo gs_bias
 Vib ibo ib 0
-XOTA vdda 0 tp tn outp outn vcm vcmi ib p2 p2b rst rstb gs_ota
-* The converter's amplifier reset state: outputs shorted together and inputs to VCMI through the MDAC's
+XOTA vdda 0 tp tn outp outn vcm vcmi ib p2 p2b rst rstb rg rgb gs_ota
+* The converter's amplifier reset state: stage-1 outputs and outputs shorted together and inputs to VCMI through the MDAC's
 * reset switches (same sizes); set A as the input load (top plates on the inputs) and as the output load
 * (bottom plates on the outputs). Nothing ties an output to VCM: the CMFB alone sets the common mode.
 Xa tp tn outp outp outn outn 0 gs_caps
@@ -37,20 +45,25 @@ Ckn outn 0 30f
 .ic v(xota.vcm2)={icsel*vdd} v(xota.vcm1)={icsel*vdd} v(xota.xcmfb.b2p)={icsel*vdd} v(xota.xcmfb.b2n)={icsel*vdd} v(xota.xcore.b1p)={icsel*vdd} v(xota.xcore.b1n)={icsel*vdd}
 .control
 set num_threads=1
+option reltol=1e-3
+save v(outp) v(outn) i(vib)
 let ibmin = 1
 foreach trv 1e-6 1e-4
   foreach icv 0 1
     alterparam tr = $trv
     alterparam icsel = $icv
-    if $trv = 1e-6
-      set tsim = 25u
-    else
-      set tsim = 115u
-    end
     reset
-* 4 ns maximum step: the P2 edges are breakpoints of the clock source, so each pulse is still resolved
-    tran 15.625n $tsim 0 4n
-* resample every 15.625 ns, mid-way between P2 pulses (CMFB switching spikes are not sampled)
+* The run ends 3 us after the supply reaches 90%. A case that is not settled for its whole last
+* microsecond prints no t_us and so fails, which is stricter than the 10 us of the row.
+    if $trv = 1e-6
+      set tsim = 3.9u
+      let tstop = 3.9e-6
+    else
+      set tsim = 93u
+      let tstop = 93e-6
+    end
+    tran 15.625n $tsim 0 7.8n
+* resampled at the CMCK rising edges, the end of each sense phase
     linearize v(outp) v(outn) i(vib)
     let t90 = 0.9*$trv
     let ocm = 0.5*(v(outp)+v(outn))
@@ -80,7 +93,11 @@ foreach trv 1e-6 1e-4
     let oend = ocm[n-1]
     echo "info: tr $trv vic $icv settled ib $&ibua uA, last out-of-window time $&tok s, output common mode at the end $&oend V"
     if ibua > 2.5
-      echo "t_us = $&tus"
+      if tok < tstop - 1e-6
+        echo "t_us = $&tus"
+      else
+        echo "info: tr $trv vic $icv not settled 1 us before the end of the run, no t_us"
+      end
     end
     if ibua < ibmin*1e6
       let ibmin = ifin

@@ -10,7 +10,7 @@
 
 * ---------------- bias and amplifier
 XBIAS VDDA VSS ib gs_bias
-XOTA VDDA VSS inp inn outp outn VCM vcmi ib p2 p2b cmrst cmrstb gs_ota
+XOTA VDDA VSS inp inn outp outn VCM vcmi ib cmck cmckb cmrst cmrstb rstg rstgb gs_ota
 
 * ---------------- capacitor sets (Cs = Cf = 0.5 pF per side)
 XCA tap tan bsap bfap bsan bfan VSS gs_caps
@@ -106,7 +106,7 @@ XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
-+ fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
++ fing fingb finbg finbgb latch cmck cmckb cmrst cmrstb gs_phase
 
 * ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn
 XWOP outp VSS cparasitic c=25f

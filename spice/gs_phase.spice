@@ -22,10 +22,14 @@
 * The comparator input and threshold muxes are never blanked: they change only at the end of the
 * comparator clock pulse (dl), so the comparators evaluate with driven inputs and thresholds (with floating
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
-*   LATCH comparator clock; P2/P2B CMFB refresh; CMRST/CMRSTB amplifier CMFB reset (RST_N low)
+*   LATCH comparator clock
+*   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
+*         low included), so the common mode is regulated before the first step
+*   CMRST CMFB precharge to the nominal charge, for about 70 ns from the start of a reset (RST_N falling,
+*         or a fast supply ramp with RST_N low)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
-+ FING FINGB FINBG FINBGB LATCH P2 P2B CMRST CMRSTB
++ FING FINGB FINBG FINBGB LATCH CMCK CMCKB CMRST CMRSTB
 
 * ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
 XBG bclkb CLKS ENS CLKF ENF VDD VSS sg13g2_a22oi_1
@@ -59,8 +63,6 @@ XP2 p2i d2b dw VDD VSS sg13g2_nor2_2
 XD1I d1b d1 VDD VSS sg13g2_inv_1
 XLA lat d1b dl VDD VSS sg13g2_nor2_1
 XLAB LATCH lat VDD VSS sg13g2_buf_4
-XP2O P2 p2i VDD VSS sg13g2_buf_2
-XP2B P2B p2i VDD VSS sg13g2_inv_2
 
 * ---- state flops (reset state: SIN = ARST = 1, the rest 0)
 XQA qa qan ck NAMPA RST_N VDD VSS sg13g2_dfrbp_1
@@ -114,6 +116,20 @@ XFIB FINGB find VDD VSS sg13g2_inv_1
 XFI FING FINGB VDD VSS sg13g2_inv_2
 XFBB FINBGB findb VDD VSS sg13g2_inv_1
 XFB FINBG FINBGB VDD VSS sg13g2_inv_2
-XCRS CMRST RST_N VDD VSS sg13g2_inv_1
+
+* ---- CMFB refresh: CMCK = P2 | (CLKF & ARST)
+* Between steps the amplifier is refreshed at the boundaries only: a refresh inside a step moves charge
+* between the sense capacitors and the outputs and the residue has to settle again.
+XCK1 cka CLKF arst VDD VSS sg13g2_nand2_1
+XCK2 ckp p2i VDD VSS sg13g2_inv_1
+XCK3 cmk cka ckp VDD VSS sg13g2_nand2_2
+XCKB CMCKB cmk VDD VSS sg13g2_inv_4
+XCKO CMCK CMCKB VDD VSS sg13g2_inv_4
+
+* ---- CMFB precharge: CMRST = !RST_N & !rtn, rtn following !RST_N through 200 kohm and 0.5 pF
+XCR1 rsi RST_N VDD VSS sg13g2_inv_1
+XCRR rsi rtn VSS rhigh w=0.5u l=70u b=0
+XCRC rtn VSS cap_cmim w=18u l=18u
+XCR2 CMRST RST_N rtn VDD VSS sg13g2_nor2_1
 XCRB CMRSTB CMRST VDD VSS sg13g2_inv_1
 .ends gs_phase
