@@ -1,4 +1,4 @@
-* startup: gs_bias and gs_ota (with its CMFB) from 0 V supply, 1 us and 100 us ramps, CMFB capacitors from 0 V and from VDD, converter reset loads
+* startup: gs_bias and gs_ota (with its CMFB) from 0 V supply with RST_N low, 1 us and 100 us ramps, CMFB capacitors from 0 V and from VDD, converter reset loads
 .include spice/gs_ota.spice
 .param tr=1u icsel=0
 * Supplies (1 ohm) ramp from 0 V at t = 0 over tr; the logic supply follows the same ramp.
@@ -31,13 +31,13 @@ Vrgb rgb 0 0
 XBIAS vdda 0 ibo gs_bias
 Vib ibo ib 0
 XOTA vdda 0 tp tn outp outn vcm vcmi ib p2 p2b rst rstb rg rgb gs_ota
-* The converter's amplifier reset state: stage-1 outputs and outputs shorted together and inputs to VCMI through the MDAC's
+* The converter's amplifier reset state: outputs shorted together and inputs to VCMI through the MDAC's
 * reset switches (same sizes); set A as the input load (top plates on the inputs) and as the output load
 * (bottom plates on the outputs). Nothing ties an output to VCM: the CMFB alone sets the common mode.
 Xa tp tn outp outp outn outn 0 gs_caps
 X1 tp vcmi vddd 0 vdda 0 gs_sw wn=4u wp=8u
 X2 tn vcmi vddd 0 vdda 0 gs_sw wn=4u wp=8u
-X3 outp outn vddd 0 vdda 0 gs_sw wn=4u wp=8u
+X3 outp outn vddd 0 vdda 0 gs_sw wn=8u wp=16u
 * Comparator input estimate: 2 x 15 fF per side on the outputs.
 Ckp outp 0 30f
 Ckn outn 0 30f
@@ -53,14 +53,14 @@ foreach trv 1e-6 1e-4
     alterparam tr = $trv
     alterparam icsel = $icv
     reset
-* The run ends 3 us after the supply reaches 90%. A case that is not settled for its whole last
+* The run ends 3 us after the end of the ramp. A case that is not settled for its whole last
 * microsecond prints no t_us and so fails, which is stricter than the 10 us of the row.
     if $trv = 1e-6
-      set tsim = 3.9u
-      let tstop = 3.9e-6
+      set tsim = 4u
+      let tstop = 4e-6
     else
-      set tsim = 93u
-      let tstop = 93e-6
+      set tsim = 103u
+      let tstop = 103e-6
     end
     tran 15.625n $tsim 0 7.8n
 * resampled at the CMCK rising edges, the end of each sense phase

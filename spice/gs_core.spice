@@ -63,8 +63,10 @@ XRBP2 bsbp REFN snb snbb VDDA VSS gs_sw wn=4u wp=8u
 XRBN2 bsbn REFP snb snbb VDDA VSS gs_sw wn=4u wp=8u
 
 * ---------------- amplifier reset (sampling and final cycles): outputs shorted together (the CMFB holds
-* their common mode; tying them to VCM would fight the CMFB through VCM's 1 kohm), inputs to VCMI
-XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
+* their common mode; tying them to VCM would fight the CMFB through VCM's 1 kohm), inputs to VCMI; the
+* amplifier also shorts its stage-1 outputs. 8u/16u output short: at 0.6 V and ss_cold a 4u/8u gate left
+* the last residue decaying with about 18 ns, 4 mV still at the sampling edge.
+XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=8u wp=16u
 XRI1 inp vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 

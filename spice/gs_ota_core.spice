@@ -113,7 +113,7 @@ XR1N X1N VO1R CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 * In reset the stage-1 outputs are shorted too, so stage 2 alone works against the output short: with only
 * the outputs shorted, the stage-1 difference left by the last step held the outputs tens of mV apart.
 * The stage-1 outputs sit near 0.45 V, where the NMOS of a gate still conducts at ss_cold.
-XRS1 O1P O1N RSTG RSTGB VDDA VSS gs_sw wn=2u wp=4u
+XRS1 O1P O1N RSTG RSTGB VDDA VSS gs_sw wn=4u wp=8u
 
 * Wire loads (estimates until drawn): stage-1 outputs and Miller nodes short; outputs long.
 XPO1P O1P VSS cparasitic c=2f

@@ -118,3 +118,43 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: d_cosim's Icarus image runs once per ngspice process.
 - Fix: settle (and power) are command benches that start one ngspice process a run (tools/settle.py,
   tools/convdeck.py); their runner fails on that message.
+
+## Output common mode not held in reset nor through a conversion (gs_ota, gs_phase)
+- What: on the first cut the output common mode sat at 0.79 V in reset and drifted to 0.51-0.63 V (tt) and
+  0.41-0.57 V (ss_cold) inside a conversion; one side fell to 0.13 V at ss_cold.
+- Cause: the reset held the CMFB capacitors at their nominal charge with the sense switches open, so the
+  loop was open for the whole reset. Once that was fixed, the stage-1 CMFB was the next error: near 0.43 V
+  its refresh switches conduct through their NMOS alone, and their channel charge on 40 fF capacitors held
+  the stage-1 common mode 20 to 45 mV off, drifting over a conversion (output 60 mV low at step 9, tt).
+- Fix: gs_phase clocks the CMFB from CLKF while the amplifier is in reset (RST_N low included) and at
+  every step boundary during a conversion; the precharge is a pulse of about 70 ns at the start of a
+  reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
+  13.4 mV of VCM at every step end, each side 0.36-0.84 V.
+- Open: at ss_cold the common mode dips by about 30 mV while the class-A second stage slews, and the
+  10-14 MHz common-mode loop does not recover it within the short steps: step 8 and 9 ends reach 41 to
+  58 mV below VCM, and the reset that follows starts the next conversion up to 25 mV low.
+
+## CMFB refreshed on every CLKF cycle disturbed the residue (gs_phase)
+- What: refreshing the CMFB on every CLKF cycle inside the steps too held the common mode within 10 mV at
+  tt, but the step 1 to 4 residues were still moving by up to 6 mV in the last 4 ns of their steps.
+- Cause: a refresh inside a step reconnects CS2, charged to VCM - BP, to outputs that carry the residue,
+  which kicks the differential output, and the loop must settle again before the step ends.
+- Fix: inside a conversion the CMFB is refreshed at the step boundaries only (CMCK = P2 | CLKF & ARST);
+  with it every residue is still to 0.01 mV over the same 4 ns.
+
+## Reset left the amplifier outputs apart (gs_ota, gs_core)
+- What: in the sampling phase the outputs stayed 26 to 111 mV apart at tt and up to 274 mV at ss_cold.
+- Cause: the output short alone fought the stage-1 difference the last step left on the high-impedance
+  stage-1 outputs, which the second stage amplified; at ss_cold that short also sat in the gates'
+  mid-rail dead zone.
+- Fix: the stage-1 outputs are shorted too in reset (4u/8u, near 0.45 V where the NMOS still conducts at
+  ss_cold), and the output short is 8u/16u. conv_dc: 0.02 mV at tt; at ss_cold with a 4u/8u output short,
+  1.5 to 4 mV at the sampling edge (decaying from the last residue with about 18 ns).
+
+## Amplifier gain at the swing ends 66.7 dB at ss_hot (gs_ota)
+- What: amp_gain at ss_hot 66.71 dB at +-0.5 V differential output, against 66 dB and the 1 dB margin for
+  extraction.
+- Cause: the NMOS cascode bias left the stage-1 loads 0.21 V of drain-source voltage against a vdsat of
+  0.24 V at ss_hot.
+- Fix: VCN raised by about 35 mV (47 kohm): 67.6 dB at the swing ends at ss_hot with the larger CMFB1
+  capacitors (wider loads instead lowered the phase margin at ss_cold from 62 to 54 deg).
