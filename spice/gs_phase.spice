@@ -25,8 +25,8 @@
 *   LATCH comparator clock
 *   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
 *         low included), so the common mode is regulated before the first step
-*   CMRST CMFB precharge to the nominal charge, for about 70 ns from the start of a reset (RST_N falling,
-*         or a fast supply ramp with RST_N low)
+*   CMRST CMFB precharge to the nominal charge for 60 to 125 ns from the start of a reset (RST_N
+*         falling, or a fast supply ramp with RST_N low; 90 to 160 ns after a 50 ns ramp starts)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
 + FING FINGB FINBG FINBGB LATCH CMCK CMCKB CMRST CMRSTB
@@ -118,8 +118,8 @@ XFBB FINBGB findb VDD VSS sg13g2_inv_1
 XFB FINBG FINBGB VDD VSS sg13g2_inv_2
 
 * ---- CMFB refresh: CMCK = P2 | (CLKF & ARST)
-* Between steps the amplifier is refreshed at the boundaries only: a refresh inside a step moves charge
-* between the sense capacitors and the outputs and the residue has to settle again.
+* Inside a conversion the CMFB is refreshed at the step boundaries only: a refresh inside a step moves
+* charge between the sense capacitors and the outputs, and the residue has to settle again.
 XCK1 cka CLKF arst VDD VSS sg13g2_nand2_1
 XCK2 ckp p2i VDD VSS sg13g2_inv_1
 XCK3 cmk cka ckp VDD VSS sg13g2_nand2_2

@@ -127,8 +127,8 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   its refresh switches conduct through their NMOS alone, and their channel charge on 40 fF capacitors held
   the stage-1 common mode 20 to 45 mV off, drifting over a conversion (output 60 mV low at step 9, tt).
 - Fix: gs_phase clocks the CMFB from CLKF while the amplifier is in reset (RST_N low included) and at
-  every step boundary during a conversion; the precharge is a pulse of about 70 ns at the start of a
-  reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
+  every step boundary during a conversion; the precharge is a pulse of 60 to 125 ns at the start of
+  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
   13.4 mV of VCM at every step end, each side 0.36-0.84 V.
 - Open: at ss_cold the common mode dips by about 30 mV while the class-A second stage slews, and the
   10-14 MHz common-mode loop does not recover it within the short steps: step 8 and 9 ends reach 41 to
@@ -158,3 +158,16 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   0.24 V at ss_hot.
 - Fix: VCN raised by about 35 mV (47 kohm): 67.6 dB at the swing ends at ss_hot with the larger CMFB1
   capacitors (wider loads instead lowered the phase margin at ss_cold from 62 to 54 deg).
+
+## dc_levels 30 LSB off at ss_cold: set A does not track the input (gs_core, set A switches)
+- What: at ss_cold +0.128, +0.2002 and -0.128 V convert 16, 30 and 15 LSB off while +-0.45, -0.3301,
+  +0.3 and -0.0001 V are right; the step-1 residue of +0.2002 V is -158 mV where its decision gives
+  -99.6 mV. The same level converted first after reset gives -98.2 mV.
+- Cause: the input sampling gates (20u/40u) sit in the mid-rail dead zone for an input side between about
+  0.62 and 0.72 V at ss_cold. Set A's bottom plates track the input only during the 62.5 ns sampling phase
+  and start from where the previous conversion left them: at the sampling edge of +0.2002 V the plates
+  hold 170.4 mV (the 0.70 V side at 0.6705 V, settling with about 44 ns), and of +0.128 V 112.8 mV. At
+  +0.3 V and beyond the PMOS conducts; at -0.0001 V both sides lag alike. The amplifier's common mode and
+  reset are not involved (its outputs are within 2 mV of each other at the sampling edge).
+- Fix: not in this change (the set A switches). Candidates: wider input gates, with their gate drive and
+  the tracking distortion budget of the input checked again.
