@@ -13,7 +13,7 @@
 
 * ---------------- bias and amplifier
 XBIAS VDDA VSS ib gs_bias
-XOTA VDDA VSS inp inn outp outn VCM vcmi ib p2 p2b cmrst cmrstb gs_ota
+XOTA VDDA VSS inp inn outp outn VCM vcmi ib cmck cmckb cmrst cmrstb rstg rstgb gs_ota
 
 * ---------------- capacitor sets (Cs = Cf = 0.5 pF per side)
 XCA tap tan bsap bfap bsan bfan VSS gs_caps
@@ -86,8 +86,10 @@ XRBP2 bsbp REFN snb snbb VDDA VSS gs_sw wn=4u wp=8u
 XRBN2 bsbn REFP snb snbb VDDA VSS gs_sw wn=4u wp=8u
 
 * ---------------- amplifier reset (sampling and final cycles): outputs shorted together (the CMFB holds
-* their common mode; tying them to VCM would fight the CMFB through VCM's 1 kohm), inputs to VCMI
-XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
+* their common mode; tying them to VCM would fight the CMFB through VCM's 1 kohm), inputs to VCMI; the
+* amplifier also shorts its stage-1 outputs. 8u/16u output short: at 0.6 V and ss_cold a 4u/8u gate left
+* the last residue decaying with about 18 ns, 4 mV still at the sampling edge.
+XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=8u wp=16u
 XRI1 inp vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 
@@ -130,7 +132,7 @@ XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + obs obsb obx obxb fb fbb clb clbb dneg szr szrb
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
-+ fing fingb finbg finbgb latch p2 p2b cmrst cmrstb gs_phase
++ fing fingb finbg finbgb latch cmck cmckb cmrst cmrstb gs_phase
 
 * ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn
 XWOP outp VSS cparasitic c=25f

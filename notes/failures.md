@@ -153,3 +153,55 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   step starts from the same charge there and that share cancels too; on the sample with the largest
   offset the step-1 excess fell from 1.8 mV to 0.3 mV and the figure from -1.08 to -0.33 LSB. Over the
   10 samples at tt: mean -0.01 LSB, sigma 0.22 LSB (mean +- 3 sigma from -0.67 to +0.65 LSB).
+## Output common mode not held in reset nor through a conversion (gs_ota, gs_phase)
+- What: on the first cut the output common mode sat at 0.79 V in reset and drifted to 0.51-0.63 V (tt) and
+  0.41-0.57 V (ss_cold) inside a conversion; one side fell to 0.13 V at ss_cold.
+- Cause: the reset held the CMFB capacitors at their nominal charge with the sense switches open, so the
+  loop was open for the whole reset. Once that was fixed, the stage-1 CMFB was the next error: near 0.43 V
+  its refresh switches conduct through their NMOS alone, and their channel charge on 40 fF capacitors held
+  the stage-1 common mode 20 to 45 mV off, drifting over a conversion (output 60 mV low at step 9, tt).
+- Fix: gs_phase clocks the CMFB from CLKF while the amplifier is in reset (RST_N low included) and at
+  every step boundary during a conversion; the precharge is a pulse of 60 to 125 ns at the start of
+  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
+  13.4 mV of VCM at every step end, each side 0.36-0.84 V.
+- Open: at ss_cold the common mode dips by about 30 mV while the class-A second stage slews, and the
+  10-14 MHz common-mode loop does not recover it within the short steps: step 8 and 9 ends reach 41 to
+  58 mV below VCM, and the reset that follows starts the next conversion up to 25 mV low.
+
+## CMFB refreshed on every CLKF cycle disturbed the residue (gs_phase)
+- What: refreshing the CMFB on every CLKF cycle inside the steps too held the common mode within 10 mV at
+  tt, but the step 1 to 4 residues were still moving by up to 6 mV in the last 4 ns of their steps.
+- Cause: a refresh inside a step reconnects CS2, charged to VCM - BP, to outputs that carry the residue,
+  which kicks the differential output, and the loop must settle again before the step ends.
+- Fix: inside a conversion the CMFB is refreshed at the step boundaries only (CMCK = P2 | CLKF & ARST);
+  with it every residue is still to 0.01 mV over the same 4 ns.
+
+## Reset left the amplifier outputs apart (gs_ota, gs_core)
+- What: in the sampling phase the outputs stayed 26 to 111 mV apart at tt and up to 274 mV at ss_cold.
+- Cause: the output short alone fought the stage-1 difference the last step left on the high-impedance
+  stage-1 outputs, which the second stage amplified; at ss_cold that short also sat in the gates'
+  mid-rail dead zone.
+- Fix: the stage-1 outputs are shorted too in reset (4u/8u, near 0.45 V where the NMOS still conducts at
+  ss_cold), and the output short is 8u/16u. conv_dc: 0.02 mV at tt; at ss_cold with a 4u/8u output short,
+  1.5 to 4 mV at the sampling edge (decaying from the last residue with about 18 ns).
+
+## Amplifier gain at the swing ends 66.7 dB at ss_hot (gs_ota)
+- What: amp_gain at ss_hot 66.71 dB at +-0.5 V differential output, against 66 dB and the 1 dB margin for
+  extraction.
+- Cause: the NMOS cascode bias left the stage-1 loads 0.21 V of drain-source voltage against a vdsat of
+  0.24 V at ss_hot.
+- Fix: VCN raised by about 35 mV (47 kohm): 67.6 dB at the swing ends at ss_hot with the larger CMFB1
+  capacitors (wider loads instead lowered the phase margin at ss_cold from 62 to 54 deg).
+
+## dc_levels 30 LSB off at ss_cold: set A does not track the input (gs_core, set A switches)
+- What: at ss_cold +0.128, +0.2002 and -0.128 V convert 16, 30 and 15 LSB off while +-0.45, -0.3301,
+  +0.3 and -0.0001 V are right; the step-1 residue of +0.2002 V is -158 mV where its decision gives
+  -99.6 mV. The same level converted first after reset gives -98.2 mV.
+- Cause: the input sampling gates (20u/40u) sit in the mid-rail dead zone for an input side between about
+  0.62 and 0.72 V at ss_cold. Set A's bottom plates track the input only during the 62.5 ns sampling phase
+  and start from where the previous conversion left them: at the sampling edge of +0.2002 V the plates
+  hold 170.4 mV (the 0.70 V side at 0.6705 V, settling with about 44 ns), and of +0.128 V 112.8 mV. At
+  +0.3 V and beyond the PMOS conducts; at -0.0001 V both sides lag alike. The amplifier's common mode and
+  reset are not involved (its outputs are within 2 mV of each other at the sampling edge).
+- Fix: not in this change (the set A switches). Candidates: wider input gates, with their gate drive and
+  the tracking distortion budget of the input checked again.
