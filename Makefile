@@ -40,3 +40,18 @@ test: logic unit logic-test signoff
 
 clean:
 	rm -rf build
+
+# The amplifier's layout: Magic draws each cell from its script, then the resistors get their
+# implant block (Magic writes none).
+LAYOUT_CELLS := gs_ota_core gs_ota_cmfb
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/blocks.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	$(PY) layout/blocks.py $@
+
+.PHONY: layout

@@ -105,11 +105,4 @@ XR1C VCM1 VBN CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 XR1P X1P VO1R CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 XR1N X1N VO1R CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 
-* Wire loads (estimates until drawn): stage-1 outputs and Miller nodes short; outputs long.
-XPO1P O1P VSS cparasitic c=2f
-XPO1N O1N VSS cparasitic c=2f
-XPOP OUTP VSS cparasitic c=5f
-XPON OUTN VSS cparasitic c=5f
-XPIP INP VSS cparasitic c=3f
-XPIN INN VSS cparasitic c=3f
 .ends gs_ota_core

@@ -118,3 +118,23 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: d_cosim's Icarus image runs once per ngspice process.
 - Fix: settle (and power) are command benches that start one ngspice process a run (tools/settle.py,
   tools/convdeck.py); their runner fails on that message.
+
+## Extracted amplifier missed its phase margin at ss_cold (layout/gs_ota_core.tcl)
+- What: ota_pm on the extracted cells was 49 deg at ss_cold (61.8 deg on the schematic), and still 53.9 deg
+  with every extracted wiring capacitor taken out.
+- Cause: two things. The stage-1 loads XMLP and XMLN (one 6u finger each) were drawn as two 3u fingers for
+  interdigitation; LVS merges them, but the narrower fingers run at another threshold and moved the bias
+  (the schematic with the same split gave 53.6 deg). And the first floorplan, a 156 um wide passives row,
+  ran O1P, O1N and the outputs on long adjacent tracks and spines (O1P-O1N 45 fF, O1N-OUTN 31 fF).
+- Fix: every unit keeps the schematic's finger width (w/ng), the loads stay whole; the tall bias
+  resistors and capacitors moved to a row of their own at the top, signal tracks and spines alternate
+  with supply and bias nets, spines 1.4 um apart. Extracted: 58.5 deg at ss_cold.
+
+## amp_ac operating point not solved on the extracted netlists (signoff/gs_ota.toml)
+- What: at ss_cold (and tt before the floorplan change) the third operating point of amp_ac failed gmin
+  and source stepping; the transient fallback settled 13 dB below the open-loop gain, and the common-mode
+  crossover measure found nothing.
+- Cause: the sparse solver's pivot choice on the extracted netlists (the same circuit, devices in another
+  order); more Newton steps, gmin or source steps did not help.
+- Fix: pivrel=1e-2 in the configuration's options; all three operating points then match the schematic's
+  gains within 0.1 dB.
