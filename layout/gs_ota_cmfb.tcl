@@ -4,14 +4,14 @@ source [file dirname [info script]]/rows.tcl
 set switches {
     {XS2OP SP X2P CSS CSSB 1 2}
     {XS2ON SN X2N CSS CSSB 1 2}
-    {XS2A1 X2P A2P P2B P2 2 4}
-    {XS2A2 X2N A2N P2B P2 2 4}
-    {XS2B1 B2P VCM2 P2B P2 2 4}
-    {XS2B2 B2N VCM2 P2B P2 2 4}
-    {XS2C1 A2P VCM P2 P2B 2 4}
-    {XS2C2 A2N VCM P2 P2B 2 4}
-    {XS2D1 B2P BP P2 P2B 2 4}
-    {XS2D2 B2N BP P2 P2B 2 4}
+    {XS2A1 X2P A2P CKB CK 2 4}
+    {XS2A2 X2N A2N CKB CK 2 4}
+    {XS2B1 B2P VCM2 CKB CK 2 4}
+    {XS2B2 B2N VCM2 CKB CK 2 4}
+    {XS2C1 A2P VCM CK CKB 2 4}
+    {XS2C2 A2N VCM CK CKB 2 4}
+    {XS2D1 B2P BP CK CKB 2 4}
+    {XS2D2 B2N BP CK CKB 2 4}
     {XR2C VCM2 BP CRS CRSB 0.5 1}
     {XR2P X2P VCM CRS CRSB 0.5 1}
     {XR2N X2N VCM CRS CRSB 0.5 1}
@@ -27,5 +27,5 @@ set rows [list \
     [list n VDDA [lmap s $switches { swp {*}$s }]] \
     [list p VSS [lmap s $switches { swn {*}$s }]]]
 
-rows::build gs_ota_cmfb {VDDA VSS SP SN VCM2 VCM BP P2 P2B CRS CRSB CSS CSSB} $rows
+rows::build gs_ota_cmfb {VDDA VSS SP SN VCM2 VCM BP CK CKB CRS CRSB CSS CSSB} $rows
 rows::write gs_ota_cmfb

@@ -4,17 +4,18 @@ source [file dirname [info script]]/rows.tcl
 set switches {
     {XS1OP O1P X1P CSS CSSB 0.5 1}
     {XS1ON O1N X1N CSS CSSB 0.5 1}
-    {XS1A1 X1P A1P P2B P2 1 2}
-    {XS1A2 X1N A1N P2B P2 1 2}
-    {XS1B1 B1P VCM1 P2B P2 1 2}
-    {XS1B2 B1N VCM1 P2B P2 1 2}
-    {XS1C1 A1P VO1R P2 P2B 1 2}
-    {XS1C2 A1N VO1R P2 P2B 1 2}
-    {XS1D1 B1P VBN P2 P2B 1 2}
-    {XS1D2 B1N VBN P2 P2B 1 2}
+    {XS1A1 X1P A1P CKB CK 1 2}
+    {XS1A2 X1N A1N CKB CK 1 2}
+    {XS1B1 B1P VCM1 CKB CK 1 2}
+    {XS1B2 B1N VCM1 CKB CK 1 2}
+    {XS1C1 A1P VO1R CK CKB 1 2}
+    {XS1C2 A1N VO1R CK CKB 1 2}
+    {XS1D1 B1P VBN CK CKB 1 2}
+    {XS1D2 B1N VBN CK CKB 1 2}
     {XR1C VCM1 VBN CRS CRSB 0.3 0.6}
     {XR1P X1P VO1R CRS CRSB 0.3 0.6}
     {XR1N X1N VO1R CRS CRSB 0.3 0.6}
+    {XRS1 O1P O1N RSTG RSTGB 2 4}
 }
 
 # Input pair: A = XMIP, B = XMIN, four units of two 8u fingers each, ABBA ABBA between dummies
@@ -38,7 +39,7 @@ set rows [list \
     [list p VSS [list \
         [res XRV 0.5 45.6 VX VCMI] \
         [res XRCP 0.5 57 VCP VSS] \
-        [res XRCN 0.5 76 VCN VCND] \
+        [res XRCN 0.5 90 VCN VCND] \
         [res XRO1 0.5 76 R2 VO1R] \
         [cap XCBN 10 VBN VSS] \
         [cap XCO1 10 VO1R VSS] \
@@ -71,10 +72,10 @@ set rows [list \
     [list p VSS [list \
         [cap XCCP 13.5 ZP OUTP] \
         [res XRZP 1 20 O1P ZP] \
-        [cap XCC1P 5.2 X1P VCM1] \
-        [cap XCS1P 5.2 A1P B1P] \
-        [cap XCS1N 5.2 A1N B1N] \
-        [cap XCC1N 5.2 X1N VCM1] \
+        [cap XCC1P 10.4 X1P VCM1] \
+        [cap XCS1P 10.4 A1P B1P] \
+        [cap XCS1N 10.4 A1N B1N] \
+        [cap XCC1N 10.4 X1N VCM1] \
         [res XRZN 1 20 O1N ZN] \
         [cap XCCN 13.5 ZN OUTN]]] \
     [list n VDDA [lmap s $switches { swp {*}$s }]] \
@@ -93,7 +94,7 @@ set rows [list \
         [dev DUMMY [nch 2 0.3 1] VSS VSS VSS]]]]
 
 # Supplies and biases: tracks and spines of the signals alternate with these
-set rows::quiet {VDDA VSS BP VCP VCN VCM1 VCM2 IB VCMI P2 P2B CRS CRSB CSS CSSB VCND}
+set rows::quiet {VDDA VSS BP VCP VCN VCM1 VCM2 IB VCMI CK CKB CRS CRSB CSS CSSB RSTG RSTGB VCND}
 
-rows::build gs_ota_core {VDDA VSS INP INN OUTP OUTN VCM VCMI IB P2 P2B CRS CRSB CSS CSSB VCM2 BP VCM1} $rows
+rows::build gs_ota_core {VDDA VSS INP INN OUTP OUTN VCM VCMI IB CK CKB CRS CRSB CSS CSSB VCM2 BP VCM1 RSTG RSTGB} $rows
 rows::write gs_ota_core

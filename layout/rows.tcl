@@ -1,10 +1,4 @@
-# Row placer and channel router shared by the amplifier's cells
-#
-# A cell is a list of rows, top to bottom. Each row holds devices side by side inside its own tap
-# ring: MOS gates and the upper ends of resistors and capacitors leave upwards, sources, drains and
-# lower ends downwards. Every pin runs on Metal2 straight into the channel beside its row, to one
-# Metal3 track per net; nets that leave a channel climb to a Metal4 spine at the right, where the
-# ports are labelled. The devices are the kit's generators (sg13g2::*_draw).
+# Row placer and channel router for the amplifier's cells, on the kit's device generators
 
 # Table entries, as the cell scripts write them; a MOS w is the width of one finger
 proc pch {w l nf} { list pmos [list w $w l $l nf $nf] }
@@ -131,10 +125,12 @@ proc rows::place {entry x y} {
             set cell [generate sg13_lv_$type $params $name $x $y]
         }
         rppd {
+            # Room for the EXTBlock added later, 0.31 apart from the next one (EXTB.b)
             set x [expr {$x + 0.6}]
             set cell [generate rppd [dict merge {bar 0 guard 0} $params] $name $x $y]
         }
         cmim {
+            # Room for the Metal5 plate's tab below
             set y [expr {$y + 1.2}]
             set cell [generate cap_cmim $params $name $x $y]
         }
@@ -305,7 +301,10 @@ proc rows::interleave {nets} {
     return [concat $order $still]
 }
 
-# The whole cell: rows {{kind ringnet {entry ...}} ...} top to bottom, kind n (PMOS in an n-well) or p
+# The whole cell: rows {{kind ringnet {entry ...}} ...} top to bottom, kind n (PMOS in an n-well) or p.
+# Each row sits in its own tap ring; gates and upper ends leave upwards, the rest downwards, on Metal2
+# into the channel beside the row, to one Metal3 track a net. A net on more than one track, and every
+# port, climbs to a Metal4 spine right of the rows, where the ports are labelled.
 proc rows::build {cell ports rowlist} {
     variable pins
     variable pitch

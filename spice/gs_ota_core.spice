@@ -1,5 +1,5 @@
 * gs_ota_core: bias, both stages, Miller compensation and the stage-1 CMFB of the amplifier
-.subckt gs_ota_core VDDA VSS INP INN OUTP OUTN VCM VCMI IB P2 P2B CRS CRSB CSS CSSB VCM2 BP VCM1
+.subckt gs_ota_core VDDA VSS INP INN OUTP OUTN VCM VCMI IB CK CKB CRS CRSB CSS CSSB VCM2 BP VCM1 RSTG RSTGB
 
 * ---------------- bias distribution (IB about 10 uA at typical) ----------------
 * MB0: the bias diode gs_bias drives; 2.5 uA/um at L = 1u, the density of every NMOS sink below.
@@ -11,10 +11,11 @@ XMB2 BP BP VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1
 * near VCP + Vsg, well below VCMI + |Vtp|.
 XMPCP VCP BP VDDA VDDA sg13_lv_pmos w=2.5u l=0.5u ng=1
 XRCP VCP VSS VSS rppd w=0.5u l=57u b=0
-* VCN: NMOS cascode gate = Vgs of a cascode replica (same density) + 5 uA x 40 kohm (0.2 V):
-* the stage-1 loads then see about 0.2 V drain-source.
+* VCN: NMOS cascode gate = Vgs of a cascode replica (same density) + 5 uA x 47 kohm (0.235 V):
+* the stage-1 loads then see about 0.24 V drain-source. With 40 kohm they sat at the edge of
+* saturation at ss_hot and the gain at the swing ends was 66.7 dB.
 XMPCN VCN BP VDDA VDDA sg13_lv_pmos w=2.5u l=0.5u ng=1
-XRCN VCN VCND VSS rppd w=0.5u l=76u b=0
+XRCN VCN VCND VSS rppd w=0.5u l=90u b=0
 XMCND VCND VCND VSS VSS sg13_lv_nmos w=1.7u l=0.3u ng=1
 
 * ---------------- VCMI: input common mode ----------------
@@ -84,25 +85,34 @@ XCCN ZN OUTN cap_cmim w=13.5u l=13.5u
 
 * ---------------- CMFB1: stage-1 output common mode ----------------
 * Same structure as CMFB2: CC1 from the sense plate X1P/X1N to VCM1, CS1 refreshed to (VO1R, VBN).
-XCC1P X1P VCM1 cap_cmim w=5.2u l=5.2u
-XCC1N X1N VCM1 cap_cmim w=5.2u l=5.2u
-XCS1P A1P B1P cap_cmim w=5.2u l=5.2u
-XCS1N A1N B1N cap_cmim w=5.2u l=5.2u
+* 160 fF each: near 0.43 V the refresh switches conduct through their NMOS alone, and their uncancelled
+* channel charge on 40 fF held the stage-1 common mode 20 to 45 mV off, drifting over a conversion (an
+* output common-mode error of 60 mV at tt).
+XCC1P X1P VCM1 cap_cmim w=10.4u l=10.4u
+XCC1N X1N VCM1 cap_cmim w=10.4u l=10.4u
+XCS1P A1P B1P cap_cmim w=10.4u l=10.4u
+XCS1N A1N B1N cap_cmim w=10.4u l=10.4u
 XS1OP O1P X1P CSS CSSB VDDA VSS gs_sw wn=0.5u wp=1u
 XS1ON O1N X1N CSS CSSB VDDA VSS gs_sw wn=0.5u wp=1u
 * Refresh switches 1u/2u (see CMFB2).
-XS1A1 X1P A1P P2B P2 VDDA VSS gs_sw wn=1u wp=2u
-XS1A2 X1N A1N P2B P2 VDDA VSS gs_sw wn=1u wp=2u
-XS1B1 B1P VCM1 P2B P2 VDDA VSS gs_sw wn=1u wp=2u
-XS1B2 B1N VCM1 P2B P2 VDDA VSS gs_sw wn=1u wp=2u
-XS1C1 A1P VO1R P2 P2B VDDA VSS gs_sw wn=1u wp=2u
-XS1C2 A1N VO1R P2 P2B VDDA VSS gs_sw wn=1u wp=2u
-XS1D1 B1P VBN P2 P2B VDDA VSS gs_sw wn=1u wp=2u
-XS1D2 B1N VBN P2 P2B VDDA VSS gs_sw wn=1u wp=2u
+XS1A1 X1P A1P CKB CK VDDA VSS gs_sw wn=1u wp=2u
+XS1A2 X1N A1N CKB CK VDDA VSS gs_sw wn=1u wp=2u
+XS1B1 B1P VCM1 CKB CK VDDA VSS gs_sw wn=1u wp=2u
+XS1B2 B1N VCM1 CKB CK VDDA VSS gs_sw wn=1u wp=2u
+XS1C1 A1P VO1R CK CKB VDDA VSS gs_sw wn=1u wp=2u
+XS1C2 A1N VO1R CK CKB VDDA VSS gs_sw wn=1u wp=2u
+XS1D1 B1P VBN CK CKB VDDA VSS gs_sw wn=1u wp=2u
+XS1D2 B1N VBN CK CKB VDDA VSS gs_sw wn=1u wp=2u
 
-* ---------------- CMFB1 reset: nominal charge (VO1R - VBN), stage-1 outputs left free ----------------
+* ---------------- CMFB1 precharge: nominal charge (VO1R - VBN), stage-1 outputs left free ----------------
 XR1C VCM1 VBN CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 XR1P X1P VO1R CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
 XR1N X1N VO1R CRS CRSB VDDA VSS gs_sw wn=0.3u wp=0.6u
+
+* ---------------- reset: stage-1 outputs shorted ----------------
+* In reset the stage-1 outputs are shorted too, so stage 2 alone works against the output short: with only
+* the outputs shorted, the stage-1 difference left by the last step held the outputs tens of mV apart.
+* The stage-1 outputs sit near 0.45 V, where the NMOS of a gate still conducts at ss_cold.
+XRS1 O1P O1N RSTG RSTGB VDDA VSS gs_sw wn=2u wp=4u
 
 .ends gs_ota_core
