@@ -1,0 +1,20 @@
+# CI time: the levers and what each gave
+
+The first cut's whole `.ci/run` took 140 minutes and 635 CPU-minutes on 8 cores. Each lever below was
+measured on its own, at tt, on one core, with other work running beside it on the machine (so the times
+are a few tens of percent pessimistic).
+
+| lever | before | after | how it was checked |
+|---|---|---|---|
+| `set xtrtol=7` before every converter transient (ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is in it) | about 4 to 5 CPU-minutes a conversion | 2.0 CPU-minutes a conversion (reltol 1e-4) | one conversion of -0.45 V: same code, residues within 0.1 mV |
+| reltol 1e-3 in the converter transients (the configuration's 1e-4 stays for every other deck) | 2.0 CPU-minutes a conversion | 0.9 CPU-minutes a conversion | the same conversion: same code (50), step-1 residue 0.08 mV apart, step-7 residue 1.4 mV apart (0.02 mV at the input) |
+| converter benches start from a 0.75 us power-up and reset, not 2.25 us (the startup bench covers power-up) | 77 s before the first sampling edge (reltol 1e-3) | not timed on its own: conv_dc at tt took 8.5 minutes for its eight conversions | conv_dc at tt: 1 LSB, as before |
+| settle: one process a corner, the settled value from the same run (the step clock slowed after 55 ns), four conversions in sequence | four processes of 6 to 15 minutes a corner | one process of about 4 to 7 minutes a corner | step-1 error at tt 0.010 mV (first cut 0.0065 mV, from another sequence) |
+| power: the logic alone on transistors with an explicit 1 ns step limit and a run that starts 0.625 us later (its own reset needs a few cycles only) | 55 minutes for the logic (0.1 ns step cap, 1.77 us) | 14.5 minutes (1.145 us) | total_mw 0.6962 at tt, the same to four digits as the 1.77 us run |
+| converter rows run side by side by signoff (one process each), the drawn amplifier's configuration on a core of its own | up to 17 ngspice processes on 8 cores | at most 8 | the Makefile gives `signoff run` of the converter nproc - 1 cores |
+
+The logic alone does not run at reltol 1e-3: with the 1 ohm supply it stops with 'timestep too small' at
+node vddd, about 0.5 ns after a falling CLKF edge, with trap or gear, with or without the supply's
+decoupling capacitor and with rshunt; it runs at 1e-4 only, which is why its run is shortened instead.
+
+STARTUP_LEVER
