@@ -245,21 +245,24 @@ def step_end_times(c0, clkf_rises, before=0.5e-9):
 
 def output_levels(t, outp, outn, c0, ends, vcm=0.6, reset_read=2e-9):
     """Output figures of one conversion: common mode minus vcm at each step end (V), the lowest and highest
-    single-ended output from c0 to the end of step 9, and the differential output in reset just before c0."""
+    single-ended output at the step ends and at any time from c0 to the end of step 9, and the differential
+    output in reset just before c0."""
     t, outp, outn = map(np.asarray, (t, outp, outn))
     if not ends or c0 - reset_read < t[0] or ends[-1] > t[-1] or list(ends) != sorted(ends) or ends[0] <= c0:
         raise MeasureError("the conversion's step ends are not inside the run, in order, after its sampling edge")
     cm = [at(t, (outp + outn) / 2, e) - vcm for e in ends]
+    sides = [at(t, v, e) for v in (outp, outn) for e in ends]
     window = (t >= c0) & (t <= ends[-1])
-    low = float(min(outp[window].min(), outn[window].min()))
-    high = float(max(outp[window].max(), outn[window].max()))
-    reset = at(t, outp - outn, c0 - reset_read)
-    return {"cm": cm, "low": low, "high": high, "reset": reset}
+    return {"cm": cm, "low": min(sides), "high": max(sides),
+            "peak_low": float(min(outp[window].min(), outn[window].min())),
+            "peak_high": float(max(outp[window].max(), outn[window].max())),
+            "reset": at(t, outp - outn, c0 - reset_read)}
 
 
 def report_output_levels(plot, vddd, vcm=0.6):
     """Prints the output common mode at each step end of every conversion, and the worst of each output
-    figure over the run: out_cm_mv (|CM - VCM| at step ends), out_low_v, out_high_v, reset_mv."""
+    figure over the run: out_cm_mv (|CM - VCM| at step ends), out_low_v and out_high_v (either side at the
+    step ends), reset_mv (differential output in reset), and the transient extremes of either side."""
     t = vector(plot, "time")
     outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
     rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
@@ -274,13 +277,16 @@ def report_output_levels(plot, vddd, vcm=0.6):
         one = output_levels(t, outp, outn, c0, ends, vcm)
         print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
               + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
-              + f"; outputs {one['low']:.3f} to {one['high']:.3f} V; differential in reset {one['reset'] * 1e3:+.2f} mV")
+              + f"; outputs {one['low']:.3f} to {one['high']:.3f} V at step ends, {one['peak_low']:.3f} to "
+              f"{one['peak_high']:.3f} V at any time; differential in reset {one['reset'] * 1e3:+.2f} mV")
         found.append(one)
     if not found:
         raise MeasureError("no whole conversion in the run to read the output levels from")
     print(f"out_cm_mv = {max(abs(x) for one in found for x in one['cm']) * 1e3:.2f}")
     print(f"out_low_v = {min(one['low'] for one in found):.4f}")
     print(f"out_high_v = {max(one['high'] for one in found):.4f}")
+    print(f"peak_low_v = {min(one['peak_low'] for one in found):.4f}")
+    print(f"peak_high_v = {max(one['peak_high'] for one in found):.4f}")
     print(f"reset_mv = {max(abs(one['reset']) for one in found) * 1e3:.2f}")
 
 

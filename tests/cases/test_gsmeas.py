@@ -197,11 +197,16 @@ def test_output_levels_known_answer():
     outp, outn = cm + diff / 2, cm - diff / 2
     got = gsmeas.output_levels(t, outp, outn, c0, ends)
     assert got["cm"] == pytest.approx([0.01, 0.01, -0.03], abs=1e-9)
-    assert got["low"] == pytest.approx(0.57 - 0.15, abs=1e-3) and got["high"] == pytest.approx(0.61 + 0.15, abs=1e-3)
+    assert got["peak_low"] == pytest.approx(0.57 - 0.15, abs=1e-3)
+    assert got["peak_high"] == pytest.approx(0.61 + 0.15, abs=1e-3)
+    # at the step ends sin(2 pi 5 MHz (t - c0)) is sin(pi/2) = 1, sin(pi) = 0 and sin(3 pi) = 0, so the
+    # sides span 0.61 -+ 0.15 V at the first end and the later ends sit on the common mode
+    assert got["high"] == pytest.approx(0.76, abs=1e-4) and got["low"] == pytest.approx(0.46, abs=1e-4)
     assert got["reset"] == pytest.approx(0.004, abs=1e-9)
     # the outputs swapped: the same levels, the reset differential with its sign turned
     swapped = gsmeas.output_levels(t, outn, outp, c0, ends)
-    assert swapped["reset"] == pytest.approx(-0.004, abs=1e-9) and swapped["low"] == pytest.approx(got["low"])
+    assert swapped["reset"] == pytest.approx(-0.004, abs=1e-9)
+    assert swapped["low"] == pytest.approx(0.46, abs=1e-4) and swapped["high"] == pytest.approx(0.76, abs=1e-4)
     with pytest.raises(MeasureError):
         gsmeas.output_levels(t, outp, outn, c0, [0.7e-6, 0.5e-6])
     with pytest.raises(MeasureError):
