@@ -1,15 +1,11 @@
-* gs_ota: two-stage Miller amplifier, fully differential, PMOS-input telescopic first stage,
-* NMOS common-source second stage, Miller capacitors with rppd nulling resistors, and two
-* switched-capacitor CMFB loops refreshed on CK.
-* V(OUTP)-V(OUTN) = -A*(V(INP)-V(INN)): INP is the inverting input for OUTP.
-* VCM is a reference only (capacitor plates, no DC current); VCMI, the amplifier's input common mode
-* (the top-plate reset level), is generated here. CK/CKB: CMFB refresh clock. CMRST/CMRSTB: precharge of
-* the CMFB capacitors to their nominal charge (sense plates on their references, control plates on the
-* nominal bias, outputs left free). RSTG/RSTGB: amplifier reset (stage-1 outputs shorted).
-* CMFB: a direct capacitive sense is non-inverting, so it can only steer the last stage with the right
-* sign. CMFB2 senses OUTP/OUTN and steers the stage-2 PMOS sources (VCM2); CMFB1 senses the stage-1
-* outputs O1P/O1N and steers the stage-1 NMOS loads (VCM1) towards VO1R, the gate voltage of a
-* stage-2 replica at its nominal current. Each loop is a single stage.
+* gs_ota: two-stage fully differential Miller amplifier with two switched-capacitor CMFB loops
+* INP is the inverting input for OUTP. VCM is a reference only (capacitor plates, no DC current); VCMI,
+* the top-plate reset level, is generated here. CK refreshes the CMFB, CMRST precharges its capacitors to
+* the nominal charge with the outputs left free, RSTG shorts the stage-1 outputs.
+* A direct capacitive sense is non-inverting, so it can only steer the last stage with the right sign:
+* CMFB2 senses OUTP/OUTN and steers the stage-2 PMOS sources (VCM2); CMFB1 senses the stage-1 outputs and
+* steers the stage-1 NMOS loads (VCM1) towards VO1R, the gate voltage of a stage-2 replica at its nominal
+* current.
 .subckt gs_ota VDDA VSS INP INN OUTP OUTN VCM VCMI IB CK CKB CMRST CMRSTB RSTG RSTGB
 * Core and CMFB2 are two cells so that a bench can break the output common-mode loop at the sense
 * capacitors.

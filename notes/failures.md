@@ -171,3 +171,26 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   reset are not involved (its outputs are within 2 mV of each other at the sampling edge).
 - Fix: not in this change (the set A switches). Candidates: wider input gates, with their gate drive and
   the tracking distortion budget of the input checked again.
+
+## Startup never reached the 5 mV window; its bench still costs 18 CPU-minutes a corner (benches)
+- What: startup t_us = 24.1 us at tt (the window was never reached), and the bench took 24 CPU-minutes a
+  corner.
+- Cause: the output common mode sat 8 to 28 mV from VCM with the CMFB refreshed but its loop held open
+  in reset; the bench simulated 115 us with a 4 ns step cap.
+- Fix: with RST_N low the CMFB now regulates from CLKF; the bench runs with RST_N low, the CMFB clock as in
+  the converter's reset and the precharge timer of gs_phase, and ends 3 us after the ramp (a case not
+  settled for its last microsecond prints no t_us). t_us is 0.16 us at tt and 3.6 us at ss_cold (100 us
+  ramp, CM inside the window 6 us before the ramp ends).
+- Open: the row still misses at ss_hot (t_us = 10.03 us: the settled common mode is 4.87 mV above VCM and
+  enters the window only as the 100 us ramp ends) and at ff_cold (6.2 mV below VCM, never inside, no
+  t_us). This is the steady error of the switched-capacitor CMFB2, the control voltage the stage needs
+  minus its nominal bias BP: from the operating point with both CMFB loops at their switched-capacitor
+  steady state, -2.8, +2.3, -4.7 and -7.3 mV at tt, ss_hot, ss_cold and ff_cold. Its spread over the
+  corners (about 11 mV) is larger than the window, so a common shift cannot close it; a reference that
+  follows the stage-2 PMOS drain voltage (1.32 V at ff_cold leaves it 0.23 V more than the BP diode) or
+  an integrating loop is needed. Larger refresh capacitors do not move it (CS2 = 120 fF with CC2 = 40 fF:
+  -5.7 against -6.2 mV at ff_cold).
+- Open: 18.3 to 18.5 CPU-minutes a corner (tt, ss_cold), against about 3. The two 100 us ramps are nine
+  tenths of it: 6600 cycles of the 64 MHz refresh clock a case at about 80 ms a cycle (the edges force
+  about 30 time points a cycle). A shorter bench needs the clock or the ramp shortened, which changes
+  what the row shows.
