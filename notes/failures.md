@@ -128,11 +128,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   the stage-1 common mode 20 to 45 mV off, drifting over a conversion (output 60 mV low at step 9, tt).
 - Fix: gs_phase clocks the CMFB from CLKF while the amplifier is in reset (RST_N low included) and at
   every step boundary during a conversion; the precharge is a pulse of 60 to 125 ns at the start of
-  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
-  13.4 mV of VCM at every step end, each side 0.36-0.84 V.
+  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc, output common mode at every step
+  end within 13.5, 13.0 and 15.6 mV of VCM at tt, ss_hot and ff_cold, each side 0.36-0.86 V.
 - Open: at ss_cold the common mode dips by about 30 mV while the class-A second stage slews, and the
-  10-14 MHz common-mode loop does not recover it within the short steps: step 8 and 9 ends reach 41 to
-  58 mV below VCM, and the reset that follows starts the next conversion up to 25 mV low.
+  13.7 MHz common-mode loop does not recover it within the short steps: steps 1 to 5 end within 30 mV,
+  steps 6 to 9 reach 32 to 58 mV below VCM (sides stay within 0.32-0.82 V), and the reset that follows
+  starts the next conversion up to 25 mV low.
 
 ## CMFB refreshed on every CLKF cycle disturbed the residue (gs_phase)
 - What: refreshing the CMFB on every CLKF cycle inside the steps too held the common mode within 10 mV at
@@ -148,8 +149,8 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   stage-1 outputs, which the second stage amplified; at ss_cold that short also sat in the gates'
   mid-rail dead zone.
 - Fix: the stage-1 outputs are shorted too in reset (4u/8u, near 0.45 V where the NMOS still conducts at
-  ss_cold), and the output short is 8u/16u. conv_dc: 0.02 mV at tt; at ss_cold with a 4u/8u output short,
-  1.5 to 4 mV at the sampling edge (decaying from the last residue with about 18 ns).
+  ss_cold), and the output short is 8u/16u. conv_dc, outputs apart at the sampling edge: 0.00 mV at tt
+  and ff_cold, 0.33 mV at most at ss_hot, 0.06 mV at ss_cold (1.5 to 4 mV with a 4u/8u output short).
 
 ## Amplifier gain at the swing ends 66.7 dB at ss_hot (gs_ota)
 - What: amp_gain at ss_hot 66.71 dB at +-0.5 V differential output, against 66 dB and the 1 dB margin for
