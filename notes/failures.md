@@ -162,11 +162,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   the stage-1 common mode 20 to 45 mV off, drifting over a conversion (output 60 mV low at step 9, tt).
 - Fix: gs_phase clocks the CMFB from CLKF while the amplifier is in reset (RST_N low included) and at
   every step boundary during a conversion; the precharge is a pulse of 60 to 125 ns at the start of
-  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc at tt: output common mode within
-  13.4 mV of VCM at every step end, each side 0.36-0.84 V.
+  a reset (an RC timer on RST_N). CMFB1 capacitors 160 fF. conv_dc, output common mode at every step
+  end within 13.5, 13.0 and 15.6 mV of VCM at tt, ss_hot and ff_cold, each side 0.36-0.86 V.
 - Open: at ss_cold the common mode dips by about 30 mV while the class-A second stage slews, and the
-  10-14 MHz common-mode loop does not recover it within the short steps: step 8 and 9 ends reach 41 to
-  58 mV below VCM, and the reset that follows starts the next conversion up to 25 mV low.
+  13.7 MHz common-mode loop does not recover it within the short steps: steps 1 to 5 end within 30 mV,
+  steps 6 to 9 reach 32 to 58 mV below VCM (sides stay within 0.32-0.82 V), and the reset that follows
+  starts the next conversion up to 25 mV low.
 
 ## CMFB refreshed on every CLKF cycle disturbed the residue (gs_phase)
 - What: refreshing the CMFB on every CLKF cycle inside the steps too held the common mode within 10 mV at
@@ -182,8 +183,8 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   stage-1 outputs, which the second stage amplified; at ss_cold that short also sat in the gates'
   mid-rail dead zone.
 - Fix: the stage-1 outputs are shorted too in reset (4u/8u, near 0.45 V where the NMOS still conducts at
-  ss_cold), and the output short is 8u/16u. conv_dc: 0.02 mV at tt; at ss_cold with a 4u/8u output short,
-  1.5 to 4 mV at the sampling edge (decaying from the last residue with about 18 ns).
+  ss_cold), and the output short is 8u/16u. conv_dc, outputs apart at the sampling edge: 0.00 mV at tt
+  and ff_cold, 0.33 mV at most at ss_hot, 0.06 mV at ss_cold (1.5 to 4 mV with a 4u/8u output short).
 
 ## Amplifier gain at the swing ends 66.7 dB at ss_hot (gs_ota)
 - What: amp_gain at ss_hot 66.71 dB at +-0.5 V differential output, against 66 dB and the 1 dB margin for
@@ -224,3 +225,26 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   order); more Newton steps, gmin or source steps did not help.
 - Fix: pivrel=1e-2 in the configuration's options; all three operating points then match the schematic's
   gains within 0.1 dB.
+
+## Startup never reached the 5 mV window; its bench still costs 18 CPU-minutes a corner (benches)
+- What: startup t_us = 24.1 us at tt (the window was never reached), and the bench took 24 CPU-minutes a
+  corner.
+- Cause: the output common mode sat 8 to 28 mV from VCM with the CMFB refreshed but its loop held open
+  in reset; the bench simulated 115 us with a 4 ns step cap.
+- Fix: with RST_N low the CMFB now regulates from CLKF; the bench runs with RST_N low, the CMFB clock as in
+  the converter's reset and the precharge timer of gs_phase, and ends 3 us after the ramp (a case not
+  settled for its last microsecond prints no t_us). t_us is 0.16 us at tt and 3.6 us at ss_cold (100 us
+  ramp, CM inside the window 6 us before the ramp ends).
+- Open: the row still misses at ss_hot (t_us = 10.03 us: the settled common mode is 4.87 mV above VCM and
+  enters the window only as the 100 us ramp ends) and at ff_cold (6.2 mV below VCM, never inside, no
+  t_us). This is the steady error of the switched-capacitor CMFB2, the control voltage the stage needs
+  minus its nominal bias BP: from the operating point with both CMFB loops at their switched-capacitor
+  steady state, -2.8, +2.3, -4.7 and -7.3 mV at tt, ss_hot, ss_cold and ff_cold. Its spread over the
+  corners (about 11 mV) is larger than the window, so a common shift cannot close it; a reference that
+  follows the stage-2 PMOS drain voltage (1.32 V at ff_cold leaves it 0.23 V more than the BP diode) or
+  an integrating loop is needed. Larger refresh capacitors do not move it (CS2 = 120 fF with CC2 = 40 fF:
+  -5.7 against -6.2 mV at ff_cold).
+- Open: 18.3 to 18.5 CPU-minutes a corner (tt, ss_cold), against about 3. The two 100 us ramps are nine
+  tenths of it: 6600 cycles of the 64 MHz refresh clock a case at about 80 ms a cycle (the edges force
+  about 30 time points a cycle). A shorter bench needs the clock or the ramp shortened, which changes
+  what the row shows.
