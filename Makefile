@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff corners clean
+.PHONY: all logic deps convert test unit logic-test signoff layout clean
 
 all: logic
 
@@ -32,20 +32,11 @@ unit: deps
 logic-test: logic
 	bash tests/cases/logic/run.sh
 
-# Both configurations side by side on the machine's cores: the drawn amplifier's (DRC, LVS, extraction
-# and its phase margin) on one, the converter's on the rest.
-CORES := $(shell nproc)
-MAIN_JOBS := $(shell n=$$(($(CORES) - 1)); [ $$n -ge 1 ] && echo $$n || echo 1)
-
+# Every configuration in signoff/, one after the other, each on all the machine's cores: the drawn
+# amplifier's (DRC, LVS, extraction and its phase margin), then the converter's.
 signoff: logic deps layout
-	mkdir -p build
-	$(SIGNOFF) run signoff/gs_ota.toml -j 1 > build/gs_ota.signoff.log 2>&1 & ota=$$!; \
-	$(SIGNOFF) run $(CFG) -j $(MAIN_JOBS); main=$$?; \
-	wait $$ota; drawn=$$?; \
-	echo "== signoff run signoff/gs_ota.toml"; cat build/gs_ota.signoff.log; \
-	[ $$main -eq 0 ] && [ $$drawn -eq 0 ]
+	status=0; for config in signoff/gs_ota.toml $(CFG); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# Everything CI runs: build, the project's own tests, then the whole sign-off.
 test: logic unit logic-test signoff
 
 clean:
