@@ -248,3 +248,35 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   tenths of it: 6600 cycles of the 64 MHz refresh clock a case at about 80 ms a cycle (the edges force
   about 30 time points a cycle). A shorter bench needs the clock or the ramp shortened, which changes
   what the row shows.
+
+## dc_levels at ss_cold: three attempts on the input gates (gs_core)
+- What: with the common mode and the reset fixed, +0.128, +0.2002 and -0.128 V still converted 16 to 34
+  LSB off at ss_cold, as above.
+- Cause: a DC sweep of one 20u/40u gate at ss, 1.08 V, -40 C gives 90 ohm at 0.3 V, 14 kohm at 0.6 V and
+  72 kohm at 0.64 V: with its bulk on VDDA the PMOS needs more than the 0.64 V it gets, and the NMOS sits
+  at its threshold, so 1.1 pF of set A settles with about 80 ns in a 62.5 ns sampling phase.
+- Attempt 1 (first cut): 20u/40u gates, bulks on the rails: 39 LSB, and 30 to 34 LSB once the common mode
+  and the reset were fixed.
+- Attempt 2: 60u/120u gates, bulks on the rails: 35 LSB. Three times the width leaves about 25 kohm in the
+  dead zone, still 2.3 time constants in the sampling phase.
+- Attempt 3: 20u/40u gates with the PMOS n-wells on VCM instead of VDDA: 1 LSB at ss_cold. The PMOS then
+  sees little or no body effect over the input range and conducts through the dead zone. Its source and
+  drain junctions are forward-biased by at most 0.3 V (an input side at 0.9 V), which leaks pA, and VCM
+  takes the wells' gate coupling at each sampling edge on its 3.8 pF decoupling.
+
+## The logic alone on transistors stops at reltol 1e-3 (tools/power.py)
+- What: the power bench's run of the synthesised logic on kit-cell transistors stopped with 'timestep too
+  small' at node vddd, about 0.5 ns after a falling CLKF edge, at reltol 1e-3 and 3e-4 (gear or trap,
+  with or without the supply's decoupling capacitor, with rshunt, with a stronger clock inverter); without
+  the 1 ohm supply resistor it ran the first 0.35 us at 1e-3 (not tried further, since the bench's supplies
+  come through 1 ohm); at 1e-4 it took 38 minutes for 1.77 us.
+- Cause: not found; the converter itself, with the same kit cells in gs_phase, runs at 1e-3.
+- Fix: the logic runs at 1e-4 with an explicit 1 ns step limit and starts 0.625 us later than the
+  converter (its own reset needs a few cycles); 14.5 minutes, the same total_mw to four digits.
+
+## The amplifier's planted fault stopped biting once the amplifier was drawn (tests/faults)
+- What: the Miller capacitors moved onto the stage-1 outputs in spice/gs_ota_core.spice no longer changed
+  amp_pm, because every bench now simulates the extracted layout, not that schematic. The same slip drawn
+  in the layout script left amp_ac without an operating point (a crash, which catches nothing).
+- Fix: the planted amplifier fault is a slip in the layout's device table (nulling resistors 2 um instead
+  of 20 um long): amp_pm falls to 38 deg at ss_cold and 51 deg at ff_cold on the extracted netlist.
