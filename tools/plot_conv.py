@@ -1,7 +1,7 @@
 """Plots of a converter run for the datasheet (doc/*.png): the residue V(OUTP) - V(OUTN) of one conversion
 with the step boundaries, from the rawfile that the conv_dc bench writes (build/signoff/.../conv_dc.raw).
 
-    python3 tools/plot_conv.py RAWFILE CONVERSION OUT.png TITLE
+    python3 tools/plot_conv.py RAWFILE CONVERSION OUT.png TITLE [VDDD]
 """
 import sys
 
@@ -15,12 +15,11 @@ import gsmeas  # noqa: E402
 STEPS_NS = [0, 62.5, 125, 187.5, 250, 296.875, 343.75, 375, 406.25, 421.875, 437.5]
 
 
-def main(raw, index, out, title):
+def main(raw, index, out, title, vddd="1.2"):
+    vddd = float(vddd)
     plot = gsmeas.read_raw(raw)[0]
     t = gsmeas.vector(plot, "time")
-    edges = gsmeas.crossings(t, gsmeas.vector(plot, "v(clks)"), 0.6, "rise")
-    edges = edges[edges > 2.2e-6]
-    start = edges[int(index)]
+    start = gsmeas.conversion_starts(plot, vddd)[int(index)]
     keep = (t > start - 20e-9) & (t < start + 480e-9)
     res = gsmeas.vector(plot, "v(xdut.xcore.outp)") - gsmeas.vector(plot, "v(xdut.xcore.outn)")
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
@@ -37,4 +36,4 @@ def main(raw, index, out, title):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:5])
+    main(*sys.argv[1:6])

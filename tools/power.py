@@ -45,22 +45,24 @@ write {folder}/logic.raw v(vddd_s) i(vddd)
 """
 
 
-def pwl_of(t, v, vddd, shift=0.0):
-    """A logic waveform as PWL points with 100 ps edges at its threshold crossings, moved `shift` earlier;
-    crossings that fall before zero set the starting level."""
+def pwl_of(t, v, vddd, shift=0.0, start=25e-9):
+    """A logic waveform as PWL points with 100 ps edges at its threshold crossings, moved `shift` earlier.
+    The run starts low and takes the level that the waveform has at `start` only then, after the supply
+    ramp: an input high on an unpowered cell stopped the transient at its first nanoseconds."""
     up = gsmeas.crossings(t, v, vddd / 2, "rise")
     down = gsmeas.crossings(t, v, vddd / 2, "fall")
     level = 0.0 if v[0] < vddd / 2 else vddd
     points = []
     for when, new in sorted([(x, vddd) for x in up] + [(x, 0.0) for x in down]):
         when -= shift
-        if when - 50e-12 <= 0:
+        if when - 50e-12 <= start:
             level = new
             continue
         points += [(when - 50e-12, level), (when + 50e-12, new)]
         level = new
-    points.insert(0, (0.0, points[0][1] if points else level))
-    return "pwl(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
+    first = points[0][1] if points else level
+    head = [(0.0, 0.0)] + ([(start - 50e-12, 0.0), (start + 50e-12, first)] if first else [])
+    return "pwl(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in head + points) + ")"
 
 
 def supply_mw(plot, source, node, start, stop):

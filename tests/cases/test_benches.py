@@ -67,15 +67,16 @@ import power  # noqa: E402
 def test_power_pwl_of_follows_edges_and_shift():
     t = np.linspace(0, 10e-9, 1001)
     v = np.where((t > 2e-9) & (t < 6e-9), 1.2, 0.0)
-    values = [float(x) for x in power.pwl_of(t, v, 1.2)[4:-1].split()]
+    values = [float(x) for x in power.pwl_of(t, v, 1.2, start=0.5e-9)[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert levels[0] == 0 and levels[-1] == 0 and max(levels) == 1.2
     assert times[levels.index(1.2)] == pytest.approx(2.05e-9, abs=0.1e-9)
     assert times == sorted(times)
-    # moved 3 ns earlier: the rise at 2 ns falls before zero and sets the starting level
-    values = [float(x) for x in power.pwl_of(t, v, 1.2, shift=3e-9)[4:-1].split()]
+    # moved 3 ns earlier with its level taken from 1 ns on: starts low, high from 1 ns, falls at 3 ns
+    values = [float(x) for x in power.pwl_of(t, v, 1.2, shift=3e-9, start=1e-9)[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    assert levels[0] == 1.2 and levels[-1] == 0 and times[levels.index(0.0, 1)] == pytest.approx(3.05e-9, abs=0.1e-9)
+    assert levels[:3] == [0.0, 0.0, 1.2] and times[2] == pytest.approx(1.05e-9, abs=1e-12)
+    assert levels[-1] == 0 and times[-1] == pytest.approx(3.05e-9, abs=0.1e-9) and times == sorted(times)
 
 
 def test_power_shift_keeps_the_clock_phase():
