@@ -25,7 +25,7 @@ the README's table of results.
      - high
      - Budget the converter's offset rather than the pair's; the polarity reversal of SR1 carries it.
      - project row conv_offset (10 fixed-seed samples at tt)
-     - STATUS_DR1
+     - met: -0.44 to +0.38 LSB at tt
    * - DR2
      - A near-Nyquist sine slews 3 mV/ns; a tracking delay of about 1 ns scored as 3 LSB of error.
      - medium
@@ -58,19 +58,19 @@ the README's table of results.
      - medium
      - Threshold at 90% of the run's own settled current, 0 if already there, no figure below 25% of design.
      - startup bench, both ramps, every corner
-     - STATUS_DR6
+     - bench runs at every corner; row missed at tt, ss_hot and ss_cold (common mode, see R4)
    * - DR7
      - An SC CMFB that starts from unknown charge drives an output past its swing for several conversions.
      - high
      - The CMFB capacitors are precharged at the start of reset (reworked for CR3).
      - startup bench (capacitors from 0 V and from VDD)
-     - STATUS_DR7
+     - precharge built; its window is missed through the CMFB steady state (R4)
    * - DR8
      - About 116 transistor conversions at 3 CPU-minutes put CI far over its 30-minute aim.
      - medium
      - See R6 and CR4.
      - CI time of a whole run, in the README
-     - STATUS_DR8
+     - recorded (see R6)
    * - DR9
      - Input switch resistance spread over the signal range gives tracking distortion that an SNDR model
        without it cannot see (HD3 about -59 dBc).
@@ -84,7 +84,7 @@ the README's table of results.
      - high
      - Budget with 0.71 wc at 55 deg, 1.7 pF per side and 2.5 ns of decision path; crossover >= 45 MHz.
      - settle at +-0.49 V, every corner
-     - STATUS_DR10
+     - met at every corner, worst 0.205 mV at ss_cold (extracted amplifier)
    * - DR11
      - The residue's full-scale fixed point holds the output at the swing edge, where gain collapses.
      - high
@@ -94,40 +94,46 @@ the README's table of results.
    * - SR1
      - The plan's offset budget (sigma 2 LSB) lets about one converter in three miss 2 LSB untrimmed.
      - high
-     - The residue's polarity is reversed once, at step 1's transfer to set B (CR1).
+     - The residue's polarity is reversed once, at step 1's transfer to set B (CR1), and the amplifier
+       inputs are cleared to VCMI in every blank, so that step 1 starts from the same input charge as the
+       later steps and its offset cancels with theirs.
      - conv_offset, judged as mean +- 3 sigma within 2 LSB
-     - STATUS_SR1
+     - fixed: conv_offset met
    * - SR2
      - Set B holds the previous conversion's charge at step 1: after -0.4999 V, a +0.49 V conversion starts
        about 0.8 V away from its residue.
      - high
      - Set B is cleared to zero differential charge in the sampling phase.
      - settle converts +0.49 V after -0.4999 V and -0.49 V after +0.4999 V
-     - STATUS_SR2
+     - fixed: settle met at every corner on that sequence
    * - R1
      - Output CM 0.51 to 0.63 V in a conversion at tt and 0.79 V in reset; one side at 0.13 V at ss_cold.
      - high
-     - STATUS_R1_FIX
+     - The CMFB is refreshed from CLKF while the amplifier is in reset (RST_N low included) and at step
+       boundaries inside a conversion, with its capacitors precharged for about 70 ns at the start of a
+       reset; CMFB1's capacitors went from 40 to 160 fF.
      - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
-     - STATUS_R1
+     - open: out_cm met at ff_cold only on the extracted amplifier (28 mV; 35 to 51 mV elsewhere); sides and reset met
    * - R2
      - In reset the outputs stay 26 to 111 mV apart at tt and 274 mV at ss_cold.
      - medium
-     - STATUS_R2_FIX
+     - The stage-1 outputs are shorted in reset too (4u/8u), so stage 2 alone works against the 8u/16u
+       output short.
      - converter benches print reset_mv; project row on it
-     - STATUS_R2
+     - fixed: reset_mv at most 0.17 mV at every corner
    * - R3
      - At ss_cold the +0.2002 V level converts 39 LSB low.
      - high
-     - STATUS_R3_FIX
+     - The input gates' PMOS wells sit on VCM: with them on VDDA a 20u/40u gate reached 72 kohm at 0.64 V at
+       ss_cold and set A tracked 170 of 200 mV. Wider gates (60u/120u) did not help.
      - dc_levels at ss_cold
-     - STATUS_R3
+     - fixed: dc_levels 0 or 1 LSB at every corner
    * - R4
      - Startup misses by the output CM alone (8 to 28 mV from VCM).
      - medium
      - Closes with R1.
      - startup
-     - STATUS_R4
+     - open: startup met at ff_cold only on the extracted amplifier (the CM settles 8 to 36 mV above VCM elsewhere)
    * - R5
      - The bootstrapped switch puts 1.42 to 1.58 V across 1.2 V devices, and the specification asks for
        CMOS transmission gates.
@@ -138,9 +144,11 @@ the README's table of results.
    * - R6
      - The first cut's CI took 140 minutes and 635 CPU-minutes.
      - high
-     - STATUS_R6_FIX
+     - xtrtol=7 and reltol 1e-3 in the converter transients, a 0.75 us reset, settle in one process with
+       its settled value from the same run, power's logic run shortened, at most one process a core
+       (notes/ci_time.md).
      - CI time and CPU time of a whole fresh-clone run, in the README
-     - STATUS_R6
+     - improved: 140 minutes to 42 minutes, over the 30-minute aim
    * - R7
      - The review table was not where the specification names it and had no severity.
      - low
@@ -150,16 +158,18 @@ the README's table of results.
    * - R8
      - The comparator input capacitors (0.5 pF each) load the amplifier beyond the plan's 1.7 pF budget.
      - medium
-     - STATUS_R8_FIX
+     - No change: the load is now about 2.0 pF a side (set B 1.06 pF with its bottom-plate wiring, the
+       comparator input capacitor 0.5 pF, Cf in series with Cs and the amplifier input about 0.27 pF, CMFB
+       sense capacitors, switch junctions and wiring about 0.15 pF), against 1.7 pF in the plan.
      - settle at ss_cold (margin 1.5x or more)
-     - STATUS_R8
+     - settle at ss_cold 0.205 mV extracted, five times inside its limit
    * - CR1
      - Reversing the polarity on every even step moves the output 1.0 V on steps 2, 4, 6 and 8; step 8
        then misses its 0.5T.
      - high
      - Reverse once, at step 1's transfer; only step 2 (a full T) moves up to 1.0 V.
      - settle prints step 2's settling (err2_mv); conv_offset
-     - STATUS_CR1
+     - built: settle_step2 met (worst 0.70 mV at ss_hot); amp_ac in the step-2 state not run
    * - CR2
      - A model that hands true decisions to a logic that negates some converts +0.3 V to 683.
      - high
@@ -172,10 +182,10 @@ the README's table of results.
      - CMFB refresh clocked from CLKF in reset too, capacitors precharged at the start of reset, 20 or more
        refreshes before the first c0.
      - converter benches' output figures; startup
-     - STATUS_CR3
+     - built; the common mode is still outside 30 mV at three corners (R1)
    * - CR4
      - About 72 conversions at 4 to 5 CPU-minutes each do not fit 200 CPU-minutes.
      - medium
      - Each bench budgeted as conversions times measured cost; settle reads its settled value in the same run.
      - CI time and CPU time in the README
-     - STATUS_CR4
+     - see R6

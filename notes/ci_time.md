@@ -11,10 +11,19 @@ are a few tens of percent pessimistic).
 | converter benches start from a 0.75 us power-up and reset, not 2.25 us (the startup bench covers power-up) | 77 s before the first sampling edge (reltol 1e-3) | not timed on its own: conv_dc at tt took 8.5 minutes for its eight conversions | conv_dc at tt: 1 LSB, as before |
 | settle: one process a corner, the settled value from the same run (the step clock slowed after 55 ns), four conversions in sequence | four processes of 6 to 15 minutes a corner | one process of about 4 to 7 minutes a corner | step-1 error at tt 0.010 mV (first cut 0.0065 mV, from another sequence) |
 | power: the logic alone on transistors with an explicit 1 ns step limit and a run that starts 0.625 us later (its own reset needs a few cycles only) | 55 minutes for the logic (0.1 ns step cap, 1.77 us) | 14.5 minutes (1.145 us) | total_mw 0.6962 at tt, the same to four digits as the 1.77 us run |
-| converter rows run side by side by signoff (one process each), the drawn amplifier's configuration on a core of its own | up to 17 ngspice processes on 8 cores | at most 8 | the Makefile gives `signoff run` of the converter nproc - 1 cores |
+| one ngspice process a run: signoff runs the benches side by side on the machine's cores, the command benches start their processes one after another, and the two configurations run one after the other | up to 17 ngspice processes on 8 cores | at most 8 | process lists during the CI run |
 
 The logic alone does not run at reltol 1e-3: with the 1 ohm supply it stops with 'timestep too small' at
 node vddd, about 0.5 ns after a falling CLKF edge, with trap or gear, with or without the supply's
 decoupling capacitor and with rshunt; it runs at 1e-4 only, which is why its run is shortened instead.
 
-STARTUP_LEVER
+The startup bench now ends 3 us after its ramp rather than 15 us, with reltol 1e-3: 24 CPU-minutes a
+corner became about 18. Its two 100 us ramps are about 90% of that, 6,600 cycles of the 64 MHz CMFB refresh
+clock each at about 30 time points a cycle. They were not shortened further, because the ramp and the clock
+are what the row shows, so startup is now the largest single share of CI time (about 72 CPU-minutes).
+
+One whole fresh-clone run on 2026-12-23 took 2544 s (42.4 minutes) and about 260 CPU-minutes: startup
+about 120 (four corners cut off at 30 minutes each), conv_dc 48, settle 26, conv_offset 21, power 16,
+cmp_offset 14, conv_sine 12, amp_ac 1 (run folders' file times). The 30-minute aim is not met. The next
+levers are the startup bench's cost and power's place at the end of the run queue (its logic run alone is
+15 minutes and starts after the 30 comparator samples).
