@@ -14,6 +14,9 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   characterised (bsw_ron) but not yet in the converter; a converter run with it at tt gave the same codes
   as with transmission gates (max error 3 LSB before the comparator fixes), and its turn-on draws charge
   from its driven side (a 0.4 V common-mode dip when the output short closed), which needs care first.
+- Later: the bootstrapped switch and its bench were removed, because it put 1.42 to 1.58 V across 1.2 V
+  devices and the specification asks for transmission gates. The input gates now have their PMOS wells on
+  VCM, which carries them through the dead zone (see "dc_levels at ss_cold: three attempts" below).
 
 ## The co-simulated logic was silently absent
 - What: a phase-generator run with d_cosim showed no boundary at all; ngspice printed only
