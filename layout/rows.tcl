@@ -247,19 +247,16 @@ proc rows::tap_ring {kind net x0 y0 x1 y1} {
     set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
     set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
     set inset 0.1
-    foreach side [list \
+    set sides [list \
             [list $x0 $y0 $x1 [expr {$y0 + $ring}]] \
             [list $x0 [expr {$y1 - $ring}] $x1 $y1] \
             [list $x0 $y0 [expr {$x0 + $ring}] $y1] \
-            [list [expr {$x1 - $ring}] $y0 $x1 $y1]] {
+            [list [expr {$x1 - $ring}] $y0 $x1 $y1]]
+    foreach side $sides {
         lassign $side a b c d
         rect $diff $a $b $c $d
     }
-    foreach side [list \
-            [list $x0 $y0 $x1 [expr {$y0 + $ring}]] \
-            [list $x0 [expr {$y1 - $ring}] $x1 $y1] \
-            [list $x0 $y0 [expr {$x0 + $ring}] $y1] \
-            [list [expr {$x1 - $ring}] $y0 $x1 $y1]] {
+    foreach side $sides {
         lassign $side a b c d
         rect $cont [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
     }

@@ -3,7 +3,7 @@ co-simulated Icarus image cannot be reused after a `reset`."""
 import os
 import subprocess
 
-from gsmeas import MeasureError
+from gsmeas import CLKF_PERIOD, MeasureError
 
 CONVERTER = """* {title}
 .include {header}
@@ -29,7 +29,7 @@ write {raw} {saves}
 .end
 """
 
-PERIOD = 15.625e-9          # CLKF, 64 MHz
+PERIOD = CLKF_PERIOD
 FRAME_CYCLES = 32
 FIRST_C0 = 0.75e-6          # first sampling edge after reset (benches/conv_bench.inc)
 EDGE = 0.2e-9

@@ -132,6 +132,14 @@ def ideal_code(vd):
     return int(min(max(math.floor(512 * (1 + vd / VREF)), 0), 1023))
 
 
+def logic_level(t, v, when, vddd, name):
+    """The logic level of v at `when`; a level between 20% and 80% of VDDD is an error."""
+    x = at(t, v, when)
+    if 0.2 * vddd < x < 0.8 * vddd:
+        raise MeasureError(f"{name} at {x:.3f} V at {when:.4g} s is no logic level")
+    return x > vddd / 2
+
+
 def read_codes(plot, vddd):
     """(time, code) of each conversion: DOUT read 2 ns before DONE falls (DONE is one cycle wide and
     DOUT is valid for the whole of it). A bit between 20% and 80% of VDDD is an error."""
@@ -149,10 +157,7 @@ def read_codes(plot, vddd):
         when = later[0] - 2e-9
         code = 0
         for bit in range(NBITS):
-            level = at(t, vector(plot, f"v(dout{bit})"), when)
-            if 0.2 * vddd < level < 0.8 * vddd:
-                raise MeasureError(f"DOUT{bit} at {level:.3f} V at {when:.4g} s is no logic level")
-            code |= (level > vddd / 2) << bit
+            code |= logic_level(t, vector(plot, f"v(dout{bit})"), when, vddd, f"DOUT{bit}") << bit
         out.append((float(r), code))
     return out
 

@@ -15,7 +15,7 @@ from gsmeas import MeasureError  # noqa: E402
 VREF = gsmeas.VREF
 LSB = 2 * VREF / 1024
 LEVEL = 0.1e-3
-STEP = 15.625e-9
+STEP = gsmeas.CLKF_PERIOD
 # cycles whose boundaries latch the comparators: D1..D9, D10, then the sampling state
 BOUNDARIES = (0, 4, 8, 12, 16, 19, 22, 24, 26, 27, 28)
 OUTP, OUTN, LATCH = "v(xdut.xcore.outp)", "v(xdut.xcore.outn)", "v(xdut.xcore.latch)"
@@ -64,13 +64,6 @@ def offset_lsb(raw, residue, vd):
     return (input_estimate(raw, residue) - vd) / LSB
 
 
-def _level(t, v, when, vddd, name):
-    x = gsmeas.at(t, v, when)
-    if 0.2 * vddd < x < 0.8 * vddd:
-        raise MeasureError(f"{name} at {x:.3f} V at {when:.4g} s is no logic level")
-    return x > vddd / 2
-
-
 def read_conversion(plot, vddd):
     """The first conversion after reset: ten (upper, lower) comparator levels, each read just before the
     next comparator clock, the residue at the comparator clock of c27 (D10's), and the code on DOUT."""
@@ -84,7 +77,7 @@ def read_conversion(plot, vddd):
         if not 0 < edge - (start + cycle * STEP) < 2e-9:
             raise MeasureError(f"comparator clock at {edge:.4g} s is not at the boundary of c{cycle}")
     high, low = gsmeas.vector(plot, "v(cmph)"), gsmeas.vector(plot, "v(cmpl)")
-    raw = [(_level(t, high, after - 0.2e-9, vddd, "CMPH"), _level(t, low, after - 0.2e-9, vddd, "CMPL"))
+    raw = [(gsmeas.logic_level(t, high, after - 0.2e-9, vddd, "CMPH"), gsmeas.logic_level(t, low, after - 0.2e-9, vddd, "CMPL"))
            for after in latches[1:]]
     residue = gsmeas.at(t, gsmeas.vector(plot, OUTP) - gsmeas.vector(plot, OUTN), latches[9])
     codes = gsmeas.read_codes(plot, vddd)
