@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean
+.PHONY: all logic deps convert test unit logic-test signoff layout clean flow
 
 all: logic
 
@@ -41,6 +41,10 @@ test: logic unit logic-test signoff
 
 clean:
 	rm -rf build
+
+# gs_logic through the kit's stock OpenROAD flow, in build/flow; prints violations and slack.
+flow:
+	bash flow/run.sh build/flow
 
 # The amplifier's layout: Magic draws each cell from its script, then the resistors get their
 # implant block (Magic writes none).
