@@ -49,9 +49,10 @@ module gs_analog (
     real track_t2_s = 0.0;
     real ron_in     = 150.0;
     real temp_k     = 300.15;
-    real vn_amp_v   = 100.0e-6;
+    real vn_amp_v   = 100.0e-6;   // an estimate from .noise, since ngspice devices are silent in transient
     real c_ref      = 5.7e-12;    // 3.8 pF across plus two 3.8 pF to ground in series
     real r_ref      = 50.0;
+    real vout_max_v = 1.2;        // the outputs at the rails, beyond any in-range residue
 
     integer seed = 20261223;
 
@@ -97,9 +98,58 @@ module gs_analog (
             c_ref = value;
         else if (name == "r_ref")
             r_ref = value;
+        else if (name == "vout_max_v")
+            vout_max_v = value;
         else
             return 1'b0;
         return 1'b1;
+    endfunction
+
+    function automatic real get_parameter(input string name);
+        if (name == "cs_a")
+            return cs_a;
+        else if (name == "cf_a")
+            return cf_a;
+        else if (name == "cs_b")
+            return cs_b;
+        else if (name == "cf_b")
+            return cf_b;
+        else if (name == "cp_in")
+            return cp_in;
+        else if (name == "a0")
+            return a0;
+        else if (name == "tau_s")
+            return tau_s;
+        else if (name == "slew_vps")
+            return slew_vps;
+        else if (name == "t_dac_s")
+            return t_dac_s;
+        else if (name == "vos_v")
+            return vos_v;
+        else if (name == "cmp_hi_v")
+            return cmp_hi_v;
+        else if (name == "cmp_lo_v")
+            return cmp_lo_v;
+        else if (name == "track_t0_s")
+            return track_t0_s;
+        else if (name == "track_t1_s")
+            return track_t1_s;
+        else if (name == "track_t2_s")
+            return track_t2_s;
+        else if (name == "ron_in")
+            return ron_in;
+        else if (name == "temp_k")
+            return temp_k;
+        else if (name == "vn_amp_v")
+            return vn_amp_v;
+        else if (name == "c_ref")
+            return c_ref;
+        else if (name == "r_ref")
+            return r_ref;
+        else if (name == "vout_max_v")
+            return vout_max_v;
+        $fatal(1, "gs_analog: unknown parameter %s", name);
+        return 0.0;
     endfunction
 
     task automatic read_parameters(input string path);
@@ -143,8 +193,8 @@ module gs_analog (
             $fatal(1, "gs_analog: a0, tau_s and slew_vps must be positive, t_dac_s not negative");
         if (cmp_hi_v <= cmp_lo_v)
             $fatal(1, "gs_analog: cmp_hi_v must lie above cmp_lo_v");
-        if (ron_in < 0.0 || temp_k < 0.0 || vn_amp_v < 0.0 || c_ref <= 0.0 || r_ref < 0.0)
-            $fatal(1, "gs_analog: ron_in, temp_k, vn_amp_v and r_ref must not be negative, c_ref positive");
+        if (ron_in < 0.0 || temp_k < 0.0 || vn_amp_v < 0.0 || c_ref <= 0.0 || r_ref < 0.0 || vout_max_v <= 0.0)
+            $fatal(1, "gs_analog: ron_in, temp_k, vn_amp_v and r_ref must not be negative, c_ref and vout_max_v positive");
     endtask
 
     initial begin
@@ -220,10 +270,11 @@ module gs_analog (
     integer step_d;
 
     function automatic real settled_target(input real t);
-        real den;
+        real den, target;
         den = step_cf + (step_cs + step_cf + cp_in) / a0;
-        return ((step_cs + step_cf) * step_q - step_cs * step_d * vref_at(t)
-                + (step_cs + step_cf + cp_in) * vos_v) / den;
+        target = ((step_cs + step_cf) * step_q - step_cs * step_d * vref_at(t)
+                  + (step_cs + step_cf + cp_in) * vos_v) / den;
+        return (target > vout_max_v) ? vout_max_v : ((target < -vout_max_v) ? -vout_max_v : target);
     endfunction
 
     // Slewing at slew_vps until the remaining error is slew_vps*tau_s, then
