@@ -306,7 +306,7 @@ module gs_analog (
             delay = 0.0;
         value = input_at(t - delay);
         tau = ron_in * (cs_a + cf_a);
-        if (tau > 0.0)
+        if (tau > 0.0 && (t - track_start_t) < 50.0 * tau)
             value += (track_start_q - input_at(track_start_t)) * $exp(-(t - track_start_t) / tau);
         return value;
     endfunction
