@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean
+.PHONY: all logic deps convert test unit logic-test signoff layout clean model-sweep model-hist
 
 all: logic
 
@@ -41,6 +41,19 @@ test: logic unit logic-test signoff
 
 clean:
 	rm -rf build
+
+# Records too long for CI, from the real-number model: SNDR against input frequency, and the
+# histogram DNL and INL of a slow ramp. PARAMS names a parameter file (the model's typical values
+# without it); CLKS_NS and CLKF_NS set the clocks (400 and 12.5 for 2.5 MS/s).
+PARAMS  ?=
+CLKS_NS ?= 500
+CLKF_NS ?= 15.625
+
+model-sweep: deps
+	$(PY) tools/model_run.py sweep $(if $(PARAMS),--params $(PARAMS)) --clks-ns $(CLKS_NS) --clkf-ns $(CLKF_NS)
+
+model-hist: deps
+	$(PY) tools/histogram.py $(if $(PARAMS),--params $(PARAMS))
 
 # The amplifier's layout: Magic draws each cell from its script, then the resistors get their
 # implant block (Magic writes none).

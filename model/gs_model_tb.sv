@@ -82,21 +82,16 @@ module gs_model_tb;
             $fatal(1, "gs_model_tb: nothing to convert");
 
         fork
-            begin
-                #(T0);
-                forever begin
-                    clks = 1'b1;
-                    #(clks_ns / 2.0) clks = 1'b0;
-                    #(clks_ns / 2.0);
-                end
+            for (int n = 0; ; n++) begin
+                #(T0 + n * clks_ns - $realtime) clks = 1'b1;
+                #(T0 + (n + 0.5) * clks_ns - $realtime) clks = 1'b0;
             end
-            begin
-                #(T0 + skew_ns - 8 * clkf_ns);
-                forever begin
-                    clkf = 1'b1;
-                    #(clkf_ns / 2.0) clkf = 1'b0;
-                    #(clkf_ns / 2.0);
-                end
+            // Each CLKF edge from its own absolute time: half of 15.625 ns
+            // rounds to the 1 ps precision, and a relative delay would let
+            // CLKF slip a whole cycle against CLKS every 488 conversions.
+            for (int m = 0; ; m++) begin
+                #(T0 + skew_ns + (m - 8) * clkf_ns - $realtime) clkf = 1'b1;
+                #(T0 + skew_ns + (m - 7.5) * clkf_ns - $realtime) clkf = 1'b0;
             end
         join
     end

@@ -8,6 +8,7 @@ file (`name value` lines). Any failure of the build or the run raises ModelError
 
 Command line: python3 tools/model_run.py levels FILE [--params P] [--seed N], or
 python3 tools/model_run.py sine HZ AMPLITUDE COUNT [--params P] [--seed N]; prints `INDEX CODE VD` lines.
+python3 tools/model_run.py sweep [--params P] prints SNDR against input frequency (`make model-sweep`).
 """
 import argparse
 import os
@@ -102,6 +103,28 @@ def run_sine(sine_hz, amplitude, count, params=None, seed=None, clks_ns=500.0, c
     return _run(plusargs, count, params, seed, clks_ns, clkf_ns, skew_ns, timeout)
 
 
+def sweep(params=None, seed=None, conversions=4096, cycles=(7, 101, 401, 1001, 1601, 2047), amplitude=0.49,
+          clks_ns=500.0, clkf_ns=15.625, out=None):
+    """SNDR of coherent sines at each count of input periods in the record; returns [(hz, sndr_db)]."""
+    import sndr
+
+    rows = []
+    for count in cycles:
+        signal_bin = sndr.coherent_bin(conversions, count)
+        hz = count / conversions / (clks_ns * 1e-9)
+        codes, _ = run_sine(hz, amplitude, conversions, params, seed, clks_ns, clkf_ns)
+        rows.append((hz, sndr.sndr_db(codes, signal_bin)))
+        print("%10.1f Hz  %6.2f dB" % rows[-1], flush=True)
+    if out:
+        os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+        with open(out, "w") as handle:
+            handle.write("# parameters: %s; %d conversions, %.3g V amplitude, CLKS %.4g ns, CLKF %.4g ns\n"
+                         % (params or "typical values of the model", conversions, amplitude, clks_ns, clkf_ns))
+            handle.write("# input_hz sndr_db\n")
+            handle.writelines("%.1f %.3f\n" % row for row in rows)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the real-number model in Icarus")
     sub = parser.add_subparsers(dest="mode", required=True)
@@ -111,11 +134,24 @@ def main(argv=None):
     sn.add_argument("hz", type=float)
     sn.add_argument("amplitude", type=float)
     sn.add_argument("count", type=int)
-    for p in (lv, sn):
+    sw = sub.add_parser("sweep")
+    sw.add_argument("--conversions", type=int, default=4096)
+    sw.add_argument("--clks-ns", type=float, default=500.0)
+    sw.add_argument("--clkf-ns", type=float, default=15.625)
+    sw.add_argument("--out", default=os.path.join("build", "model", "sweep.txt"))
+    for p in (lv, sn, sw):
         p.add_argument("--params")
         p.add_argument("--seed", type=int)
     args = parser.parse_args(argv)
     try:
+        if args.mode == "sweep":
+            from gsmeas import MeasureError
+            try:
+                sweep(args.params, args.seed, args.conversions, clks_ns=args.clks_ns, clkf_ns=args.clkf_ns,
+                      out=args.out)
+            except MeasureError as error:
+                raise ModelError(str(error)) from None
+            return 0
         if args.mode == "levels":
             with open(args.file) as handle:
                 levels = [float(x) for x in handle.read().split()]

@@ -283,3 +283,18 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   in the layout script left amp_ac without an operating point (a crash, which catches nothing).
 - Fix: the planted amplifier fault is a slip in the layout's device table (nulling resistors 2 um instead
   of 20 um long): amp_pm falls to 38 deg at ss_cold and 51 deg at ff_cold on the extracted netlist.
+
+## The model's codes all unknown once unknown levels were caught (model/gs_analog.sv)
+- What: after the model learnt to hand unknown comparator levels to gs_logic when a captured phase level
+  is unknown, every code of every conversion came out unknown.
+- Cause: in Icarus 13, $isunknown of a concatenation of known bits returns 1.
+- Fix: the test is a reduction XOR compared with 1'bx.
+
+## Model ramp histogram: one wild code every 488 conversions (model/gs_model_tb.sv)
+- What: the first ramp histogram of the model gave DNL +0.89 LSB at codes 256 and 767, and the first SNDR
+  sweep 34 to 37 dB; 32 conversions of 16384 read 256, 512 or 767 whatever their input.
+- Cause: the run bench made CLKF from relative half-period delays. Half of 15.625 ns rounds to the 1 ps
+  precision, so CLKF ran 1 ps a cycle slow and slipped a whole cycle against CLKS every 488 conversions;
+  the conversion at the slip found its c0 a cycle off, as it would in the circuit.
+- Fix: every CLKS and CLKF edge is scheduled from its own absolute time: DNL -0.31 LSB, SNDR 61.0 dB
+  at the model's typical values. logic_tb already timed CLKF edges from absolute times.
