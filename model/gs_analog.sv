@@ -32,13 +32,17 @@ module gs_analog (
     localparam int  HISTORY = 4096;
 
     // Typical values at tt
+    // A0 and the settling time constant come from the amplifier's AC run at
+    // tt, c_ref from the decoupling in guistep and track_t0_s from the fitted
+    // delay of conv_sine. The slew rate, DAC delay, switch resistance and
+    // amplifier noise are estimates until the block simulations give them.
     real cs_a       = 0.5e-12;
     real cf_a       = 0.5e-12;
     real cs_b       = 0.5e-12;
     real cf_b       = 0.5e-12;
     real cp_in      = 0.16e-12;   // beta = 0.43 with 0.5 pF + 0.5 pF
     real a0         = 7500.0;
-    real tau_s      = 3.0e-9;     // loop crossover 55 MHz
+    real tau_s      = 3.0e-9;
     real slew_vps   = 4.0e8;
     real t_dac_s    = 1.5e-9;
     real vos_v      = 0.0;
@@ -49,7 +53,7 @@ module gs_analog (
     real track_t2_s = 0.0;
     real ron_in     = 150.0;
     real temp_k     = 300.15;
-    real vn_amp_v   = 100.0e-6;   // an estimate from .noise, since ngspice devices are silent in transient
+    real vn_amp_v   = 100.0e-6;   // from .noise: ngspice devices are silent in transient
     real c_ref      = 5.7e-12;    // 3.8 pF across plus two 3.8 pF to ground in series
     real r_ref      = 50.0;
     real vout_max_v = 1.2;        // the outputs at the rails, beyond any in-range residue

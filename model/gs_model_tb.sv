@@ -1,8 +1,4 @@
-// gs_model_tb: drives guistep_model with a list of DC levels (+levels=FILE,
-// one differential level in volts a line, one conversion each) or a sine
-// (+sine_hz, +amplitude, +count) and prints one `code INDEX DOUT VD` line a
-// conversion, VD being the input at its sampling edge. Clocks: +clks_ns,
-// +clkf_ns and +skew_ns (CLKF edge against CLKS, negative leads).
+// gs_model_tb: DC levels or a sine through guistep_model, one `code INDEX DOUT VD` line a conversion.
 
 `timescale 1ns/1ps
 
@@ -65,7 +61,9 @@ module gs_model_tb;
         vinn = VCM - vd / 2.0;
     endtask
 
-    // Clocks
+    // Plusargs and clocks
+    // +levels=FILE (one differential level a line) or +sine_hz, +amplitude
+    // and +count; +clks_ns, +clkf_ns, and +skew_ns with CLKF ahead when negative.
     initial begin
         string path;
         void'($value$plusargs("clks_ns=%f", clks_ns));
@@ -80,6 +78,10 @@ module gs_model_tb;
             $fatal(1, "gs_model_tb: give +levels=FILE or +sine_hz, +amplitude and +count");
         if (count <= 0)
             $fatal(1, "gs_model_tb: nothing to convert");
+        #0.5;
+        if (dut.u_analog.track_t0_s + dut.u_analog.track_t1_s * amplitude + dut.u_analog.track_t2_s * amplitude ** 2 > 5.0e-9
+            || dut.u_analog.track_t0_s - dut.u_analog.track_t1_s * amplitude + dut.u_analog.track_t2_s * amplitude ** 2 > 5.0e-9)
+            $fatal(1, "gs_model_tb: a tracking delay beyond 5 ns looks back past the sine's fine steps");
 
         fork
             for (int n = 0; ; n++) begin
