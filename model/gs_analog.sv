@@ -13,7 +13,7 @@ module gs_analog (
     input  real  vinn,
     input  real  refp,
     input  real  refn,
-    input  real  vcm,
+    input  real  vcm,     // unused: the model works on differential levels only
     input  logic clks,
     input  logic clkf,
     input  logic rst_n,
@@ -246,7 +246,7 @@ module gs_analog (
 
     // Reference droop
     // Each DAC connection draws its charge from c_ref at once; the two
-    // 50 ohm sources restore it in series.
+    // reference sources (r_ref each) restore it in series.
     real droop_v = 0.0;
     real droop_t = 0.0;
 
