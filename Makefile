@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean flow
+.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist
 
 all: logic
 
@@ -45,6 +45,19 @@ clean:
 # gs_logic through the kit's stock OpenROAD flow, in build/flow; prints violations and slack.
 flow:
 	bash flow/run.sh build/flow
+
+# Records too long for CI, from the real-number model: SNDR against input frequency, and the
+# histogram DNL and INL of a slow ramp. PARAMS names a parameter file (the model's typical values
+# without it); CLKS_NS and CLKF_NS set the clocks (400 and 12.5 for 2.5 MS/s).
+PARAMS  ?=
+CLKS_NS ?= 500
+CLKF_NS ?= 15.625
+
+model-sweep: deps
+	$(PY) tools/model_run.py sweep $(if $(PARAMS),--params $(PARAMS)) --clks-ns $(CLKS_NS) --clkf-ns $(CLKF_NS)
+
+model-hist: deps
+	$(PY) tools/histogram.py $(if $(PARAMS),--params $(PARAMS))
 
 # The amplifier's layout: Magic draws each cell from its script, then the resistors get their
 # implant block (Magic writes none).
