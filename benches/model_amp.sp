@@ -1,6 +1,6 @@
 * model_amp: gs_ota in the step-1 state of the MDAC for the model's gain, offset, input capacitance, noise and step response
 .include spice/gs_ota.spice
-.param vodt=0 dstep=0
+.param dstep=0
 
 * bench sources
 Vdd vdds 0 {vdd}
@@ -34,8 +34,6 @@ XFAP bfap fp hi lo vdda 0 gs_sw wn=8u wp=16u
 XFAN bfan fn hi lo vdda 0 gs_sw wn=8u wp=16u
 XRAP bsap dp hi lo vdda 0 gs_sw wn=4u wp=8u
 XRAN bsan dn hi lo vdda 0 gs_sw wn=4u wp=8u
-XOAP bsap outp lo hi vdda 0 gs_sw wn=8u wp=16u
-XOAN bsan outn lo hi vdda 0 gs_sw wn=8u wp=16u
 * loop break for the open-loop gain, between the outputs and the feedback switches
 Vfp fp outp dc 0 ac 0
 Vfn fn outn dc 0 ac 0
@@ -51,11 +49,14 @@ XXFN bfbn outp hi lo vdda 0 gs_sw wn=8u wp=16u
 XIBP tbp ip lo hi vdda 0 gs_sw wn=8u wp=16u
 XIBN tbn in lo hi vdda 0 gs_sw wn=8u wp=16u
 
-* switches that are open in this state but load the amplifier's nodes
+* switches that are open in this state but load the amplifier's nodes. On the outputs, the output short
+* and set A's Cs switches stand as their estimated junction and overlap capacitance (50 fF a side), since
+* with them the operating point is unsolved at ff_cold.
+XWRO outp 0 cparasitic c=50f
+XWRN outn 0 cparasitic c=50f
 XZS ip in lo hi vdda 0 gs_sw wn=16u wp=32u
 XZP ip vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
 XZN in vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
-XRO3 outp outn lo hi vdda 0 gs_sw wn=8u wp=16u
 XRI1 ip vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
 XRI2 in vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
 
@@ -74,19 +75,14 @@ XWIN in 0 cparasitic c=8f
 XWCP cip 0 cparasitic c=22f
 XWCN cin 0 cparasitic c=22f
 
-* DC bias of the floating nodes at their transient values, as in amp_ac: servos through 1 Tohm that
-* are invisible above a microhertz (1 F filters), so the amplifier's inputs carry the offset that holds
-* the output at vodt, and the CMFB control nodes sit at their switched-capacitor steady state
-Bsd sd1 0 V = 1e3*(v(outp)-v(outn)-vodt)
-Rsd sd1 sd 1e6
-Csd sd 0 1
-Bsc sc1 0 V = 1e6*(v(vcmi)-0.5*(v(ip)+v(in)))
-Rsc sc1 sc 1e6
-Csc sc 0 1
-Btp etp 0 V = v(ip)+v(sc)+v(sd)
-Btn etn 0 V = v(in)+v(sc)-v(sd)
-Rtp etp ip 1e9
-Rtn etn in 1e9
+* DC bias of the floating nodes: the amplifier inputs on VCMI through 1 Gohm each (their noise is about
+* 4 uV at the output against some 380 uV in all, and they do not touch the imaginary part of the input
+* current), and the CMFB control nodes at their switched-capacitor steady state through servos that are
+* invisible above a microhertz (1 F filters), as in amp_ac. A servo on the differential input as well
+* (amp_ac's) leaves the operating point unsolved at ff_cold with this load; with the inputs equal the
+* output sits at A0 times the systematic offset.
+Rtp ip vcmi 1e9
+Rtn in vcmi 1e9
 Bs2 s21 0 V = 1e6*(v(xota.bp)+0.5*(v(outp)+v(outn))-v(vcm)-v(xota.vcm2))
 Rs2 s21 s2 1e6
 Cs2 s2 0 1
@@ -97,29 +93,26 @@ Rs1 s11 s1 1e6
 Cs1 s1 0 1
 Bc1 ec1 0 V = v(xota.vcm1)+v(s1)
 Rc1 ec1 xota.vcm1 1e12
-.nodeset v(outp)={0.6+vodt/2} v(outn)={0.6-vodt/2} v(ip)=0.5 v(in)=0.5
+.nodeset v(outp)=0.6 v(outn)=0.6 v(ip)=0.5 v(in)=0.5
 
 .control
 set num_threads=1
 set filetype=binary
 
-* open-loop gain at 10 Hz and the offset, output held at +0.5, -0.5 and 0 V differential
-foreach vt 0 0.5 -0.5
-  alterparam vodt = $vt
-  reset
-  op
-  let vos = v(ip)-v(in)
-  echo "vos_at_$vt = $&vos"
-  alter vfp acmag = 1
-  alter vfn acmag = -1
-  ac dec 10 10 100k
-  let a = -(v(outp)-v(outn))/(v(ip)-v(in))
-  let gain = mag(a[0])
-  echo "a0_at_$vt = $&gain"
-  let last = length(a) - 1
-  let cin = imag(i(vmp)[last]/v(ip)[last])/(2*PI*frequency[last])
-  echo "cp_at_$vt = $&cin"
-end
+* open-loop gain at 10 Hz, output offset and input capacitance at mid-scale (amp_ac judges the gain at
+* the swing's ends)
+op
+let vod = v(outp)-v(outn)
+echo "vod = $&vod"
+alter vfp acmag = 1
+alter vfn acmag = -1
+ac dec 10 10 100k
+let a = -(v(outp)-v(outn))/(v(ip)-v(in))
+let gain = mag(a[0])
+echo "a0 = $&gain"
+let last = length(a) - 1
+let cin = imag(i(vmp)[last]/v(ip)[last])/(2*PI*frequency[last])
+echo "cp = $&cin"
 
 * output noise of the closed loop, 100 kHz to 10 GHz (the loop is closed: the break sources carry no AC)
 alter vfp acmag = 0
@@ -129,7 +122,6 @@ let vn = onoise_total
 echo "vn_total = $&vn"
 
 * closed-loop steps: 20 mV at the DAC for the time constant, 0.5 V (a full DAC move) for the slew rate
-alterparam vodt = 0
 alterparam dstep = 0.02
 reset
 tran 20p 200n 0 0.2n

@@ -18,11 +18,11 @@ Rrn rn0 refn 50
 Vcm cm0 0 0.6
 Rcm cm0 vcm 1k
 
-* differential input ramps through the amplifier's output impedance (1.5 kohm, 1 pF a side): 100 to
-* 150 mV below zero in the first microsecond, then 100 to 150 mV above
+* differential input ramps through the amplifier's output impedance (1.5 kohm, 1 pF a side): 140 to
+* 110 mV below zero in the first half microsecond, then 110 to 140 mV above
 Bip ip0 0 V = 0.6 + 0.5*v(vd)
 Bin in0 0 V = 0.6 - 0.5*v(vd)
-Vvd vd 0 pwl(0 -0.15 0.05u -0.15 1.05u -0.1 1.1u 0.1 2.1u 0.15)
+Vvd vd 0 pwl(0 -0.14 0.05u -0.14 0.55u -0.11 0.6u 0.11 1.1u 0.14)
 Rip ip0 cip 1.5k
 Cip cip 0 1p
 Rin in0 cin 1.5k
@@ -74,7 +74,7 @@ XWDL dl 0 cparasitic c=20f
 .control
 set num_threads=1
 set filetype=binary
-tran 0.1n 2.12u 0 0.5n
+tran 0.1n 1.1u 0 0.5n
 write model_cmp.raw v(latch) v(cip) v(cin) v(qh) v(ql) v(dclk) v(bsp) v(bsn)
 .endc
 .end

@@ -1,9 +1,5 @@
-"""The real-number model's parameters from block simulations at the sign-off corner.
-
-Four short ngspice decks (benches/model_*.sp and a capacitor deck written here), two at a time, give the
-amplifier's gain, offset, input capacitance, noise and step response in the MDAC state, the comparators'
-trip levels and DAC delay, the input network's tracking delay and the capacitors. `python3
-tools/modelparams.py` writes model_params.txt into $SIGNOFF_DIR and prints every parameter."""
+"""The real-number model's parameters from block simulations at the sign-off corner, written to
+$SIGNOFF_DIR/model_params.txt."""
 import math
 import os
 import re
@@ -20,7 +16,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = "model_params.txt"
 NAMES = ("cs_a", "cf_a", "cs_b", "cf_b", "cp_in", "a0", "tau_s", "slew_vps", "t_dac_s", "vos_v", "cmp_hi_v",
          "cmp_lo_v", "track_t0_s", "track_t1_s", "track_t2_s", "ron_in", "temp_k", "vn_amp_v", "c_ref", "r_ref")
-BOLTZMANN = 1.380649e-23
 
 # step benches: the DAC edge is at 2.1 ns (mid edge), the small step settles to 1e-3 of its size
 STEP_EDGE = 2.1e-9
@@ -29,8 +24,8 @@ SETTLED_TO = 1e-3
 TRACK_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 RAMP_WINDOWS = ((20e-9, 340e-9), (400e-9, 720e-9))
 # comparator input ramps (benches/model_cmp.sp): the lower comparator in the first, the upper in the second
-LOWER_WINDOW = (0.05e-6, 1.05e-6)
-UPPER_WINDOW = (1.1e-6, 2.1e-6)
+LOWER_WINDOW = (0.05e-6, 0.55e-6)
+UPPER_WINDOW = (0.6e-6, 1.1e-6)
 DECISION_READ = 10e-9
 DAC_EDGE_WINDOW = (15e-9, 60e-9)
 
@@ -126,7 +121,7 @@ def decoupling(top_text):
 
 
 def reference_resistance(bench_text):
-    """REFP and REFN source resistances in series (ohm), from the converter benches' surroundings."""
+    """The REFP and REFN source resistance (ohm, each) from the converter benches' surroundings."""
     values = {}
     for line in bench_text.splitlines():
         fields = line.split()
@@ -134,7 +129,9 @@ def reference_resistance(bench_text):
             values[fields[0].upper()] = spice_number(fields[3])
     if set(values) != {"RRP", "RRN"}:
         raise MeasureError("the bench surroundings lack RRP or RRN")
-    return values["RRP"] + values["RRN"]
+    if values["RRP"] != values["RRN"]:
+        raise MeasureError(f"REFP and REFN come through {values['RRP']} and {values['RRN']} ohm, not one value")
+    return values["RRP"]
 
 
 def series(a, b):
@@ -179,6 +176,14 @@ def slew_rate(t, v, edge):
     if len(low) == 0 or len(high) == 0 or high[0] <= low[0]:
         raise MeasureError("the large step has no 20% and 80% crossings in order")
     return 0.6 * abs(size) / (high[0] - low[0])
+
+
+def input_offset(output, gain):
+    """The differential input that brings the output to zero, from the output with both inputs equal: the
+    amplifier inverts from INP to OUTP. An output past 0.25 V is no small-signal offset."""
+    if abs(output) > 0.25 or gain <= 0:
+        raise MeasureError(f"an output of {output * 1e3:.1f} mV with equal inputs: no operating point in the linear range")
+    return -output / gain
 
 
 def tracking_delays(t, source, sampled, levels=TRACK_LEVELS, windows=RAMP_WINDOWS):
@@ -255,7 +260,7 @@ def read_echoes(path):
         raise MeasureError(f"no log {path}: {error}") from None
     values = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        match = re.match(r"^\s*([a-z0-9_.+-]+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
         if match:
             try:
                 values[match.group(1).lower()] = float(match.group(2))
@@ -366,11 +371,10 @@ def block_parameters(folder, header, netlist):
     p["r_ref"] = reference_resistance(open(os.path.join(ROOT, "benches/conv_bench.inc")).read())
 
     amp = read_echoes(os.path.join(folder, "model_amp.log"))
-    gains = [need(amp, f"a0_at_{level}") for level in ("0.5", "-0.5", "0")]
-    print("* open-loop gain at +0.5, -0.5 and 0 V: " + " ".join(f"{20 * math.log10(g):.2f}" for g in gains) + " dB")
-    p["a0"] = len(gains) / sum(1 / g for g in gains)
-    p["vos_v"] = need(amp, "vos_at_0")
-    p["cp_in"] = need(amp, "cp_at_0")
+    p["a0"] = need(amp, "a0")
+    print(f"* open-loop gain at mid-scale {20 * math.log10(p['a0']):.2f} dB")
+    p["vos_v"] = input_offset(need(amp, "vod"), p["a0"])
+    p["cp_in"] = need(amp, "cp")
     p["vn_amp_v"] = need(amp, "vn_total")
     small = gsmeas.read_raw(os.path.join(folder, "model_step_small.raw"))[0]
     large = gsmeas.read_raw(os.path.join(folder, "model_step_large.raw"))[0]
@@ -419,11 +423,6 @@ def write(p, path):
     with open(path, "w") as f:
         for name in NAMES:
             f.write(f"{name} {p[name]:.6e}\n")
-
-
-def kt_over_c(p):
-    """Sampled input noise of set A, both sides, V rms (for information)."""
-    return math.sqrt(2 * BOLTZMANN * p["temp_k"] / (p["cs_a"] + p["cf_a"]))
 
 
 def main():

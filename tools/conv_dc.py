@@ -1,0 +1,156 @@
+"""conv_dc bench: eight DC levels through the converter on transistors, then through the real-number model with
+its parameters from this corner's block simulations."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import convdeck  # noqa: E402
+import gsmeas  # noqa: E402
+import model_run  # noqa: E402
+import modelparams  # noqa: E402
+from gsmeas import MeasureError  # noqa: E402
+
+# Two near +-90% of full scale, +-(VREF/4 + 3 mV) beside the comparator thresholds, -0.1 mV (ideal 511),
+# +0.3 V (ideal 819) and two more inside the range
+LEVELS = (-0.45, -0.3301, -0.128, -0.0001, 0.128, 0.2002, 0.3, 0.45)
+HALVES = (LEVELS[:4], LEVELS[4:])
+LEAD_NS = 1.0                  # CLKF leads the CLKS edges (the order that DR5 guards against)
+APPLY_AFTER = 20e-9            # each level follows the previous sampling edge by this much
+FRAME = 500e-9
+LAST_READ = 470e-9             # DOUT of a conversion is read before its sampling edge + 470 ns
+SEED = 1
+QUIET = "model_params_quiet.txt"
+NOISE = ("vn_amp_v", "temp_k")
+SAVES = ["v(done)"] + [f"v(dout{bit})" for bit in range(10)] + \
+        ["v(clks)", "v(clkf)", "v(rst_n)", "v(cmph)", "v(cmpl)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"]
+
+
+def levels_pwl(levels, first=convdeck.FIRST_C0):
+    """The levels as a PWL of node vd: the first from the start, each later one from APPLY_AFTER after the
+    sampling edge of the level before it."""
+    if not levels:
+        raise MeasureError("no level to apply")
+    points = [f"0 {levels[0]}"]
+    for n in range(1, len(levels)):
+        change = first + (n - 1) * FRAME + APPLY_AFTER
+        points += [f"{change:.6e} {levels[n - 1]}", f"{change + 1e-9:.6e} {levels[n]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def silence(path, quiet):
+    """A copy of the parameter file with the amplifier's noise and kT/C (temperature) set to zero."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no parameter file {path}: {error}") from None
+    found = set()
+    with open(quiet, "w") as f:
+        for line in lines:
+            name = line.split()[0] if line.split() else ""
+            if name in NOISE:
+                found.add(name)
+                line = f"{name} 0"
+            f.write(line + "\n")
+    if found != set(NOISE):
+        raise MeasureError(f"{path} has no {' or '.join(sorted(set(NOISE) - found))}")
+
+
+def agreement(model_codes, transistor_codes):
+    """The largest |model code - transistor code| over the levels."""
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise MeasureError(f"{len(model_codes)} model codes against {len(transistor_codes)} transistor codes")
+    for code in list(model_codes) + list(transistor_codes):
+        if not isinstance(code, int) or not 0 <= code <= 1023:
+            raise MeasureError(f"{code!r} is not a 10-bit code")
+    return max(abs(m - t) for m, t in zip(model_codes, transistor_codes))
+
+
+def conversion_levels(plots, vddd, vcm=0.6):
+    """Output figures of every whole conversion in the runs, as gsmeas.report_output_levels prints them for
+    one run, and the worst of each over all of them."""
+    found = []
+    for plot in plots:
+        t = gsmeas.vector(plot, "time")
+        outp, outn = gsmeas.vector(plot, "v(xdut.xcore.outp)"), gsmeas.vector(plot, "v(xdut.xcore.outn)")
+        rises = gsmeas.crossings(t, gsmeas.vector(plot, "v(clkf)"), vddd / 2, "rise")
+        for c0 in gsmeas.conversion_starts(plot, vddd):
+            try:
+                ends = gsmeas.step_end_times(c0, rises)
+            except MeasureError:
+                continue  # the run ends inside this frame
+            if ends[-1] > t[-1]:
+                continue
+            one = gsmeas.output_levels(t, outp, outn, c0, ends, vcm)
+            print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
+                  + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
+                  + f"; outputs {one['low']:.3f} to {one['high']:.3f} V at step ends, {one['peak_low']:.3f} to "
+                  f"{one['peak_high']:.3f} V at any time; differential in reset {one['reset'] * 1e3:+.2f} mV")
+            found.append(one)
+    if not found:
+        raise MeasureError("no whole conversion in the runs to read the output levels from")
+    return {"out_cm_mv": max(abs(x) for one in found for x in one["cm"]) * 1e3,
+            "out_low_v": min(one["low"] for one in found),
+            "out_high_v": max(one["high"] for one in found),
+            "peak_low_v": min(one["peak_low"] for one in found),
+            "peak_high_v": max(one["peak_high"] for one in found),
+            "reset_mv": max(abs(one["reset"]) for one in found) * 1e3}
+
+
+def main():
+    folder, header, netlist = convdeck.signoff_inputs()
+    vddd = gsmeas._env_float("SIGNOFF_VDDD")
+
+    # transistors: two runs of four levels, each from the same short reset
+    running = []
+    for half, levels in enumerate(HALVES):
+        name = f"conv_dc_{half}"
+        stop = convdeck.FIRST_C0 + (len(levels) - 1) * FRAME + LAST_READ
+        deck = convdeck.converter_deck(f"conv_dc: levels {', '.join(map(str, levels))} from reset", header,
+                                       netlist, levels_pwl(levels), SAVES, os.path.join(folder, name + ".raw"),
+                                       f"{stop:.6e}", tf_lead=f"{LEAD_NS}n")
+        running.append((convdeck.start(deck, name, folder), name))
+    errors = []
+    for process, name in running:
+        try:
+            convdeck.finish(process, name, folder)
+        except MeasureError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
+
+    plots, codes = [], []
+    for half, levels in enumerate(HALVES):
+        plot = gsmeas.read_raw(os.path.join(folder, f"conv_dc_{half}.raw"))[0]
+        found = gsmeas.read_codes(plot, vddd)
+        if len(found) != len(levels):
+            raise MeasureError(f"run {half} gave {len(found)} codes for {len(levels)} levels")
+        plots.append(plot)
+        codes += [code for _, code in found]
+    errors = gsmeas.dc_errors([(None, code) for code in codes], LEVELS)
+
+    # the model on the same levels, with this corner's block simulations
+    params = modelparams.block_parameters(folder, os.path.abspath(header), os.path.abspath(netlist))
+    path = os.path.join(folder, modelparams.PARAMS)
+    modelparams.write(params, path)
+    quiet = os.path.join(folder, QUIET)
+    silence(path, quiet)
+    print("* the model runs with its noise off: ngspice's devices are silent in transient")
+    try:
+        model_codes = model_run.run_levels(LEVELS, params=quiet, seed=SEED, skew_ns=-LEAD_NS)
+    except model_run.ModelError as error:
+        raise MeasureError(str(error)) from None
+
+    for vd, code, error, model in zip(LEVELS, codes, errors, model_codes):
+        print(f"* level {vd:+.4f} V: code {code}, ideal {gsmeas.ideal_code(vd)}, error {error:+d}, model {model}")
+    print(f"max_err_lsb = {gsmeas.max_abs(errors)}")
+    print(f"agree_lsb = {agreement(model_codes, codes)}")
+    for name, value in conversion_levels(plots, vddd).items():
+        print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"conv_dc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -298,3 +298,22 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   the conversion at the slip found its c0 a cycle off, as it would in the circuit.
 - Fix: every CLKS and CLKF edge is scheduled from its own absolute time: DNL -0.31 LSB, SNDR 61.0 dB
   at the model's typical values. logic_tb already timed CLKF edges from absolute times.
+
+## The model's amplifier deck found no operating point (benches/model_amp.sp)
+- What: the MDAC-state deck of the model's block simulations (amp_ac's servos around a fuller step-1 load:
+  set B crossed, the open reset and clear switches, the comparator input switches and both gs_cmp) failed
+  gmin and source stepping at tt; the transient operating point that ngspice fell back on held the output
+  1 to 120 mV off its target, and the step transients then stopped with 'timestep too small'.
+- Cause: the comparators' SR latches have two stable states, and with the top-plate switches in series the
+  amplifier inputs carry more junction leakage than 1 Tohm from the servo can hold at its gain of 1000.
+- Fix: the comparators are their input capacitance (0.5 pF behind the switch plus about 12 fF of gates),
+  and the input servos drive through 1 Gohm. Their sources follow the inputs, so the resistors carry only
+  the servo's filtered DC and the AC and transient results do not see them; their noise at the summing node
+  is about 4 uV at the output against 380 uV in all. The operating point now converges by dynamic gmin
+  stepping in under 2 s.
+
+## The model's step response ran at the swing's end (benches/model_amp.sp)
+- What: the first slew rate read 75 V/us, with the large step going from -0.5 V to -1.0 V differential.
+- Cause: the gain loop left the output servo's target at its last value (-0.5 V) for the transients.
+- Fix: the target is set back to 0 V before the steps, so the small step sits at mid-scale and the large one
+  moves from 0 to -0.5 V, the largest move of step 1.
