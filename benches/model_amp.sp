@@ -49,16 +49,14 @@ XXFN bfbn outp hi lo vdda 0 gs_sw wn=8u wp=16u
 XIBP tbp ip lo hi vdda 0 gs_sw wn=8u wp=16u
 XIBN tbn in lo hi vdda 0 gs_sw wn=8u wp=16u
 
-* switches that are open in this state but load the amplifier's nodes. On the outputs, the output short
-* and set A's Cs switches stand as their estimated junction and overlap capacitance (50 fF a side), since
-* with them the operating point is unsolved at ff_cold.
-XWRO outp 0 cparasitic c=50f
-XWRN outn 0 cparasitic c=50f
-XZS ip in lo hi vdda 0 gs_sw wn=16u wp=32u
-XZP ip vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
-XZN in vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
-XRI1 ip vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
-XRI2 in vcmi lo hi vdda 0 gs_sw wn=4u wp=8u
+* switches that are open in this state: the inputs' clear and reset switches and the outputs' short and
+* set A's Cs switches, as their capacitance from an AC run of open gs_sw at tt (0.78 fF per um of gate
+* width: 56 fF on each input, 38 fF on each output). As devices they leave the operating point unsolved
+* at ss_cold and ff_cold with the servos below.
+XWZP ip 0 cparasitic c=56f
+XWZN in 0 cparasitic c=56f
+XWRO outp 0 cparasitic c=38f
+XWRN outn 0 cparasitic c=38f
 
 * comparator inputs behind their switches: 0.5 pF each and two gs_cmp gates in precharge (about 6 fF
 * each), as capacitance, since the latches' two stable states leave the operating point unsolved
@@ -75,14 +73,21 @@ XWIN in 0 cparasitic c=8f
 XWCP cip 0 cparasitic c=22f
 XWCN cin 0 cparasitic c=22f
 
-* DC bias of the floating nodes: the amplifier inputs on VCMI through 1 Gohm each (their noise is about
-* 4 uV at the output against some 380 uV in all, and they do not touch the imaginary part of the input
-* current), and the CMFB control nodes at their switched-capacitor steady state through servos that are
-* invisible above a microhertz (1 F filters), as in amp_ac. A servo on the differential input as well
-* (amp_ac's) leaves the operating point unsolved at ff_cold with this load; with the inputs equal the
-* output sits at A0 times the systematic offset.
-Rtp ip vcmi 1e9
-Rtn in vcmi 1e9
+* DC bias of the floating nodes at their transient values, as in amp_ac: servos that are invisible above
+* a microhertz (1 F filters), so the amplifier's inputs carry the offset that holds the output at zero,
+* and the CMFB control nodes sit at their switched-capacitor steady state. The input servos drive through
+* 1 Gohm: their sources follow the inputs, so the resistors carry only the servo's filtered DC, and their
+* noise is about 4 uV at the output against some 380 uV in all.
+Bsd sd1 0 V = 1e3*(v(outp)-v(outn))
+Rsd sd1 sd 1e6
+Csd sd 0 1
+Bsc sc1 0 V = 1e6*(v(vcmi)-0.5*(v(ip)+v(in)))
+Rsc sc1 sc 1e6
+Csc sc 0 1
+Btp etp 0 V = v(ip)+v(sc)+v(sd)
+Btn etn 0 V = v(in)+v(sc)-v(sd)
+Rtp etp ip 1e9
+Rtn etn in 1e9
 Bs2 s21 0 V = 1e6*(v(xota.bp)+0.5*(v(outp)+v(outn))-v(vcm)-v(xota.vcm2))
 Rs2 s21 s2 1e6
 Cs2 s2 0 1
@@ -99,11 +104,11 @@ Rc1 ec1 xota.vcm1 1e12
 set num_threads=1
 set filetype=binary
 
-* open-loop gain at 10 Hz, output offset and input capacitance at mid-scale (amp_ac judges the gain at
+* open-loop gain at 10 Hz, offset and input capacitance at mid-scale (amp_ac judges the gain at
 * the swing's ends)
 op
-let vod = v(outp)-v(outn)
-echo "vod = $&vod"
+let vos = v(ip)-v(in)
+echo "vos = $&vos"
 alter vfp acmag = 1
 alter vfn acmag = -1
 ac dec 10 10 100k

@@ -178,14 +178,6 @@ def slew_rate(t, v, edge):
     return 0.6 * abs(size) / (high[0] - low[0])
 
 
-def input_offset(output, gain):
-    """The differential input that brings the output to zero, from the output with both inputs equal: the
-    amplifier inverts from INP to OUTP. An output past 0.25 V is no small-signal offset."""
-    if abs(output) > 0.25 or gain <= 0:
-        raise MeasureError(f"an output of {output * 1e3:.1f} mV with equal inputs: no operating point in the linear range")
-    return -output / gain
-
-
 def tracking_delays(t, source, sampled, levels=TRACK_LEVELS, windows=RAMP_WINDOWS):
     """(level, delay) of the sampled differential input behind the source at each level, on each ramp."""
     t, source, sampled = map(lambda x: np.asarray(x, float), (t, source, sampled))
@@ -373,7 +365,7 @@ def block_parameters(folder, header, netlist):
     amp = read_echoes(os.path.join(folder, "model_amp.log"))
     p["a0"] = need(amp, "a0")
     print(f"* open-loop gain at mid-scale {20 * math.log10(p['a0']):.2f} dB")
-    p["vos_v"] = input_offset(need(amp, "vod"), p["a0"])
+    p["vos_v"] = need(amp, "vos")
     p["cp_in"] = need(amp, "cp")
     p["vn_amp_v"] = need(amp, "vn_total")
     small = gsmeas.read_raw(os.path.join(folder, "model_step_small.raw"))[0]
