@@ -41,7 +41,7 @@ XWCN cin 0 cparasitic c=10f
 XCMPH vdda 0 cip cin th3 th5 lo qh qhb gs_cmp
 XCMPL vdda 0 cip cin th5 th3 lo ql qlb gs_cmp
 
-* one input switch alone: 1 mV across it at 0.35, 0.6 and 0.85 V
+* one input switch alone: 1 mV across it at levels over the input range
 .param vsw=0.6
 Vsa swa 0 {vsw}
 Vsb swb 0 {vsw + 1m}
@@ -50,7 +50,7 @@ XSW swa swb hi lo vcm 0 gs_sw wn=20u wp=40u
 .control
 set num_threads=1
 set filetype=binary
-foreach level 0.35 0.6 0.85
+foreach level 0.35 0.45 0.55 0.6 0.65 0.75 0.85
   alterparam vsw = $level
   reset
   op

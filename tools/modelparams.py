@@ -23,6 +23,9 @@ SETTLED_TO = 1e-3
 # the tracking delay is read at these differential levels, on the rising and the falling ramp
 TRACK_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 RAMP_WINDOWS = ((20e-9, 340e-9), (400e-9, 720e-9))
+# An input side settles from its old level to the new one through the switch's resistance along the way,
+# so the model's acquisition takes the mean over the input range rather than the mid-rail peak
+SWITCH_LEVELS = ("0.35", "0.45", "0.55", "0.6", "0.65", "0.75", "0.85")
 # comparator input ramps (benches/model_cmp.sp): the lower comparator in the first, the upper in the second
 LOWER_WINDOW = (0.05e-6, 0.55e-6)
 UPPER_WINDOW = (0.6e-6, 1.1e-6)
@@ -392,9 +395,10 @@ def block_parameters(folder, header, netlist):
     print("* tracking delay (ns) at " + " ".join(f"{level:+.1f} V {delay * 1e9:.3f}" for level, delay in pairs))
     p["track_t0_s"], p["track_t1_s"], p["track_t2_s"] = fit_tracking(pairs)
     ron = read_echoes(os.path.join(folder, "model_track.log"))
-    print("* input switch resistance at 0.35, 0.6, 0.85 V: "
-          + " ".join(f"{need(ron, f'ron_at_{level}'):.1f}" for level in ("0.35", "0.6", "0.85")) + " ohm")
-    p["ron_in"] = need(ron, "ron_at_0.6")
+    resistances = [need(ron, f"ron_at_{level}") for level in SWITCH_LEVELS]
+    print("* input switch resistance (ohm) at " + " ".join(f"{level} V {r:.1f}" for level, r in
+                                                         zip(SWITCH_LEVELS, resistances)))
+    p["ron_in"] = sum(resistances) / len(resistances)
     p["temp_k"] = temp + 273.15
     return p
 
