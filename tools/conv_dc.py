@@ -20,7 +20,10 @@ FRAME = 500e-9
 LAST_READ = 470e-9             # DOUT of a conversion is read before its sampling edge + 470 ns
 SEED = 1
 QUIET = "model_params_quiet.txt"
-NOISE = ("vn_amp_v", "temp_k")
+# The transistors' devices are silent in transient, so the model runs with its noise off. Each level is
+# held for 480 ns before its sampling edge, so the tracking delay has no effect on it; it is set to zero
+# as well, since the model's bench refuses a delay beyond 5 ns (ss_cold's mid-rail) whatever its input.
+NOISE = ("vn_amp_v", "temp_k", "track_t0_s", "track_t1_s", "track_t2_s")
 SAVES = ["v(done)"] + [f"v(dout{bit})" for bit in range(10)] + \
         ["v(clks)", "v(clkf)", "v(rst_n)", "v(cmph)", "v(cmpl)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"]
 
@@ -38,7 +41,7 @@ def levels_pwl(levels, first=convdeck.FIRST_C0):
 
 
 def silence(path, quiet):
-    """A copy of the parameter file with the amplifier's noise and kT/C (temperature) set to zero."""
+    """A copy of the parameter file with every parameter in NOISE set to zero."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -128,24 +131,27 @@ def main():
         codes += [code for _, code in found]
     errors = gsmeas.dc_errors([(None, code) for code in codes], LEVELS)
 
+    for vd, code, error in zip(LEVELS, codes, errors):
+        print(f"* level {vd:+.4f} V: code {code}, ideal {gsmeas.ideal_code(vd)}, error {error:+d}")
+    print(f"max_err_lsb = {gsmeas.max_abs(errors)}")
+    for name, value in conversion_levels(plots, vddd).items():
+        print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
+
     # the model on the same levels, with this corner's block simulations
     params = modelparams.block_parameters(folder, os.path.abspath(header), os.path.abspath(netlist))
     path = os.path.join(folder, modelparams.PARAMS)
     modelparams.write(params, path)
     quiet = os.path.join(folder, QUIET)
     silence(path, quiet)
-    print("* the model runs with its noise off: ngspice's devices are silent in transient")
+    print("* the model runs with its noise and tracking delay off (DC levels, silent devices in transient)")
     try:
         model_codes = model_run.run_levels(LEVELS, params=quiet, seed=SEED, skew_ns=-LEAD_NS)
     except model_run.ModelError as error:
         raise MeasureError(str(error)) from None
 
-    for vd, code, error, model in zip(LEVELS, codes, errors, model_codes):
-        print(f"* level {vd:+.4f} V: code {code}, ideal {gsmeas.ideal_code(vd)}, error {error:+d}, model {model}")
-    print(f"max_err_lsb = {gsmeas.max_abs(errors)}")
+    for vd, code, model in zip(LEVELS, codes, model_codes):
+        print(f"* level {vd:+.4f} V: transistors {code}, model {model}")
     print(f"agree_lsb = {agreement(model_codes, codes)}")
-    for name, value in conversion_levels(plots, vddd).items():
-        print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

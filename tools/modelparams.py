@@ -404,7 +404,7 @@ def block_parameters(folder, header, netlist):
 
 
 def check(p):
-    """Every parameter present, finite and of the sign and rough size a working block gives."""
+    """Every parameter present, finite and of the sign a working block gives."""
     missing = [name for name in NAMES if name not in p or not math.isfinite(p[name])]
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")

@@ -53,9 +53,11 @@ def test_the_eight_levels_split_into_two_runs_of_four():
 
 def test_silence_sets_only_the_noise_to_zero(tmp_path):
     full, quiet = tmp_path / "p.txt", tmp_path / "q.txt"
-    full.write_text("a0 7766\ntemp_k 300.15\nvn_amp_v 3.7e-4\ntau_s 4.6e-9\n")
+    full.write_text("a0 7766\ntemp_k 300.15\nvn_amp_v 3.7e-4\ntau_s 4.6e-9\ntrack_t0_s 5e-9\ntrack_t1_s 1e-12\n"
+                    "track_t2_s -3e-9\n")
     conv_dc.silence(str(full), str(quiet))
-    assert quiet.read_text().split("\n")[:4] == ["a0 7766", "temp_k 0", "vn_amp_v 0", "tau_s 4.6e-9"]
+    assert quiet.read_text().split("\n")[:7] == ["a0 7766", "temp_k 0", "vn_amp_v 0", "tau_s 4.6e-9", "track_t0_s 0",
+                                                  "track_t1_s 0", "track_t2_s 0"]
     full.write_text("a0 7766\ntemp_k 300.15\n")
     with pytest.raises(MeasureError):
         conv_dc.silence(str(full), str(quiet))
