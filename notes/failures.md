@@ -317,3 +317,24 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Cause: the gain loop left the output servo's target at its last value (-0.5 V) for the transients.
 - Fix: the target is set back to 0 V before the steps, so the small step sits at mid-scale and the large one
   moves from 0 to -0.5 V, the largest move of step 1.
+
+## SNDR from the model misses 56 dB at both slow corners (model bench)
+- What: sndr_db is 59.21 at tt and 59.79 at ff_cold but 55.74 at ss_hot and 40.26 at ss_cold (sndr_fast_db
+  54.37 and 38.33 there), on a 4096-conversion sine of 995.6 kHz at 0.49 V peak.
+- Cause: set A's tracking delay through the input gates. One 20u/40u gate with its PMOS well on VCM has 58
+  to 223 ohm over the input range at tt, but at ss_cold 125 ohm at 0.35 V, 10.3 kohm at 0.6 V and 13.3 kohm
+  at 0.65 V (1.25 kohm at 0.6 V at ss_hot). On a ramp of the sine's zero-crossing slope the delay is 7.72 ns
+  at zero against 1.20 ns at +-0.4 V at ss_cold (1.79 and 1.15 ns at ss_hot), and that spread is the
+  distortion: with the delay held flat at 1.2 ns the model gives 58.2 dB at ss_cold and 58.4 dB at ss_hot.
+  The amplifier's noise costs about 1 dB at ss_hot.
+- Fix: not made yet. The input gates (gs_core with gs_sw) must meet their budget of on-resistance spread
+  times capacitance within 0.1 ns at ss_cold.
+
+## The model's DC levels stopped at the model bench's delay check (conv_dc)
+- What: at ss_cold the model run of conv_dc's eight levels stopped with "a tracking delay beyond 5 ns looks
+  back past the sine's fine steps" (the fitted delay at zero is 5.03 ns), after 16 CPU-minutes of transistor
+  runs whose figures were printed only at the end and so were lost.
+- Cause: the model's bench checks the delay for DC levels too, where the input is held for 480 ns before
+  its sampling edge and the delay has no effect.
+- Fix: conv_dc prints the transistors' figures first, and runs the model on the levels with the tracking
+  delay set to zero (with the noise, which the transistor runs do not have either).
