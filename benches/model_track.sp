@@ -21,10 +21,10 @@ Rvn vinn0 vinn 500
 
 * set A sampling as in the core: bottom plates on VIN, top plates on VCMI and shorted
 XA tap tan bsap bfap bsan bfan 0 gs_caps
-XSIAS vinp bsap hi lo vcm 0 gs_sw wn=20u wp=40u
-XSIAF vinp bfap hi lo vcm 0 gs_sw wn=20u wp=40u
-XSIBS vinn bsan hi lo vcm 0 gs_sw wn=20u wp=40u
-XSIBF vinn bfan hi lo vcm 0 gs_sw wn=20u wp=40u
+XSIAS vinp bsap hi lo vcm 0 gs_sw wn=40u wp=80u
+XSIAF vinp bfap hi lo vcm 0 gs_sw wn=40u wp=80u
+XSIBS vinn bsan hi lo vcm 0 gs_sw wn=40u wp=80u
+XSIBF vinn bfan hi lo vcm 0 gs_sw wn=40u wp=80u
 XTAP tap vcmi hi lo vdda 0 gs_sw wn=8u wp=16u
 XTAN tan vcmi hi lo vdda 0 gs_sw wn=8u wp=16u
 XTAS tap tan hi lo vdda 0 gs_sw wn=4u wp=8u
@@ -45,7 +45,7 @@ XCMPL vdda 0 cip cin th5 th3 lo ql qlb gs_cmp
 .param vsw=0.6
 Vsa swa 0 {vsw}
 Vsb swb 0 {vsw + 1m}
-XSW swa swb hi lo vcm 0 gs_sw wn=20u wp=40u
+XSW swa swb hi lo vcm 0 gs_sw wn=40u wp=80u
 
 .control
 set num_threads=1

@@ -20,14 +20,15 @@ XCA tap tan bsap bfap bsan bfan VSS gs_caps
 XCB tbp tbn bsbp bfbp bsbn bfbn VSS gs_caps
 
 * ---------------- set A switches
-* input sampling: 20u/40u so the on-resistance spread over 0.35-0.85 V times 0.53 pF stays near 0.1 ns at tt
+* input sampling: 40u/80u. The level-dependent tracking delay near mid-rail sets the model's SNDR at the
+* slow corners: 20u/40u gave 55.7 dB at ss_hot, 40u/80u 57.4 dB.
 * The PMOS wells sit on VCM, not VDDA. With the well on VDDA a gate reaches 72 kohm at 0.64 V at ss, 1.08 V,
 * -40 C and set A cannot track the input in 62.5 ns; on VCM the PMOS keeps conducting through mid-rail.
 * An input side at 0.9 V forward-biases its junctions by 0.3 V only (pA).
-XSIAS VINP bsap sina sinab VCM VSS gs_sw wn=20u wp=40u
-XSIAF VINP bfap sina sinab VCM VSS gs_sw wn=20u wp=40u
-XSIBS VINN bsan sina sinab VCM VSS gs_sw wn=20u wp=40u
-XSIBF VINN bfan sina sinab VCM VSS gs_sw wn=20u wp=40u
+XSIAS VINP bsap sina sinab VCM VSS gs_sw wn=40u wp=80u
+XSIAF VINP bfap sina sinab VCM VSS gs_sw wn=40u wp=80u
+XSIBS VINN bsan sina sinab VCM VSS gs_sw wn=40u wp=80u
+XSIBF VINN bfan sina sinab VCM VSS gs_sw wn=40u wp=80u
 * top plates to VCMI while sampling, plus a direct short of the two plates for the differential charge
 XTAP tap vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u
 XTAN tan vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u

@@ -126,8 +126,9 @@ XAAB AMPAB gaa VDD VSS sg13g2_inv_4
 XAA AMPA AMPAB VDD VSS sg13g2_inv_8
 XABB AMPBB gab VDD VSS sg13g2_inv_4
 XAB AMPB AMPBB VDD VSS sg13g2_inv_8
-XSIB SINAB gsi VDD VSS sg13g2_inv_4
-XSI SINA SINAB VDD VSS sg13g2_inv_8
+* the input gates take 320 um of PMOS and 160 um of NMOS gate
+XSIB SINAB gsi VDD VSS sg13g2_inv_8
+XSI SINA SINAB VDD VSS sg13g2_inv_16
 XFOB FOB gfo VDD VSS sg13g2_inv_4
 XFO FO FOB VDD VSS sg13g2_inv_8
 XOSB OBSB gos VDD VSS sg13g2_inv_2

@@ -338,3 +338,51 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   its sampling edge and the delay has no effect.
 - Fix: conv_dc prints the transistors' figures first, and runs the model on the levels with the tracking
   delay set to zero (with the noise, which the transistor runs do not have either).
+
+## The output common mode's steady error: a tracking reference for CMFB2 (gs_ota_cmfb)
+- What: on the extracted amplifier the output common mode settled 8, 22 and 36 mV above VCM at tt, ss_hot
+  and ss_cold with RST_N low, so startup gave no t_us there.
+- Cause: a switched-capacitor CMFB is a level shifter. Refreshed to (VCM, BP) it leaves the output off by
+  what stage 2 needs on VCM2 minus BP, times 1 + Cp/Cs for the bottom-plate parasitic. After extraction the
+  stage-1 common mode sits 6 to 20 mV lower (CMFB1's parasitic does the same to its own error), stage 2
+  sinks less, and VCM2 has to sit 5 to 20 mV above BP. Cp on the B plates is 65 fF against Cs = 80 fF.
+- Attempt 1: refresh CS2 to a store BPR that a 100 fF capacitor moves towards the sampled VCM2. A passive
+  store does not integrate, since CS2's refresh takes its charge back out of BPR; from the 1 us ramp the
+  loop held both outputs at 0 V with BPR pumped above VDDA.
+- Attempt 2: the same with a PMOS five-transistor follower between the store VS and BPR. At ss_cold the
+  pair has no headroom once VS rises, the follower cannot sink, and the same latch came back.
+- Attempt 3: an NMOS-input follower whose PMOS mirror runs at the BP diode's density (at L = 2u its drains
+  sat lower and BPR was 5 mV under VS), and 2.5u/3.5u gates on the island side, whose injection pushed the
+  common mode +6.7 mV with 2u/4u and -8.7 mV with 3u/3u. In reset the extracted output common mode now
+  settles within 0.6 mV of VCM at all four corners (1 us ramp, 5 to 6 us).
+- Open: inside a conversion the common mode at step ends still reaches 45 mV at tt (35 mV before). Stage 2
+  is class A, so the current its drivers sink grows with the square of the differential swing, and a
+  level-shifting CMFB passes the change in the needed VCM2 to the output within the step. The store
+  follows VCM2 sampled just after each step boundary, where the comparators' kickback and the switch edges
+  disturb the common mode by 5 to 14 mV, so it creeps by about 1.3 mV a boundary.
+- Attempt 4 (undone): the sense capacitors taken off the outputs at the CLKF fall before each boundary, a
+  clean sample. The creep went, but the common mode sat +16 to +25 mV at the disconnect in later
+  conversions and -54 mV in the first one (the square-law term above), with a further 4.5 mV injection
+  step: 52 mV at tt. A common-mode loop with gain inside the step (a CMFB amplifier, or stage-2 drivers at
+  a larger overdrive) is what the row needs.
+
+## amp_ac lost its operating point with the CMFB reference in the circuit (benches/amp_ac.sp)
+- What: with the follower and the store VS in gs_ota_cmfb, one of amp_ac's three output points found no
+  operating point at tt or ss_cold, or found a false one (VS near VDD, 426 deg "phase margin").
+- Cause: the integrating loop ties the output common mode to VCM through a steep path, which is singular
+  where the amplifier saturates during the search; a servo on VS let the search stop with the servo unmet.
+- Fix: each output point starts from the one before (the target is a source that the control section
+  steps, no reset between them), VS is held at VCM2 by 1 nS, the VCM2 servo keeps a twentieth of the old
+  fixed-BP term (at most 2 mV on the output common mode), and the follower's tail and bias get a guess.
+
+## The input gates' tracking delay at the slow corners (gs_core, model bench)
+- What: the model's SNDR missed 56 dB at ss_hot (55.7 dB) and ss_cold (40.3 dB), from the spread of set A's
+  tracking delay over the input range (see the model bench's note above).
+- Attempt 1: 20u/40u gates, PMOS wells on VCM: 55.7 dB at ss_hot, 40.3 dB at ss_cold.
+- Attempt 2: the model bench's tracking deck with 80u/160u gates: 58.3 dB at ss_hot, 44.9 dB at ss_cold;
+  with 320u/640u, 50.9 dB at ss_cold (t2 of the fitted delay from -14.8 to -6.9 ns/V^2). Wider gates add
+  junction capacitance on VIN behind the 500 ohm source, whose own level dependence takes over.
+- Attempt 3: 40u/80u gates in the converter (drivers inv_8 and inv_16): 57.4 dB at ss_hot.
+- Open: at ss, 1.08 V and -40 C both devices of a gate near 0.6 V sit at or below threshold, so a CMOS
+  transmission gate's resistance there is exponential in the level; the delay spread that 56 dB needs
+  (about 0.4 ns, against 6.5 ns now) was not reached with any width.
