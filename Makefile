@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist
+.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist plots
 
 all: logic
 
@@ -58,6 +58,21 @@ model-sweep: deps
 
 model-hist: deps
 	$(PY) tools/histogram.py $(if $(PARAMS),--params $(PARAMS))
+
+# Datasheet plots. PARAMS_WORST and PARAMS_TT name the parameter files of two model bench runs (the
+# worst corner's, WORST_CORNER, and typical); CONV_DC names a conv_dc run folder at tt for the residue plot,
+# which is skipped without it.
+PARAMS_WORST ?=
+PARAMS_TT    ?=
+WORST_CORNER ?= ss_cold
+CONV_DC      ?=
+
+plots: deps
+	$(PY) -c "import matplotlib" 2>/dev/null || $(PY) -m pip install -q matplotlib
+	@test -n "$(PARAMS_WORST)" -a -n "$(PARAMS_TT)" || { echo "plots: set PARAMS_WORST and PARAMS_TT"; exit 1; }
+	$(PY) tools/plot_model.py $(PARAMS_WORST) $(PARAMS_TT) --worst-corner $(WORST_CORNER)
+	$(if $(CONV_DC),$(PY) tools/plot_conv.py $(CONV_DC) 0.3 doc/residue_tt.png \
+	  "Residue of the +0.3 V conversion at tt",@echo "plots: no CONV_DC, doc/residue_tt.png left as it is")
 
 # The amplifier's layout: Magic draws each cell from its script, then the resistors get their
 # implant block (Magic writes none).
