@@ -21,7 +21,6 @@ from gsmeas import MeasureError  # noqa: E402
 
 ROOT = model_run.ROOT
 FULL_SCALE_CODES = 512.0       # peak of a full-scale sine in codes
-HARMONICS = range(2, 10)
 SNDR_ROW_DB = 56.0
 SIZE_IN = (6, 3.5)
 DPI = 100
@@ -41,28 +40,6 @@ def spectrum_dbfs(codes):
         return 10 * np.log10(power / full)
 
 
-def harmonic_bin(conversions, signal_bin, order):
-    """The bin where harmonic `order` lands once folded into 0..conversions/2."""
-    folded = (order * signal_bin) % conversions
-    return min(folded, conversions - folded)
-
-
-def distortion_dbc(codes, signal_bin):
-    """HD2, HD3 and THD (harmonics 2 to 9) in dB below the signal. A harmonic that folds onto DC or onto the
-    signal's own bin cannot be read from the record."""
-    x = np.asarray(codes, dtype=float)
-    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
-    bins = {order: harmonic_bin(len(x), signal_bin, order) for order in HARMONICS}
-    if any(b in (0, signal_bin) for b in bins.values()):
-        raise MeasureError(f"a harmonic of bin {signal_bin} folds onto DC or onto the signal")
-    signal = power[signal_bin]
-    if signal <= 0:
-        raise MeasureError("no signal in its bin")
-    hd = {order: power[b] / signal for order, b in bins.items()}
-    with np.errstate(divide="ignore"):
-        return (10 * np.log10(hd[2]), 10 * np.log10(hd[3]), 10 * np.log10(sum(hd.values()))), bins
-
-
 def source_note(ax, text):
     ax.text(0.99, 0.02, text, transform=ax.transAxes, ha="right", va="bottom", fontsize=6, color="0.35",
             bbox=dict(fc="white", ec="none", alpha=0.8))
@@ -76,7 +53,7 @@ def plot_spectrum(params, corner, out):
     codes, _ = model_run.run_sine(hz, model_bench.AMPLITUDE, conversions, params=params, seed=model_bench.SEED,
                                   clks_ns=clks_ns, clkf_ns=clkf_ns)
     sndr_value = sndr.sndr_db(codes, signal_bin)
-    (hd2, hd3, thd), bins = distortion_dbc(codes, signal_bin)
+    (hd2, hd3, thd), bins = sndr.distortion_dbc(codes, signal_bin)
     dbfs = spectrum_dbfs(codes)
     rate_hz = 1e9 / clks_ns
     freq_khz = np.arange(len(dbfs)) * rate_hz / conversions / 1e3

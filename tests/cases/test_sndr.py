@@ -88,3 +88,34 @@ def test_record_without_signal_or_noise_fails():
     pure = np.cos(2 * np.pi * 5 * n / N)
     with pytest.raises(MeasureError):
         sndr.sndr_db(pure, 5)
+
+
+def harmonic_record(hd2_db, hd3_db, cycles=1001, n=4096):
+    k = np.arange(n)
+    phase = 2 * np.pi * cycles * k / n
+    a = 400.0
+    return (512 + a * np.sin(phase) + a * 10 ** (hd2_db / 20) * np.sin(2 * phase + 0.4)
+            + a * 10 ** (hd3_db / 20) * np.sin(3 * phase + 1.1))
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-60.0, -40.0), (-40.0, -60.0)])
+def test_known_harmonics_in_either_order(hd2, hd3):
+    (got2, got3, thd), bins = sndr.distortion_dbc(harmonic_record(hd2, hd3), 1001)
+    assert got2 == pytest.approx(hd2, abs=0.05) and got3 == pytest.approx(hd3, abs=0.05)
+    assert thd == pytest.approx(10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10)), abs=0.05)
+    assert bins[2] == 2002 and bins[3] == 4096 - 3003
+
+
+def test_doubled_harmonic_reads_6_db_higher():
+    (_, one, _), _ = sndr.distortion_dbc(harmonic_record(-70.0, -50.0), 1001)
+    (_, two, _), _ = sndr.distortion_dbc(harmonic_record(-70.0, -50.0 + 20 * math.log10(2)), 1001)
+    assert two - one == pytest.approx(6.02, abs=0.05)
+
+
+def test_distortion_rejects_garbled_or_folding_records():
+    with pytest.raises(MeasureError):
+        sndr.distortion_dbc(["x"] * 64, 5)
+    with pytest.raises(MeasureError):
+        sndr.distortion_dbc([], 5)
+    with pytest.raises(MeasureError):
+        sndr.distortion_dbc(harmonic_record(-60.0, -40.0, cycles=1024), 1024)
