@@ -1,5 +1,6 @@
 * amp_ac: gs_ota with gs_bias in the step-1 amplification state; differential and common-mode loops broken
 .include spice/gs_ota.spice
+.param vodt=0
 * Bench sources: supplies 1 ohm; REFP/REFN 50 ohm; VCM 1 kohm; clock levels 50 ohm.
 Vdd vdds 0 {vdd}
 Rdd vdds vdda 1
@@ -44,15 +45,8 @@ Cknd kn_d 0 30f
 * its node at the target (the source follows the node, so the resistor carries only the servo's
 * filtered DC; the 1 F filters make every servo invisible above a microhertz):
 * top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
-* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state);
-* the averaged VS of the output CMFB's reference held at VCM2, where its sampling holds it, by 1 nS (it
-* stays outside both loops while the CMFB senses; a servo there let the search settle with VS near VDD
-* and the servo unmet). The output loop's
-* integrator makes its servo singular wherever the amplifier saturates during the operating-point search,
-* so a twentieth of the old fixed-BP term stays in it (at most 2 mV on the output common mode).
-* target output, stepped by the control section
-Vodt vodt 0 dc 0
-Bsdd sd1_d 0 V = 1e3*(v(outp_d)-v(outn_d)-v(vodt))
+* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
+Bsdd sd1_d 0 V = 1e3*(v(outp_d)-v(outn_d)-vodt)
 Rsdd sd1_d sd_d 1e6
 Csdd sd_d 0 1
 Bscd sc1_d 0 V = 1e6*(v(vcmi_d)-0.5*(v(tp_d)+v(tn_d)))
@@ -62,12 +56,11 @@ Btpd etp_d 0 V = v(tp_d)+v(sc_d)+v(sd_d)
 Btnd etn_d 0 V = v(tn_d)+v(sc_d)-v(sd_d)
 Rtpd etp_d tp_d 1e12
 Rtnd etn_d tn_d 1e12
-Bs2d s21_d 0 V = 1e6*(v(xotad.xcmfb.bpr)+0.5*(v(outp_d)+v(outn_d))-v(vcm)-v(xotad.vcm2)+0.05*(v(xotad.bp)-v(xotad.vcm2)))
+Bs2d s21_d 0 V = 1e6*(v(xotad.bp)+0.5*(v(outp_d)+v(outn_d))-v(vcm)-v(xotad.vcm2))
 Rs2d s21_d s2_d 1e6
 Cs2d s2_d 0 1
 Bc2d ec2_d 0 V = v(xotad.vcm2)+v(s2_d)
 Rc2d ec2_d xotad.vcm2 1e12
-Gvsd xotad.xcmfb.vs 0 xotad.xcmfb.vs xotad.vcm2 1e-9
 Bs1d s11_d 0 V = 1e6*(v(xotad.xcore.vbn)+0.5*(v(xotad.xcore.o1p)+v(xotad.xcore.o1n))-v(xotad.xcore.vo1r)-v(xotad.vcm1))
 Rs1d s11_d s1_d 1e6
 Cs1d s1_d 0 1
@@ -109,12 +102,7 @@ Ckn kn 0 30f
 * its node at the target (the source follows the node, so the resistor carries only the servo's
 * filtered DC; the 1 F filters make every servo invisible above a microhertz):
 * top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
-* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state);
-* the averaged VS of the output CMFB's reference held at VCM2, where its sampling holds it, by 1 nS (it
-* stays outside both loops while the CMFB senses; a servo there let the search settle with VS near VDD
-* and the servo unmet). The output loop's
-* integrator makes its servo singular wherever the amplifier saturates during the operating-point search,
-* so a twentieth of the old fixed-BP term stays in it (at most 2 mV on the output common mode).
+* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
 Bsd sd1 0 V = 1e3*(v(outp)-v(outn))
 Rsd sd1 sd 1e6
 Csd sd 0 1
@@ -125,36 +113,30 @@ Btp etp 0 V = v(tp)+v(sc)+v(sd)
 Btn etn 0 V = v(tn)+v(sc)-v(sd)
 Rtp etp tp 1e12
 Rtn etn tn 1e12
-Bs2 s21 0 V = 1e6*(v(xcmfb.bpr)+0.5*(v(outp)+v(outn))-v(vcm)-v(vcm2)+0.05*(v(bp)-v(vcm2)))
+Bs2 s21 0 V = 1e6*(v(bp)+0.5*(v(outp)+v(outn))-v(vcm)-v(vcm2))
 Rs2 s21 s2 1e6
 Cs2 s2 0 1
 Bc2 ec2 0 V = v(vcm2)+v(s2)
 Rc2 ec2 vcm2 1e12
-Gvs xcmfb.vs 0 xcmfb.vs vcm2 1e-9
 Bs1 s11 0 V = 1e6*(v(xcore.vbn)+0.5*(v(xcore.o1p)+v(xcore.o1n))-v(xcore.vo1r)-v(vcm1))
 Rs1 s11 s1 1e6
 Cs1 s1 0 1
 Bc1 ec1 0 V = v(vcm1)+v(s1)
 Rc1 ec1 vcm1 1e12
 * Initial guess for the operating point (a guess only; the servos set the values).
-.nodeset v(outp_d)=0.6 v(outn_d)=0.6 v(outp)=0.6 v(outn)=0.6 v(tp_d)=0.5 v(tn_d)=0.5 v(tp)=0.5 v(tn)=0.5
-* The reference follower's tail and bias: without a guess the search fails at ss_cold
-.nodeset v(xcmfb.tb)=0.2 v(xcmfb.nb)=0.45 v(xotad.xcmfb.tb)=0.2 v(xotad.xcmfb.nb)=0.45
+.nodeset v(outp_d)={0.6+vodt/2} v(outn_d)={0.6-vodt/2} v(outp)=0.6 v(outn)=0.6 v(tp_d)=0.5 v(tn_d)=0.5 v(tp)=0.5 v(tn)=0.5
 .control
 set num_threads=1
 * Open-loop gain A = -Vod/Vid at 10 Hz with the output held at +0.5, -0.5 and 0 V differential.
 * Differential loop (at 0 V): Vfpd/Vfnd inject +-1, T = -Vod/Vfd. Common-mode loop: Vcp/Vcn inject +1
 * each, T = -Vocm/Vscm.
-* Each output point starts its search from the one before: from scratch the search fails at one of
-* them at tt or ss_cold with the CMFB reference's follower in the circuit.
-alter vfpd acmag = 1
-alter vfnd acmag = -1
-alter vcp acmag = 0
-alter vcn acmag = 0
-op
 foreach vt 0.5 -0.5 0
-  alter vodt dc = $vt
-  op
+  alterparam vodt = $vt
+  reset
+  alter vfpd acmag = 1
+  alter vfnd acmag = -1
+  alter vcp acmag = 0
+  alter vcn acmag = 0
   ac dec 20 10 1e9
   let a = -(v(outp_d)-v(outn_d))/(v(tp_d)-v(tn_d))
   let adb = db(a)
@@ -175,7 +157,6 @@ alter vfpd acmag = 0
 alter vfnd acmag = 0
 alter vcp acmag = 1
 alter vcn acmag = 1
-op
 ac dec 20 10 1e9
 let tcm = -(v(outp)+v(outn))/(v(sp)+v(sn))
 let tcmag = mag(tcm)

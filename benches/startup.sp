@@ -42,7 +42,7 @@ X3 outp outn vddd 0 vdda 0 gs_sw wn=8u wp=16u
 Ckp outp 0 30f
 Ckn outn 0 30f
 * CMFB capacitors' control-side plates start at 0 V (icsel = 0) or at VDD (icsel = 1); the output-side plates start with the outputs.
-.ic v(xota.vcm2)={icsel*vdd} v(xota.vcm1)={icsel*vdd} v(xota.xcmfb.b2p)={icsel*vdd} v(xota.xcmfb.b2n)={icsel*vdd} v(xota.xcore.b1p)={icsel*vdd} v(xota.xcore.b1n)={icsel*vdd} v(xota.xcmfb.vs)={icsel*vdd} v(xota.xcmfb.t2)={icsel*vdd} v(xota.xcmfb.bpr)={icsel*vdd}
+.ic v(xota.vcm2)={icsel*vdd} v(xota.vcm1)={icsel*vdd} v(xota.xcmfb.b2p)={icsel*vdd} v(xota.xcmfb.b2n)={icsel*vdd} v(xota.xcore.b1p)={icsel*vdd} v(xota.xcore.b1n)={icsel*vdd}
 .control
 set num_threads=1
 option reltol=1e-3

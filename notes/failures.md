@@ -360,13 +360,23 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   level-shifting CMFB passes the change in the needed VCM2 to the output within the step. The store
   follows VCM2 sampled just after each step boundary, where the comparators' kickback and the switch edges
   disturb the common mode by 5 to 14 mV, so it creeps by about 1.3 mV a boundary.
-- Attempt 4 (undone): the sense capacitors taken off the outputs at the CLKF fall before each boundary, a
+- Attempt 4: the sense capacitors taken off the outputs at the CLKF fall before each boundary, a
   clean sample. The creep went, but the common mode sat +16 to +25 mV at the disconnect in later
   conversions and -54 mV in the first one (the square-law term above), with a further 4.5 mV injection
-  step: 52 mV at tt. A common-mode loop with gain inside the step (a CMFB amplifier, or stage-2 drivers at
-  a larger overdrive) is what the row needs.
+  step: 52 mV at tt. Undone.
+- Attempt 5: the store fed at the reset refreshes alone (a separate clock CLKF & ARST for its transfer
+  switch), so it learns only where the common mode is undisturbed, and a 10 uA follower tail (5 uA could
+  not sink the charge that CS2 pumps while an output sits 0.6 V off). Reset state still within 1.2 mV of
+  VCM at ss_cold, but conv_dc gave 47 mV at tt and 117 mV at ss_cold, where the first conversion after
+  the short reset starts 117 mV below VCM and recovers by about 20 mV a conversion (out_low 0.276 V).
+- Result: the tracking reference is taken out again; gs_ota_cmfb is back to CS2 refreshed to (VCM, BP), and
+  out_cm and startup stay open. A common-mode loop with gain inside the step (a CMFB amplifier, or
+  stage-2 drivers at a larger overdrive) is what both rows need. A review of the change by reading found,
+  besides the above: CT on VCM2 raises the output's sensitivity to the store's lag by 1.35x; every reset
+  put the store back to BP; the follower's mismatch (sigma 2.6 mV, 40 seeds at tt) sits outside the loop;
+  and a 0.7 ns step-boundary refresh settles 23% at ss_cold (doc/design_review.rst, CRM1 to CRM6).
 
-## amp_ac lost its operating point with the CMFB reference in the circuit (benches/amp_ac.sp)
+## amp_ac lost its operating point with the CMFB reference in the circuit (benches/amp_ac.sp, undone)
 - What: with the follower and the store VS in gs_ota_cmfb, one of amp_ac's three output points found no
   operating point at tt or ss_cold, or found a false one (VS near VDD, 426 deg "phase margin").
 - Cause: the integrating loop ties the output common mode to VCM through a steep path, which is singular
@@ -374,6 +384,7 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Fix: each output point starts from the one before (the target is a source that the control section
   steps, no reset between them), VS is held at VCM2 by 1 nS, the VCM2 servo keeps a twentieth of the old
   fixed-BP term (at most 2 mV on the output common mode), and the follower's tail and bias get a guess.
+  The bench went back to its earlier form with the circuit.
 
 ## The input gates' tracking delay at the slow corners (gs_core, model bench)
 - What: the model's SNDR missed 56 dB at ss_hot (55.7 dB) and ss_cold (40.3 dB), from the spread of set A's
