@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist plots
+.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist crossings plots
 
 all: logic
 
@@ -88,3 +88,11 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/blocks.py
 	$(PY) layout/blocks.py $@
 
 .PHONY: layout
+
+# Each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml),
+# once, outside CI: amp_ac for the amplifier and its bias, the model bench's block simulations for the
+# amplifier, comparators, input gates and capacitors, and conv_dc for the whole converter.
+CROSSINGS := x_ss_cold_bcs,x_ff_hot_low,x_tt_wcs,x_tt_bcs
+
+crossings: logic deps layout
+	$(SIGNOFF) sim benches/crossings.toml amp_ac model conv_dc --corner $(CROSSINGS) --out build/signoff/crossings

@@ -3,7 +3,9 @@ Guistep design review
 
 The plan was reviewed before any circuit was drawn (findings DR1 to DR11), the first cut was reviewed
 on its simulations (R1 to R8), a second reading of the plan added SR1 and SR2, and the plan's changes
-for them were read once more (CR1 to CR4). Each finding has a failing case, a severity, the fix or the
+for them were read once more (CR1 to CR4). A later change to the output CMFB, a tracking reference for
+its refresh, was read the same way (CRM1 to CRM6); the change was then taken out, so those rows record
+why. Each finding has a failing case, a severity, the fix or the
 reason for none, and the row, bench or test that covers it. Severity is high where a specification row
 fails or the converter gives wrong codes, medium where a margin or a cost is lost, low where only a
 measurement or a document was wrong. Figures quoted here come from the schematic and name their run in
@@ -78,7 +80,8 @@ the README's table of results.
      - Input gates sized for resistance spread times capacitance; the model gets a level-dependent
        tracking delay from a block simulation.
      - the model bench's tracking-network simulation and the datasheet's HD3
-     - not built: the model is pending
+     - open: sndr missed at ss_cold (HD3 near -43 dBc); the input gates were widened from 20u/40u to
+       40u/80u, which meets ss_hot (notes/failures.md)
    * - DR10
      - Step-1 settling was budgeted with the crossover as decay rate, 1.1 pF and 1.5 ns of decision path.
      - high
@@ -175,7 +178,7 @@ the README's table of results.
      - high
      - The model carries the amplifier-side value and hands raw comparator levels to gs_logic.
      - logic_tb (+0.3 V gives 819 with raw levels); model_agree
-     - not built: the model is pending
+     - built: logic_tb and model_agree met
    * - CR3
      - An SC CMFB held at nominal charge in reset leaves its loop open (CM 0.79 V in reset).
      - high
@@ -189,3 +192,43 @@ the README's table of results.
      - Each bench budgeted as conversions times measured cost; settle reads its settled value in the same run.
      - CI time and CPU time in the README
      - see R6
+   * - CRM1
+     - The tracking reference nulls VCM2 minus its store, not the output common mode minus VCM; the
+       square-law need of the class-A stage and the kickback at each boundary stay outside the loop.
+     - high
+     - None built: the change was taken out. A CMFB amplifier with gain inside the step is the fix.
+     - conv_dc out_cm_mv
+     - out_cm still open (R1)
+   * - CRM2
+     - CT (100 fF) on VCM2 through the whole sense phase raises the output's sensitivity to the store's
+       lag by about 1.35x.
+     - medium
+     - Scale CT and CB down together; moot with the change taken out.
+     - conv_dc out_cm_mv
+     - not applicable
+   * - CRM3
+     - The precharge put the store back to BP at every reset, so 20 refreshes leave 38% of its error.
+     - medium
+     - Precharge the store on the supply ramp only; moot with the change taken out.
+     - startup; conv_dc's first conversion
+     - not applicable
+   * - CRM4
+     - The follower's mismatch (sigma 2.6 mV over 40 seeds at tt) sits outside the loop: about 4.7 mV
+       sigma on the output common mode against the 5 mV startup window.
+     - medium
+     - Larger pair and mirror; moot with the change taken out.
+     - a mismatch startup run
+     - not applicable
+   * - CRM5
+     - A 0.7 ns step-boundary refresh settles 23% at ss_cold through 2u/4u gates near 0.51 V, so errors of
+       earlier steps barely decay.
+     - medium
+     - Two CS2 banks in turn, each refreshed for a whole step. Not built; it applies to the present CMFB too.
+     - conv_dc at ss_cold
+     - open, with R1
+   * - CRM6
+     - The follower's 5 uA tail could not sink the 6 uA that CS2 pumps while an output sits 0.6 V off.
+     - low
+     - 10 uA tail (tried); moot with the change taken out.
+     - startup from outputs at 0 V and at VDD
+     - not applicable

@@ -68,37 +68,6 @@ def agreement(model_codes, transistor_codes):
     return max(abs(m - t) for m, t in zip(model_codes, transistor_codes))
 
 
-def conversion_levels(plots, vddd, vcm=0.6):
-    """Output figures of every whole conversion in the runs, as gsmeas.report_output_levels prints them for
-    one run, and the worst of each over all of them."""
-    found = []
-    for plot in plots:
-        t = gsmeas.vector(plot, "time")
-        outp, outn = gsmeas.vector(plot, "v(xdut.xcore.outp)"), gsmeas.vector(plot, "v(xdut.xcore.outn)")
-        rises = gsmeas.crossings(t, gsmeas.vector(plot, "v(clkf)"), vddd / 2, "rise")
-        for c0 in gsmeas.conversion_starts(plot, vddd):
-            try:
-                ends = gsmeas.step_end_times(c0, rises)
-            except MeasureError:
-                continue  # the run ends inside this frame
-            if ends[-1] > t[-1]:
-                continue
-            one = gsmeas.output_levels(t, outp, outn, c0, ends, vcm)
-            print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
-                  + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
-                  + f"; outputs {one['low']:.3f} to {one['high']:.3f} V at step ends, {one['peak_low']:.3f} to "
-                  f"{one['peak_high']:.3f} V at any time; differential in reset {one['reset'] * 1e3:+.2f} mV")
-            found.append(one)
-    if not found:
-        raise MeasureError("no whole conversion in the runs to read the output levels from")
-    return {"out_cm_mv": max(abs(x) for one in found for x in one["cm"]) * 1e3,
-            "out_low_v": min(one["low"] for one in found),
-            "out_high_v": max(one["high"] for one in found),
-            "peak_low_v": min(one["peak_low"] for one in found),
-            "peak_high_v": max(one["peak_high"] for one in found),
-            "reset_mv": max(abs(one["reset"]) for one in found) * 1e3}
-
-
 def main():
     folder, header, netlist = convdeck.signoff_inputs()
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
@@ -134,8 +103,7 @@ def main():
     for vd, code, error in zip(LEVELS, codes, errors):
         print(f"* level {vd:+.4f} V: code {code}, ideal {gsmeas.ideal_code(vd)}, error {error:+d}")
     print(f"max_err_lsb = {gsmeas.max_abs(errors)}")
-    for name, value in conversion_levels(plots, vddd).items():
-        print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
+    gsmeas.report_output_levels(plots, vddd)
 
     # the model on the same levels, with this corner's block simulations
     params = modelparams.block_parameters(folder, os.path.abspath(header), os.path.abspath(netlist))

@@ -264,35 +264,43 @@ def output_levels(t, outp, outn, c0, ends, vcm=0.6, reset_read=2e-9):
             "reset": at(t, outp - outn, c0 - reset_read)}
 
 
-def report_output_levels(plot, vddd, vcm=0.6):
-    """Prints the output common mode at each step end of every conversion, and the worst of each output
-    figure over the run: out_cm_mv (|CM - VCM| at step ends), out_low_v and out_high_v (either side at the
-    step ends), reset_mv (differential output in reset), and the transient extremes of either side."""
-    t = vector(plot, "time")
-    outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
-    rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
+def output_figures(plots, vddd, vcm=0.6):
+    """Prints the output common mode at each step end of every whole conversion in the runs, and returns the
+    worst of each output figure over all of them: out_cm_mv (|CM - VCM| at step ends), out_low_v and
+    out_high_v (either side at the step ends), peak_low_v and peak_high_v (either side at any time) and
+    reset_mv (differential output in reset)."""
     found = []
-    for c0 in conversion_starts(plot, vddd):
-        try:
-            ends = step_end_times(c0, rises)
-        except MeasureError:
-            continue  # the run ends inside this frame
-        if ends[-1] > t[-1]:
-            continue
-        one = output_levels(t, outp, outn, c0, ends, vcm)
-        print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
-              + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
-              + f"; outputs {one['low']:.3f} to {one['high']:.3f} V at step ends, {one['peak_low']:.3f} to "
-              f"{one['peak_high']:.3f} V at any time; differential in reset {one['reset'] * 1e3:+.2f} mV")
-        found.append(one)
+    for plot in plots:
+        t = vector(plot, "time")
+        outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
+        rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
+        for c0 in conversion_starts(plot, vddd):
+            try:
+                ends = step_end_times(c0, rises)
+            except MeasureError:
+                continue  # the run ends inside this frame
+            if ends[-1] > t[-1]:
+                continue
+            one = output_levels(t, outp, outn, c0, ends, vcm)
+            print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
+                  + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
+                  + f"; outputs {one['low']:.3f} to {one['high']:.3f} V at step ends, {one['peak_low']:.3f} to "
+                  f"{one['peak_high']:.3f} V at any time; differential in reset {one['reset'] * 1e3:+.2f} mV")
+            found.append(one)
     if not found:
         raise MeasureError("no whole conversion in the run to read the output levels from")
-    print(f"out_cm_mv = {max(abs(x) for one in found for x in one['cm']) * 1e3:.2f}")
-    print(f"out_low_v = {min(one['low'] for one in found):.4f}")
-    print(f"out_high_v = {max(one['high'] for one in found):.4f}")
-    print(f"peak_low_v = {min(one['peak_low'] for one in found):.4f}")
-    print(f"peak_high_v = {max(one['peak_high'] for one in found):.4f}")
-    print(f"reset_mv = {max(abs(one['reset']) for one in found) * 1e3:.2f}")
+    return {"out_cm_mv": max(abs(x) for one in found for x in one["cm"]) * 1e3,
+            "out_low_v": min(one["low"] for one in found),
+            "out_high_v": max(one["high"] for one in found),
+            "peak_low_v": min(one["peak_low"] for one in found),
+            "peak_high_v": max(one["peak_high"] for one in found),
+            "reset_mv": max(abs(one["reset"]) for one in found) * 1e3}
+
+
+def report_output_levels(plots, vddd, vcm=0.6):
+    """Prints the output figures of output_figures as the benches' figure lines."""
+    for name, value in output_figures(plots, vddd, vcm).items():
+        print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
 
 
 # ----------------------------------------------------------------------------- power
@@ -332,17 +340,6 @@ def _levels(path):
         raise MeasureError(f"levels file {path}: {error}") from None
 
 
-def main_dc(folder, vddd):
-    plot = read_raw(os.path.join(folder, "conv_dc.raw"))[0]
-    levels = _levels(os.path.join(folder, "levels.txt"))
-    codes = read_codes(plot, vddd)
-    errors = dc_errors(codes, levels)
-    for (t, code), vd, e in zip(codes, levels, errors):
-        print(f"* level {vd:+.4f} V: code {code}, ideal {ideal_code(vd)}, error {e:+d}")
-    print(f"max_err_lsb = {max_abs(errors)}")
-    report_output_levels(plot, vddd)
-
-
 def main_sine(folder, vddd):
     plot = read_raw(os.path.join(folder, "conv_sine.raw"))[0]
     amplitude, freq, phase = _levels(os.path.join(folder, "sine.txt"))
@@ -368,7 +365,7 @@ def main_sine(folder, vddd):
     print(f"max_err_lsb = {worst}")
     print(f"aperture_ns = {max(apertures) * 1e9:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
-    report_output_levels(plot, vddd)
+    report_output_levels([plot], vddd)
 
 
 def first_edge_after_reset(plot, vddd):
@@ -377,9 +374,9 @@ def first_edge_after_reset(plot, vddd):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
-        raise MeasureError("usage: gsmeas.py dc|sine")
-    (main_dc if argv[1] == "dc" else main_sine)(_folder(), _env_float("SIGNOFF_VDDD"))
+    if len(argv) != 2 or argv[1] != "sine":
+        raise MeasureError("usage: gsmeas.py sine")
+    main_sine(_folder(), _env_float("SIGNOFF_VDDD"))
 
 
 if __name__ == "__main__":

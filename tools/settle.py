@@ -63,7 +63,7 @@ def main():
               f"{gsmeas.at(t, diff, starts[n] + SETTLED_AT) * 1e3:.3f} mV settled")
         print(f"err_mv = {first:.4f}")
         print(f"err2_mv = {second:.4f}")
-    gsmeas.report_output_levels(plot, vddd)
+    gsmeas.report_output_levels([plot], vddd)
 
 
 if __name__ == "__main__":
