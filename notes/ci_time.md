@@ -27,3 +27,9 @@ about 120 (four corners cut off at 30 minutes each), conv_dc 48, settle 26, conv
 cmp_offset 14, conv_sine 12, amp_ac 1 (run folders' file times). The 30-minute aim is not met. The next
 levers are the startup bench's cost and power's place at the end of the run queue (its logic run alone is
 15 minutes and starts after the 30 comparator samples).
+
+Solver settings tried on the startup bench's 100 us ramp at ss_cold (10 us of it, one process, other work
+beside it): the deck as it is 72 s; trtol 20, 68 s; KLU, 70 s; trap, 78 s; KLU and trap, 71 s; the CMFB
+clock as a smooth tanh-shaped wave instead of 200 ps ramps, 74 s. About 28 time points a clock cycle and 2.5
+Newton iterations a point, with 85% of the time in loading the devices (PSP through OSDI), so no solver
+option helps; only fewer clock cycles would, which is what the row shows.
