@@ -27,7 +27,7 @@ the README's table of results.
      - high
      - Budget the converter's offset rather than the pair's; the polarity reversal of SR1 carries it.
      - project row conv_offset (10 fixed-seed samples at tt)
-     - met: -0.44 to +0.38 LSB at tt
+     - met: -0.41 to +0.35 LSB at tt
    * - DR2
      - A near-Nyquist sine slews 3 mV/ns; a tracking delay of about 1 ns scored as 3 LSB of error.
      - medium
@@ -87,7 +87,7 @@ the README's table of results.
      - high
      - Budget with 0.71 wc at 55 deg, 1.7 pF per side and 2.5 ns of decision path; crossover >= 45 MHz.
      - settle at +-0.49 V, every corner
-     - met at every corner, worst 0.205 mV at ss_cold (extracted amplifier)
+     - met at every corner, worst 0.197 mV at ss_hot (extracted amplifier)
    * - DR11
      - The residue's full-scale fixed point holds the output at the swing edge, where gain collapses.
      - high
@@ -116,14 +116,15 @@ the README's table of results.
        boundaries inside a conversion, with its capacitors precharged for about 70 ns at the start of a
        reset; CMFB1's capacitors went from 40 to 160 fF.
      - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
-     - open: out_cm met at ff_cold only on the extracted amplifier (28 mV; 35 to 51 mV elsewhere); sides and reset met
+     - open: out_cm 34.9, 51.9, 45.7 and 30.2 mV at tt, ss_hot, ss_cold and ff_cold (extracted); sides and
+       reset met; five attempts in notes/failures.md
    * - R2
      - In reset the outputs stay 26 to 111 mV apart at tt and 274 mV at ss_cold.
      - medium
      - The stage-1 outputs are shorted in reset too (4u/8u), so stage 2 alone works against the 8u/16u
        output short.
      - converter benches print reset_mv; project row on it
-     - fixed: reset_mv at most 0.17 mV at every corner
+     - fixed: reset_mv at most 0.18 mV at every corner
    * - R3
      - At ss_cold the +0.2002 V level converts 39 LSB low.
      - high
@@ -136,7 +137,7 @@ the README's table of results.
      - medium
      - Closes with R1.
      - startup
-     - open: startup met at ff_cold only on the extracted amplifier (the CM settles 8 to 36 mV above VCM elsewhere)
+     - open: startup met at ff_cold only (0.147 us); the CM settles 8 to 36 mV above VCM elsewhere
    * - R5
      - The bootstrapped switch puts 1.42 to 1.58 V across 1.2 V devices, and the specification asks for
        CMOS transmission gates.
@@ -151,7 +152,8 @@ the README's table of results.
        its settled value from the same run, power's logic run shortened, at most one process a core
        (notes/ci_time.md).
      - CI time and CPU time of a whole fresh-clone run, in the README
-     - improved: 140 minutes to 42 minutes, over the 30-minute aim
+     - open: 140 minutes to 58.5 minutes (364 CPU-minutes) with the model, flow and capacitor fault added;
+       startup sets the end of the run
    * - R7
      - The review table was not where the specification names it and had no severity.
      - low
@@ -165,14 +167,14 @@ the README's table of results.
        comparator input capacitor 0.5 pF, Cf in series with Cs and the amplifier input about 0.27 pF, CMFB
        sense capacitors, switch junctions and wiring about 0.15 pF), against 1.7 pF in the plan.
      - settle at ss_cold (margin 1.5x or more)
-     - settle at ss_cold 0.205 mV extracted, five times inside its limit
+     - settle at ss_cold 0.196 mV extracted, five times inside its limit
    * - CR1
      - Reversing the polarity on every even step moves the output 1.0 V on steps 2, 4, 6 and 8; step 8
        then misses its 0.5T.
      - high
      - Reverse once, at step 1's transfer; only step 2 (a full T) moves up to 1.0 V.
      - settle prints step 2's settling (err2_mv); conv_offset
-     - built: settle_step2 met (worst 0.70 mV at ss_hot); amp_ac in the step-2 state not run
+     - built: settle_step2 met (worst 0.73 mV at ss_hot); amp_ac in the step-2 state not run
    * - CR2
      - A model that hands true decisions to a logic that negates some converts +0.3 V to 683.
      - high

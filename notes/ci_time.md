@@ -33,3 +33,9 @@ beside it): the deck as it is 72 s; trtol 20, 68 s; KLU, 70 s; trap, 78 s; KLU a
 clock as a smooth tanh-shaped wave instead of 200 ps ramps, 74 s. About 28 time points a clock cycle and 2.5
 Newton iterations a point, with 85% of the time in loading the devices (PSP through OSDI), so no solver
 option helps; only fewer clock cycles would, which is what the row shows.
+
+The whole fresh-clone run of 2026-12-23 06:42 UTC took 3509 s (58.5 minutes) and 364 CPU-minutes. New in it:
+the model bench (about 1.5 CPU-minutes a corner), conv_dc as two processes of four levels a corner plus the
+model's block simulations (about 16 CPU-minutes a corner), the logic's OpenROAD flow (2 minutes) and the
+capacitor fault's model runs. startup ran about 44 minutes a corner, four corners side by side, and set the
+end of the run; the other benches were done about 15 minutes before it.

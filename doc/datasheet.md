@@ -1,0 +1,245 @@
+# Guistep datasheet
+
+Guistep is a 10-bit, 2 MS/s algorithmic (cyclic) ADC for the analog inputs of a microcontroller on IHP
+SG13G2. It uses 1.2 V sg13_lv devices only and runs from 1.08 to 1.32 V and from -40 to 85 C. One fully
+differential two-stage Miller amplifier is recycled through nine 1.5-bit steps and a final comparison, and
+each step gets the clock period its settling needs, so a conversion takes 32 cycles of the 64 MHz step
+clock where uniform clocking of the same amplifier needs 41.
+
+The analog core is hand-written SPICE; the amplifier and its common-mode feedback are drawn in Magic and
+simulated from their extraction. The step clock generator, conversion control and redundancy correction
+are one synthesisable SystemVerilog module (rtl/gs_logic.sv). A real-number SystemVerilog model
+(model/guistep_model.sv) with the same ports serves a chip's simulation in Icarus.
+
+## Block diagram
+
+```
+ VINP/VINN --[input TGs]--> set A (Cs,Cf 0.5p/side) <--+          REFP REFN VCM
+             |                  | top plates  ^ DAC(Dk) |             |    |   |
+             |                  v             |         |   +---------+----+---+--+
+             |            +------------+   OUTP/N       |   | gs_dacsel (Dk ->    |
+             |            | gs_ota     |------+---------+-->| REFP/REFN/VCM)      |
+             |            | core+CMFB  |      |  set B (Cs,Cf), crossed in step 1  |
+             |            | (drawn)    |      |                                   |
+             |            +-----^------+      v                                   |
+             |                  | IB  +-----------+ CMPH,CMPL +-----------+       |
+             |                  |     | gs_cmp x2 |---------->| gs_logic  |--> DOUT[9:0], DONE
+             +--(comparators)-->+     | +-VREF/4  |           | (rtl/)    |
+                            gs_bias   +-----^-----+           +-----+-----+
+   CLKS 2 MHz ------------------------------+ latch                 | next-state levels,
+   CLKF 64 MHz ---------------------------+ |                       | boundary enables
+                                   +------v-v-----------------------v------+
+                                   | gs_phase: boundary edge from CLKS     |--> every switch gate,
+                                   | (c0) or enabled CLKF, top plate first,|    CMFB refresh clock
+                                   | latch, blank, next phase; steps 1, 2  |
+                                   +---------------------------------------+
+```
+
+Set A samples the input while set B is cleared. In step 1 set A amplifies and set B samples the residue;
+the sets then swap at every step. The two comparators (thresholds at +-VREF/4) give a 1.5-bit decision Dk
+in every step, and the residue follows V(k+1) = 2V(k) - Dk VREF. In step 9 the upper comparator's
+threshold moves to zero, which gives the final decision D10. The code is floor(N/2) with
+N = sum Dk 2^(10-k) + D10 + 1024, which is exactly floor(512 (1 + Vd / 0.5 V)) while the residue stays
+within VREF, so +0.3 V gives 819 and -0.1 mV gives 511.
+
+## Ports
+
+| port | direction | level | notes |
+|---|---|---|---|
+| VDDA | supply | 1.08 to 1.32 V | analog supply |
+| VDDD | supply | equal to VDDA | logic and switch drivers |
+| VSS | ground | 0 V | one ground |
+| VINP, VINN | input | 0.6 V common mode, 1.0 Vpp differential full scale | sampled on the CLKS rising edge; a 500 ohm source per side was simulated |
+| REFP, REFN | input | 0.85 V and 0.35 V (VREF = 0.5 V) | decoupled on chip by 3.8 pF each and 3.8 pF across; a 50 ohm source was simulated |
+| VCM | input | 0.6 V | capacitor plates and the DAC's zero level only, no DC current; 3.8 pF on chip; a 1 kohm source was simulated |
+| CLKS | input | logic level | 2 MHz sample clock; its rising edge is the sampling instant and starts cycle c0 |
+| CLKF | input | logic level | 64 MHz step clock, phase-locked, a rising edge within 1 ns of each CLKS rising edge (both orders were simulated) |
+| RST_N | input | logic level | asynchronous reset, active low; the first conversion after its release is valid |
+| DOUT[9:0] | output | logic level | code, valid from c28 (437.5 ns after the sampling edge) and held for one frame |
+| DONE | output | logic level | high for cycle c27 to c28 of each conversion |
+
+## Conversion frame
+
+A frame is 32 cycles (c0 to c31) of CLKF, 15.625 ns each, with T = 62.5 ns.
+
+| phase | cycles | length | amplifies | samples |
+|---|---|---|---|---|
+| sampling | c28 to c31 of the previous frame | T | (amplifier reset) | set A and the comparators track VIN |
+| step 1 | c0 to c3 | T | set A | set B (crossed) |
+| step 2 | c4 to c7 | T | set B | set A |
+| step 3 | c8 to c11 | T | set A | set B |
+| step 4 | c12 to c15 | T | set B | set A |
+| step 5 | c16 to c18 | 0.75T | set A | set B |
+| step 6 | c19 to c21 | 0.75T | set B | set A |
+| step 7 | c22 to c23 | 0.5T | set A | set B |
+| step 8 | c24 to c25 | 0.5T | set B | set A |
+| step 9 | c26 | 0.25T | set A | - |
+| final decision and reset | c27 | 0.25T | - | - |
+
+## Results
+
+The figures come from one whole sign-off run in a fresh clone (2026-12-23, 06:42 UTC, commit 436914e,
+the run the README's table gives). Source: "extracted" means the drawn amplifier from its C-only
+extraction with every other block from its schematic and estimated wire loads; "model" means the
+real-number model with parameters from block simulations made in the same bench at the same corner.
+Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold
+(1.32 V, -40 C, bcs).
+
+| parameter | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| resolution, conversion rate | 10 bit, 2 MS/s | 10 bit, 2 MS/s | | | | design |
+| latency (sampling edge to DOUT valid) | | 437.5 ns | | | | design |
+| eight DC levels, worst code error | <= 2 LSB | 1 | 0 | 0 | 1 | extracted |
+| near-Nyquist sine, 8 conversions, worst code error | <= 2 LSB | 0 | | | | extracted |
+| tracking delay, fitted over the sine | | 1.254 ns | | | | extracted |
+| aperture (CLKS edge to top-plate opening) | | 0.410 ns | | | | extracted |
+| step-1 residue error 55 ns after the step start | <= 1 mV | 0.038 | 0.197 | 0.196 | 0.009 | extracted |
+| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.096 | 0.727 | 0.561 | 0.013 | extracted |
+| amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.50 | 67.63 | 81.07 | 82.27 | extracted |
+| loop phase margin, MDAC configuration | >= 55 deg | 73.4 | 76.4 | 58.0 | 65.9 | extracted |
+| common-mode loop phase margin | >= 45 deg | 112.6 | 105.6 | 76.1 | 115.2 | extracted |
+| start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.147 us | extracted |
+| output common mode at step ends, worst distance from VCM | <= 30 mV | 34.9 | 51.9 | 45.7 | 30.2 | extracted |
+| either output at step ends | 0.3 to 0.9 V | 0.41 to 0.83 | 0.38 to 0.84 | 0.32 to 0.85 | 0.41 to 0.83 | extracted |
+| comparator offset, sigma of 30 mismatch samples | <= 15 mV | 8.08 | | | | schematic |
+| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.41 to +0.35 | | | | extracted |
+| power, logic included | <= 1.8 mW | 0.637 | | | | extracted |
+| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.27 | 57.38 | 43.03 | 59.53 | model |
+| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.27 | 56.49 | 41.08 | 59.73 | model |
+| model against transistors, eight levels | <= 1 LSB | 1 | 1 | 1 | 1 | model and extracted |
+| logic through the OpenROAD flow at 80 MHz: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.501 ns, 0.130 ns | | | | flow, slow and fast Liberty with 5% derate |
+
+Three rows are missed. At start-up the output common mode settles 8, 22 and 36 mV above VCM at tt, ss_hot
+and ss_cold, outside the 5 mV window, and inside a conversion it moves up to 52 mV from VCM. Both come from
+the switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage
+and has no gain of its own (the reasons and five attempts are in the project's failure notes). The SNDR
+misses at ss_cold because of the input gates, as described under Noise and distortion. Start-up with a
+1 us and a 100 us supply ramp brings the bias to its settled current (9.88 uA at tt, 6.07 uA at ss_cold)
+well inside the 10 us at every corner; only the common-mode window is missed.
+
+## Power
+
+Power was simulated at tt, 1.2 V and 2 MS/s over two conversions, with the co-simulated logic for the
+converter and the synthesised gs_logic alone on kit-cell transistors for the logic's share.
+
+| supply | what it feeds | power |
+|---|---|---|
+| VDDA | amplifier with its CMFB and bias generators, gs_bias, comparators | 0.475 mW |
+| VDDD (converter) | gs_phase, the switch drivers and gs_dacsel | 0.061 mW |
+| VDDD (logic) | gs_logic, synthesised to kit cells | 0.101 mW |
+| total | | 0.637 mW |
+
+The split by block inside VDDA was not simulated separately. The plan's budget for it is 0.42 mW for the
+amplifier, 0.04 mW for gs_bias and 0.05 mW for the comparators.
+
+## Noise and distortion
+
+The noise figures are an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the model adds noise as Gaussian samples: the input kT/C of set A at each sampling edge, the
+residue kT/C of each step, and the amplifier's noise, integrated from .noise of the amplifier in the step-1
+MDAC state at the corner and applied once per step. At tt the amplifier contributes 394 uV rms at a step's
+output (464, 540 and 357 uV at ss_hot, ss_cold and ff_cold), about 200 uV referred to the input after step
+1's gain of 2; with 282 uV of quantization and 91 uV of input kT/C that gives about 59 dB for a 0.49 V peak
+sine, which the model's 59.27 dB at tt matches. Left out: flicker-noise correlation from step to step, the
+noise of the references, VCM and supplies, comparator noise (the redundancy absorbs it in every decision but
+D10) and clock jitter at the sampling edge.
+
+Distortion comes from the input gates. Their resistance near mid-rail grows steeply at the slow corners,
+so set A's tracking delay depends on the input level: the model bench's tracking simulation fits it as
+t0 + t2 vd^2 with t0 = 1.13 ns and t2 = -0.03 ns/V^2 at tt, against t0 = 4.50 ns and t2 = -18.7 ns/V^2 at
+ss_cold. From the model's spectrum at 995.6 kHz, THD is -43.2 dBc at ss_cold, nearly all of it third
+harmonic (HD2 -90.4 dBc), and SNDR falls with input frequency there: 57.8 dB at 49 kHz, 54.7 dB at
+196 kHz, 48.8 dB at 489 kHz and 42.9 dB at 1 MHz. At tt SNDR stays between 59.2 and 59.4 dB over the same
+frequencies. At -40 C and 1.08 V both devices of a gate near 0.6 V sit at or below threshold; widening the
+gates from 20u/40u to 40u/80u took ss_hot from 55.7 to 57.4 dB and ss_cold from 40.3 to 43.0 dB, and much
+wider gates add enough junction capacitance on VIN to limit the gain (50.9 dB with 320u/640u in the
+tracking simulation).
+
+## What changed from the published clocking scheme, and why
+
+The published scheme ("An improved algorithmic ADC clocking scheme", sections 3 and 4) gives each step of
+a 1-bit-per-step algorithmic ADC the period its settling needs, built from four periods (T, 0.75T, 0.5T and
+0.25T), takes the first step's timing straight from the external clock, and was shown in MATLAB only. What
+was carried over and what was changed here:
+
+- The four periods are kept and placed on the 64 MHz grid: a step lasts 4, 3, 2 or 1 cycles of CLKF, so
+  the generator is a cycle counter with a schedule table and no analog delay. Nine steps of T, T, T, T,
+  0.75T, 0.75T, 0.5T, 0.5T and 0.25T after a sampling phase of T fill 31 of the 32 cycles, and the last
+  cycle holds the final comparison and the reset.
+- The steps are 1.5-bit instead of 1-bit. The redundancy absorbs comparator offsets of tens of mV, which
+  a single comparator at zero could not, and keeps the residue inside +-VREF. A final comparison at zero
+  (D10) replaces a tenth 1.5-bit step, because a 1.5-bit last decision shifts every code edge by a quarter
+  of an LSB.
+- The sampling edge comes from CLKS itself, with no retiming through the logic, as the paper does for its
+  first step. gs_logic finds c0 by sampling CLKS on the falling CLKF edge, and every switch edge of a
+  boundary follows from the one before it through transistor delays, so the order never depends on which
+  of the two coincident clock edges comes first.
+- The residue's polarity is reversed once, when set B takes step 1's output (crossed sampling switches in
+  step 1 only, the step-2 DAC select negated, D3 to D10 negated in the logic). With one polarity every step
+  adds twice the amplifier's offset and the converter's offset is about 2 Vos; reversed once it cancels to
+  about Vos/256, which is what meets the untrimmed 2 LSB with the input pair's mismatch.
+- The common-mode feedback is switched-capacitor and is refreshed at step boundaries only, plus on every
+  CLKF cycle while the amplifier is in reset, so a refresh never lands inside a step's settling.
+
+Speed-up over uniform clocking of the same amplifier: uniform clocking gives every step the first step's T,
+which is 4 + 36 + 1 = 41 cycles (640.6 ns, 1.56 MS/s) against 32 cycles (500 ns, 2 MS/s), so the schedule
+converts 1.28 times as fast (the paper's four-period example gives 1.54 times for ten 1-bit steps, where
+our sampling phase and final cycle are counted too). This figure is the schedule's cycle count. A
+uniform-clock variant of the converter was not built or simulated; what the runs show is that the
+shortened steps settle: dc_levels converts the eight levels within 1 LSB at every corner with the
+schedule above, and settle reads step 1's residue within 0.197 mV of its final value 55 ns after
+the step start at the worst corner.
+
+## Crossings
+
+Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges
+(`make crossings`, benches/crossings.toml), on 2026-12-23 with the design of the run above: amp_ac for the
+amplifier and its bias, and the model bench, whose block simulations cover the amplifier, comparators,
+input gates and capacitors. conv_dc at the crossings was not run.
+
+| crossing | open-loop gain | phase margin | CM phase margin | SNDR (model) |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C, bcs passives | 79.9 to 81.2 dB | 51.5 deg (limit 55) | 68.1 deg | 44.5 dB (limit 56) |
+| ff, 1.08 V, 85 C, bcs passives | 56.8 to 58.3 dB | 69.6 deg | no crossover found above 51 Hz | 56.5 dB |
+| tt, 1.2 V, 27 C, wcs passives | 77.9 to 78.8 dB | 74.6 deg | 113.7 deg | 59.4 dB |
+| tt, 1.2 V, 27 C, bcs passives | 76.9 to 77.9 dB | 72.0 deg | 111.3 deg | 59.1 dB |
+
+Two crossings show faults that the four corners do not. With bcs passives at ss and -40 C the loop
+crossover rises to 56 MHz (smaller capacitors) and the phase margin falls to 51.5 deg. At ff, 85 C and
+1.08 V the open-loop gain drops to 57 dB and the common-mode loop's gain is barely above one, so its
+crossover measure finds nothing useful. Neither has been mended yet.
+
+## Integration notes
+
+- Hold RST_N low for at least 20 CLKF cycles after the supply is up. The CMFB is refreshed from CLKF during
+  reset and its capacitors are precharged at the start of reset, so the first conversion after release is
+  valid and no conversion needs to be discarded.
+- CLKF must be running during reset.
+- Drive VINP and VINN from a source of 500 ohm or less per side. The tracking delay through the input gates
+  depends on the level (see Noise and distortion), which is the converter's main limit at the slow, cold
+  corner.
+- REFP, REFN and VCM see switched-capacitor loads only; the on-chip decoupling keeps a step's reference
+  error below about 1% of its charge with a 50 ohm source.
+
+## Plots
+
+![Output spectrum of the model at ss_cold](model_spectrum.png)
+
+model_spectrum.png: the model's output spectrum at ss_cold, 4096 conversions of a 995.6 kHz sine at 0.49 V
+peak, 2 MS/s, parameters from the model bench's block simulations at that corner (the model bench of the run above); made by
+`make plots`.
+
+![SNDR against input frequency, model](model_sndr_fin.png)
+
+model_sndr_fin.png: SNDR against input frequency from the model at tt and ss_cold, same record length and
+amplitude, the 56 dB limit dashed; made by `make plots`.
+
+![Residue of one conversion on transistors](residue_tt.png)
+
+residue_tt.png: the residue V(OUTP) - V(OUTN) of the +0.3 V conversion (code 819) at tt on transistors
+with the extracted amplifier, conv_dc in the run above. The residue changes sign after step 2, where the polarity is
+reversed. The dashed lines are the comparator thresholds, the grey lines the step boundaries.
+
+![Layout of the amplifier](gs_ota_layout.png)
+
+gs_ota_layout.png: gs_ota_core and gs_ota_cmfb as `make layout` draws them (layout/png.py).
