@@ -113,9 +113,9 @@ Three rows are missed. At start-up the output common mode settles 8, 22 and 36 m
 and ss_cold, outside the 5 mV window, and inside a conversion it moves up to 52 mV from VCM. Both come from
 the switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage
 and has no gain of its own (the reasons and five attempts are in the project's failure notes). The SNDR
-misses at ss_cold because of the input gates, as described under Noise and distortion. Start-up with a
-1 us and a 100 us supply ramp brings the bias to its settled current (9.88 uA at tt, 6.07 uA at ss_cold)
-well inside the 10 us at every corner; only the common-mode window is missed.
+misses at ss_cold because of the input gates, as described under Noise and distortion. The start-up bench
+prints no time for the bias alone; it settles to 9.88 uA at tt and 6.07 uA at ss_cold, and the row misses
+on the common-mode window.
 
 ## Power
 
