@@ -397,3 +397,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Open: at ss, 1.08 V and -40 C both devices of a gate near 0.6 V sit at or below threshold, so a CMOS
   transmission gate's resistance there is exponential in the level; the delay spread that 56 dB needs
   (about 0.4 ns, against 6.5 ns now) was not reached with any width.
+
+## Two crossings break the amplifier (make crossings)
+- What: at ss, 1.08 V, -40 C with bcs passives amp_pm is 51.5 deg against 55 (crossover 56 MHz, 45 MHz with
+  wcs passives at ss_cold), and the model's SNDR is 44.5 dB. At ff, 1.08 V, 85 C the open-loop gain is 56.8
+  to 58.3 dB and the common-mode loop's gain is barely above one (its crossover measure lands at 51 Hz).
+- Cause: for the first, the smaller bcs capacitors (Miller capacitors and the MDAC load) raise the
+  crossover while the second pole stays where the slow devices put it. For the second, not found yet: a
+  device of the output stage or its CMFB leaves saturation when low thresholds at 85 C meet 1.08 V.
+- Fix: not made. Both stay on the pending list; conv_dc at the crossings was not run.
