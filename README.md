@@ -123,9 +123,10 @@ CI time of one whole `.ci/run` in a fresh clone with nothing beside it, on 8 cor
 printed). This is well over the 30-minute aim. The startup bench is the critical path and about half the
 CPU time: its four corners ran side by side for about 44 minutes each, nearly all of it in the two 100 us
 ramps with the 64 MHz CMFB clock (no solver option shortened them, notes/ci_time.md). That run's only
-failing item was the planted capacitor fault (see Results); a second whole run on the next commit, with
-the fault on the pending list, was started at 07:43 UTC and its end is not recorded here. notes/ci_time.md
-lists each lever and what it gave.
+failing item was the planted capacitor fault (see Results). A second whole fresh-clone run on the next
+commit (9f0a1cc, the fault on the pending list), started 07:43 UTC, passed: exit 0, gs_ota SIGNOFF PASS,
+guistep SIGNOFF OPEN with every failure on the pending list, 3085 s (51.4 minutes) and 305 CPU-minutes.
+notes/ci_time.md lists each lever and what it gave.
 
 ## Layout of the repository
 
