@@ -8,7 +8,7 @@
 * precharge level depends on the time since the last decision, and moves the
 * common-mode kickback and so the mean offset by about 0.7 mV at ss_cold).
 * The search has no ramp direction.
-* 16 trials: two end checks, then 14 halvings of 60 mV, a final step of 4 uV.
+* 12 trials: two end checks, then 10 halvings of 60 mV, a final step of 59 uV (the limit is 15 mV).
 * offset_mv = trip - 125 mV (signed).
 * A search whose ends do not decide 0 and 1, or any trial whose Q/QB are not
 * complementary logic levels, prints no value.
@@ -62,7 +62,7 @@ let hi = 0.155
 let ok = 1
 let vd = lo
 let n = 0
-while n lt 16
+while n lt 12
   alter vip dc = 0.6 + vd/2
   alter vin dc = 0.6 - vd/2
   tran 20p 23.5n
