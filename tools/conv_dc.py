@@ -72,23 +72,15 @@ def main():
     folder, header, netlist = convdeck.signoff_inputs()
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
 
-    # transistors: two runs of four levels, each from the same short reset
-    running = []
+    # transistors: two runs of four levels, each from the same short reset, one after the other, since
+    # signoff already runs a bench on every core
     for half, levels in enumerate(HALVES):
         name = f"conv_dc_{half}"
         stop = convdeck.FIRST_C0 + (len(levels) - 1) * FRAME + LAST_READ
         deck = convdeck.converter_deck(f"conv_dc: levels {', '.join(map(str, levels))} from reset", header,
                                        netlist, levels_pwl(levels), SAVES, os.path.join(folder, name + ".raw"),
                                        f"{stop:.6e}", tf_lead=f"{LEAD_NS}n")
-        running.append((convdeck.start(deck, name, folder), name))
-    errors = []
-    for process, name in running:
-        try:
-            convdeck.finish(process, name, folder)
-        except MeasureError as error:
-            errors.append(error)
-    if errors:
-        raise errors[0]
+        convdeck.run(deck, name, folder)
 
     plots, codes = [], []
     for half, levels in enumerate(HALVES):

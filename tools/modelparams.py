@@ -315,18 +315,10 @@ def finish(process, name, folder):
         raise MeasureError(f"ngspice failed on {name}.sp: {bad[0] if bad else f'exit {code}'}")
 
 
-def run_pairs(decks, folder):
-    """Runs (name, text) decks two at a time."""
-    for i in range(0, len(decks), 2):
-        running = [(start(text, name, folder), name) for name, text in decks[i:i + 2]]
-        errors = []
-        for process, name in running:
-            try:
-                finish(process, name, folder)
-            except MeasureError as error:
-                errors.append(error)
-        if errors:
-            raise errors[0]
+def run_each(decks, folder):
+    """Runs (name, text) decks one after the other: signoff already runs a bench on every core."""
+    for name, text in decks:
+        finish(start(text, name, folder), name, folder)
 
 
 def inputs():
@@ -347,10 +339,10 @@ def block_parameters(folder, header, netlist):
     top = decoupling(open(os.path.join(ROOT, "spice/guistep.spice")).read())
     sizes = sorted({size for group in list(units.values()) + list(top.values()) for size in group})
 
-    run_pairs([("model_amp", deck_text("benches/model_amp.sp", header, netlist)),
-               ("model_cmp", deck_text("benches/model_cmp.sp", header, netlist)),
-               ("model_track", deck_text("benches/model_track.sp", header, netlist)),
-               ("model_caps", f"* model_caps\n.include {header}\n" + capacitor_deck(sizes).split("\n", 1)[1])],
+    run_each([("model_amp", deck_text("benches/model_amp.sp", header, netlist)),
+              ("model_cmp", deck_text("benches/model_cmp.sp", header, netlist)),
+              ("model_track", deck_text("benches/model_track.sp", header, netlist)),
+              ("model_caps", f"* model_caps\n.include {header}\n" + capacitor_deck(sizes).split("\n", 1)[1])],
               folder)
 
     p = {}
