@@ -196,19 +196,24 @@ the step start at the worst corner.
 Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges
 (`make crossings`, benches/crossings.toml), on 2026-12-23 with the design of the run above: amp_ac for the
 amplifier and its bias, and the model bench, whose block simulations cover the amplifier, comparators,
-input gates and capacitors. conv_dc at the crossings was not run.
+input gates and capacitors. conv_dc (eight DC levels on transistors, the extracted amplifier, and the model
+on the same levels) was run at the crossings later the same day, on the design with the CMFB refreshed on
+every fourth CLKF cycle while RST_N is low (`signoff sim benches/crossings.toml conv_dc --corner C`).
 
-| crossing | open-loop gain | phase margin | CM phase margin | SNDR (model) |
-|---|---|---|---|---|
-| ss, 1.08 V, -40 C, bcs passives | 79.9 to 81.2 dB | 51.5 deg (limit 55) | 68.1 deg | 44.5 dB (limit 56) |
-| ff, 1.08 V, 85 C, bcs passives | 56.8 to 58.3 dB | 69.6 deg | no crossover found above 51 Hz | 56.5 dB |
-| tt, 1.2 V, 27 C, wcs passives | 77.9 to 78.8 dB | 74.6 deg | 113.7 deg | 59.4 dB |
-| tt, 1.2 V, 27 C, bcs passives | 76.9 to 77.9 dB | 72.0 deg | 111.3 deg | 59.1 dB |
+| crossing | open-loop gain | phase margin | CM phase margin | SNDR (model) | conv_dc: error, out_cm, agreement |
+|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, bcs passives | 79.9 to 81.2 dB | 51.5 deg (limit 55) | 68.1 deg | 44.5 dB (limit 56) | 1 LSB, 60.8 mV (limit 30), 2 LSB (limit 1); lowest output 0.296 V |
+| ff, 1.08 V, 85 C, bcs passives | 56.8 to 58.3 dB | 69.6 deg | no crossover found above 51 Hz | 56.5 dB | 1 LSB, 31.5 mV, 1 LSB |
+| tt, 1.2 V, 27 C, wcs passives | 77.9 to 78.8 dB | 74.6 deg | 113.7 deg | 59.4 dB | no figure: ngspice stopped with 'timestep too small' 29 ns into the power-up ramp |
+| tt, 1.2 V, 27 C, bcs passives | 76.9 to 77.9 dB | 72.0 deg | 111.3 deg | 59.1 dB | 1 LSB, 40.9 mV, 1 LSB |
 
 Two crossings show faults that the four corners do not. With bcs passives at ss and -40 C the loop
 crossover rises to 56 MHz (smaller capacitors) and the phase margin falls to 51.5 deg. At ff, 85 C and
 1.08 V the open-loop gain drops to 57 dB and the common-mode loop's gain is barely above one, so its
-crossover measure finds nothing useful. Neither has been mended yet.
+crossover measure finds nothing useful. Neither has been mended yet. On transistors every crossing that
+ran converts the eight levels within 1 LSB; the output common mode misses its 30 mV as at the corners, and
+at ss, -40 C with bcs passives the model disagrees by 2 LSB on one level. The wcs crossing's converter run
+did not converge in its 50 ns supply ramp and gave nothing; that is not yet understood.
 
 ## Integration notes
 
