@@ -406,3 +406,62 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   crossover while the second pole stays where the slow devices put it. For the second, not found yet: a
   device of the output stage or its CMFB leaves saturation when low thresholds at 85 C meet 1.08 V.
 - Fix: not made. Both stay on the pending list; conv_dc at the crossings was not run.
+
+## The output common mode's step-end error was creep, not the class-A square law (gs_ota, gs_ota_cmfb)
+- What: on the schematic at tt, conv_dc's common mode at the step ends fell by about 2.3 mV a step, from
+  +5 to +7.5 mV at step 1 to -11 to -13 mV at step 9, in every conversion alike (the mid-scale level, whose
+  outputs stay within 0.565-0.617 V, as much as the full-scale one): out_cm 13.0 mV.
+- Cause: a DC sweep of the amplifier closed around its feedback at the CMFB2 switched-capacitor steady
+  state gives an output common mode of -2.8, +2.3, -4.7 and -7.3 mV at tt, ss_hot, ss_cold and ff_cold,
+  and moves it by less than 1.5 mV over -0.6 to +0.6 V differential, so the swing term is small. The
+  drift came from the refreshes at the step boundaries: CMFB1's stored charge moved the stage-1 common
+  mode up by about 1.7 mV a boundary (405 to 422 mV over a conversion) while VCM1 stayed put, stage 2 sank
+  more, and the gainless CMFB2 passed that to the output almost one for one.
+- Fix: both CMFBs are refreshed only while the amplifier is in reset (CK and RSTG inside gs_ota). With
+  that alone the stage-1 common mode held within 0.5 mV from step 1 to step 9, but the output sat +10 to
+  +20 mV off, the static error of the gainless CMFB2.
+
+## A gainless CMFB2 leaves the static error (gs_ota_cmfb)
+- Fix: VCM2 is now only a switched-capacitor sense node (BP plus the output common-mode error) on the gate
+  of a five-transistor error amplifier (NMOS pair against BP, tail 0.45 uA from IB), whose output VG2
+  drives the stage-2 PMOS sources. CF (80 fF a side) couples the outputs straight onto VG2 as the fast
+  path, so the loop is proportional above about 6 MHz and integrating below. amp_ac on the schematic:
+  cm_pm_deg 98.5 at tt and 91.9 at ff_cold (crossover 10.6 and 12.6 MHz), amp_pm 80.6 and 74.6 deg, gain
+  77.5 to 82.9 dB.
+- Failure on the way: with the stage-2 gates' old clock and its complement on the CMFB2 switches, the
+  reset-state common mode (startup bench, 1 us ramp) was +39.5 mV at tt with 2u/4u B-plate switches, and
+  +13 to +14 mV at ff_cold whatever the B-plate switch sizes (0.3u/0.3u, 0.3u/0.15u, 0.15u/0.3u). The
+  waveforms showed the sense node dragged 8.6 mV at each refresh edge: the plate switch to the sense node
+  and the one to BP were on together for an instant. Non-overlapping refresh and sense phases (two kit
+  NOR gates with inverter delays in gs_ota) brought it to -1.2 mV at tt, -1.3 mV at ff_cold and -1.0 mV
+  at ss_hot, with B-plate switches of 0.3u/0.3u.
+- Open: at ss_cold the reset-state common mode reads -8.3 mV (startup's 1 us case prints no t_us). It is
+  a 64 MHz ripple of about +-8 mV, read at its low end: CMFB1's refresh moves VCM1 by 24 mV each cycle
+  (its switches take one clock and its complement, and sit near 0.43 V in the slow devices' dead zone),
+  the stage-1 common mode jumps 5 mV and stage 2 follows. CMFB1 needs the same non-overlapping phases,
+  which takes two more ports on gs_ota_core and its layout.
+- Open: amp_ac found no operating point at ss_hot and ss_cold with the new cell (transient op, timestep
+  too small). The cause is the non-overlap pair of NOR gates in gs_ota: in a scratch copy of the ss_hot
+  deck with the two NORs replaced by plain inverters (phases overlapping, as in the step state) the point
+  solved and gave gain_db 68.97 to 70.99, pm_deg 82.2 and cm_pm_deg 99.4. The pair needs a nodeset or a
+  form without the cross-coupling before it can stay; the same missing point probably broke the model's
+  amplifier deck at ss_cold (agree_lsb 24).
+- Open: the drawn gs_ota_cmfb has the old ports (no VG2, IB, CKS, CKSB), so every bench that uses the
+  extracted cells stops at the instance until layout/gs_ota_cmfb.tcl is redrawn. benches/model_amp.sp
+  still holds VCM2 with its servo, which stays correct (VCM2 = BP + output common mode - VCM), and VG2 is
+  set by the error amplifier; conv_dc's model run at tt went through with it (agree_lsb 1).
+- Figures (schematic, conv_dc at tt): out_cm_mv 6.11 (13.0 before), the step ends within -2.9 to +6.1 mV
+  with no drift along the conversion, out_low_v 0.3976, out_high_v 0.8021, reset_mv 0, max_err_lsb 1,
+  agree_lsb 1; 12.2 CPU-minutes.
+- Open (schematic, conv_dc at ss_cold): out_cm_mv 53.2 (45.7 extracted before), with step ends from -53 to
+  +28 mV that jump from step to step rather than drift, out_low_v 0.3379, out_high_v 0.8204, reset_mv
+  0.16, max_err_lsb 0, and agree_lsb 24, the model's block simulations most likely meeting the same
+  missing operating point as amp_ac; 12.6 CPU-minutes. The common-mode loop at ss_cold is not
+  characterised (no amp_ac figure there), and the CMFB1 ripple above is a suspect. The change is not
+  fit to keep as it stands at ss_cold.
+- Result: the error amplifier, the reset-only refresh and the non-overlapping phases are kept out of the
+  design for now (gs_ota and gs_ota_cmfb are as before, CMFB refreshed at step boundaries and in reset):
+  they miss at ss_cold, leave amp_ac without an operating point at both slow corners, and the drawn cell
+  would need redrawing. What stands is the diagnosis: at tt the step-end error is CMFB1's creep at the
+  boundary refreshes plus CMFB2's static error, not the swing. Next: the same non-overlapping phases on
+  CMFB1 too, the non-overlap pair in a form with a defined operating point, then the layout.
