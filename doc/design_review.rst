@@ -117,7 +117,9 @@ the README's table of results.
        reset; CMFB1's capacitors went from 40 to 160 fF.
      - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
      - open: out_cm 34.9, 51.9, 45.7 and 30.2 mV at tt, ss_hot, ss_cold and ff_cold (extracted); sides and
-       reset met; five attempts in notes/failures.md
+       reset met; six attempts in notes/failures.md. The step-end error is CMFB1's creep at the boundary
+       refreshes plus CMFB2's static error; the swing moves the common mode by under 1.5 mV (a DC sweep
+       on the schematic)
    * - R2
      - In reset the outputs stay 26 to 111 mV apart at tt and 274 mV at ss_cold.
      - medium
