@@ -79,7 +79,8 @@ is 51.5 deg (limit 55) and the model's SNDR 44.5 dB; at ff, 1.08 V, 85 C the ope
 and the common-mode loop's gain is barely above one (its crossover measure finds nothing above 51 Hz), with
 a model SNDR of 56.5 dB; tt with wcs and with bcs passives gives 74.6 and 72.0 deg and 59.4 and 59.1 dB.
 conv_dc converts its eight levels within 1 LSB at three crossings (out_cm 60.8, 31.5 and 40.9 mV; the model
-2 LSB off at the ss one), and at tt with wcs passives ngspice stopped in the power-up ramp with no figure.
+2 LSB off at the ss one), and at tt with wcs passives ngspice stopped in the power-up ramp at reltol 1e-3 (run by hand at 1e-4:
+1 LSB, 31.5 mV).
 These faults are not mended; they are on the pending list. The datasheet has the table.
 
 ![Residue of one conversion at tt](doc/residue_tt.png)

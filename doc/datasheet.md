@@ -204,7 +204,7 @@ every fourth CLKF cycle while RST_N is low (`signoff sim benches/crossings.toml 
 |---|---|---|---|---|---|
 | ss, 1.08 V, -40 C, bcs passives | 79.9 to 81.2 dB | 51.5 deg (limit 55) | 68.1 deg | 44.5 dB (limit 56) | 1 LSB, 60.8 mV (limit 30), 2 LSB (limit 1); lowest output 0.296 V |
 | ff, 1.08 V, 85 C, bcs passives | 56.8 to 58.3 dB | 69.6 deg | no crossover found above 51 Hz | 56.5 dB | 1 LSB, 31.5 mV, 1 LSB |
-| tt, 1.2 V, 27 C, wcs passives | 77.9 to 78.8 dB | 74.6 deg | 113.7 deg | 59.4 dB | no figure: ngspice stopped with 'timestep too small' 29 ns into the power-up ramp |
+| tt, 1.2 V, 27 C, wcs passives | 77.9 to 78.8 dB | 74.6 deg | 113.7 deg | 59.4 dB | stopped with 'timestep too small' 29 ns into the power-up ramp; run again by hand at reltol 1e-4: 1 LSB, 31.5 mV (model not run) |
 | tt, 1.2 V, 27 C, bcs passives | 76.9 to 77.9 dB | 72.0 deg | 111.3 deg | 59.1 dB | 1 LSB, 40.9 mV, 1 LSB |
 
 Two crossings show faults that the four corners do not. With bcs passives at ss and -40 C the loop
@@ -213,7 +213,9 @@ crossover rises to 56 MHz (smaller capacitors) and the phase margin falls to 51.
 crossover measure finds nothing useful. Neither has been mended yet. On transistors every crossing that
 ran converts the eight levels within 1 LSB; the output common mode misses its 30 mV as at the corners, and
 at ss, -40 C with bcs passives the model disagrees by 2 LSB on one level. The wcs crossing's converter run
-did not converge in its 50 ns supply ramp and gave nothing; that is not yet understood.
+stopped in its 50 ns supply ramp at the converter transients' reltol of 1e-3 with xtrtol 7; with reltol
+1e-4, or with xtrtol 1, the same decks pass the ramp, and the two decks run whole at 1e-4 by hand convert
+the eight levels within 1 LSB. The bench itself still stops there.
 
 ## Integration notes
 

@@ -465,3 +465,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   would need redrawing. What stands is the diagnosis: at tt the step-end error is CMFB1's creep at the
   boundary refreshes plus CMFB2's static error, not the swing. Next: the same non-overlapping phases on
   CMFB1 too, the non-overlap pair in a form with a defined operating point, then the layout.
+
+## conv_dc stops in the power-up ramp at tt with wcs passives (benches, crossings)
+- What: at the crossing tt, 1.2 V, wcs passives, conv_dc's first transistor run stopped with 'timestep too
+  small' 29 ns into its 50 ns supply ramp, after warnings that the rppd resistors' voltage passed the
+  model's vmax.
+- Cause: numerical, as far as three 150 ns runs show: at reltol 1e-3 with xtrtol 7 it stops at the same
+  time again; at reltol 1e-4, or with xtrtol 1, it passes the ramp. The two decks run whole at 1e-4 by hand
+  convert the eight levels within 1 LSB (out_cm 31.5 mV).
+- Fix: not made. The four corners of CI pass the ramp at 1e-3; the crossing stays listed.
