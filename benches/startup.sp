@@ -8,9 +8,9 @@ Vdl vdls 0 PWL(0 0 {tr} {vddd})
 Rdl vdls vddd 1
 Vcm vcms 0 0.6
 Rcm vcms vcm 1k
-* CMFB clock as in the converter with RST_N low: CLKF high on one 64 MHz cycle in four, 200 ps edges, at
-* the logic supply through 50 ohm; CMCK rises at k*62.5 ns.
-Vclk ck 0 PULSE(0 1 0 200p 200p 7.6125n 62.5n)
+* CMFB clock as in the converter in reset (RST_N low): CLKF high, 64 MHz, 200 ps edges, at the logic
+* supply through 50 ohm; CMCK rises at k*15.625 ns.
+Vclk ck 0 PULSE(0 1 0 200p 200p 7.6125n 15.625n)
 Bp2 p2s 0 V = v(vddd)*v(ck)
 Rp2 p2s p2 50
 Bp2b p2bs 0 V = v(vddd)*(1-v(ck))
@@ -63,7 +63,7 @@ foreach trv 1e-6 1e-4
       let tstop = 103e-6
     end
     tran 15.625n $tsim 0 7.8n
-* resampled on the 64 MHz grid: the CMCK rising edges and three points inside each sense phase
+* resampled at the CMCK rising edges, the end of each sense phase
     linearize v(outp) v(outn) i(vib)
     let t90 = 0.9*$trv
     let ocm = 0.5*(v(outp)+v(outn))

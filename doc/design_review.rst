@@ -112,8 +112,8 @@ the README's table of results.
    * - R1
      - Output CM 0.51 to 0.63 V in a conversion at tt and 0.79 V in reset; one side at 0.13 V at ss_cold.
      - high
-     - The CMFB is refreshed from CLKF while the amplifier is in reset (every fourth cycle while RST_N is
-       low) and at step boundaries inside a conversion, with its capacitors precharged for about 70 ns at the start of a
+     - The CMFB is refreshed from CLKF while the amplifier is in reset (RST_N low included) and at step
+       boundaries inside a conversion, with its capacitors precharged for about 70 ns at the start of a
        reset; CMFB1's capacitors went from 40 to 160 fF.
      - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
      - open: out_cm 34.9, 51.9, 45.7 and 30.2 mV at tt, ss_hot, ss_cold and ff_cold (extracted); sides and
@@ -186,8 +186,8 @@ the README's table of results.
    * - CR3
      - An SC CMFB held at nominal charge in reset leaves its loop open (CM 0.79 V in reset).
      - high
-     - CMFB refresh clocked from CLKF in reset too (every fourth cycle while RST_N is low), capacitors
-       precharged at the start of reset, 20 or more refreshes before the first c0.
+     - CMFB refresh clocked from CLKF in reset too, capacitors precharged at the start of reset, 20 or more
+       refreshes before the first c0.
      - converter benches' output figures; startup
      - built; the common mode is still outside 30 mV at three corners (R1)
    * - CR4

@@ -33,8 +33,8 @@
 * comparator clock pulse (dl), so the comparators evaluate with driven inputs and thresholds (with floating
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock
-*   CMCK  CMFB refresh: P2 at every step boundary, CLKF high while the amplifier is in reset, and one CLKF
-*         cycle in four while RST_N is low, so the common mode is regulated before the first step
+*   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
+*         low included), so the common mode is regulated before the first step
 *   CMRST CMFB precharge to the nominal charge for 60 to 125 ns from the start of a reset (RST_N
 *         falling, or a fast supply ramp with RST_N low; 90 to 160 ns after a 50 ns ramp starts)
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
@@ -153,18 +153,10 @@ XFI FING FINGB VDD VSS sg13g2_inv_2
 XFBB FINBGB findb VDD VSS sg13g2_inv_1
 XFB FINBG FINBGB VDD VSS sg13g2_inv_2
 
-* ---- CMFB refresh: CMCK = P2 | (CLKF & ARST & (RST_N | Q))
+* ---- CMFB refresh: CMCK = P2 | (CLKF & ARST)
 * Inside a conversion the CMFB is refreshed at the step boundaries only: a refresh inside a step moves
 * charge between the sense capacitors and the outputs, and the residue has to settle again.
-* While RST_N is low the converter is idle and a refresh every fourth CLKF cycle (16 MHz) is enough: each
-* one halves the common-mode error, and the idle part switches a quarter as often. The counter counts on
-* CLKF's falling edges, so Q only changes while CLKF is low and the gated pulse is never cut short.
-XCKN clkfb CLKF VDD VSS sg13g2_inv_1
-XQD0 qd0 qd0b clkfb qd0b rsi VDD VSS sg13g2_dfrbp_1
-XQD1 qd1 qd1b qd0b qd1b rsi VDD VSS sg13g2_dfrbp_1
-XCKQ ckqb qd0 qd1 VDD VSS sg13g2_nand2_1
-XCKG ckg rsi ckqb VDD VSS sg13g2_nand2_1
-XCK1 cka CLKF arst ckg VDD VSS sg13g2_nand3_1
+XCK1 cka CLKF arst VDD VSS sg13g2_nand2_1
 XCK2 ckp p2i VDD VSS sg13g2_inv_1
 XCK3 cmk cka ckp VDD VSS sg13g2_nand2_2
 XCKB CMCKB cmk VDD VSS sg13g2_inv_4

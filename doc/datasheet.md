@@ -179,8 +179,7 @@ was carried over and what was changed here:
   adds twice the amplifier's offset and the converter's offset is about 2 Vos; reversed once it cancels to
   about Vos/256, which is what meets the untrimmed 2 LSB with the input pair's mismatch.
 - The common-mode feedback is switched-capacitor and is refreshed at step boundaries only, plus on every
-  CLKF cycle of each conversion's sampling phase and on every fourth CLKF cycle while RST_N is low, so a
-  refresh never lands inside a step's settling.
+  CLKF cycle while the amplifier is in reset, so a refresh never lands inside a step's settling.
 
 Speed-up over uniform clocking of the same amplifier: uniform clocking gives every step the first step's T,
 which is 4 + 36 + 1 = 41 cycles (640.6 ns, 1.56 MS/s) against 32 cycles (500 ns, 2 MS/s), so the schedule
@@ -197,8 +196,7 @@ Each block's shortest benches were run once, outside CI, at the crossings of the
 (`make crossings`, benches/crossings.toml), on 2026-12-23 with the design of the run above: amp_ac for the
 amplifier and its bias, and the model bench, whose block simulations cover the amplifier, comparators,
 input gates and capacitors. conv_dc (eight DC levels on transistors, the extracted amplifier, and the model
-on the same levels) was run at the crossings later the same day, on the design with the CMFB refreshed on
-every fourth CLKF cycle while RST_N is low (`signoff sim benches/crossings.toml conv_dc --corner C`).
+on the same levels) was run at the crossings later the same day (`signoff sim benches/crossings.toml conv_dc --corner C`).
 
 | crossing | open-loop gain | phase margin | CM phase margin | SNDR (model) | conv_dc: error, out_cm, agreement |
 |---|---|---|---|---|---|
@@ -219,10 +217,9 @@ the eight levels within 1 LSB. The bench itself still stops there.
 
 ## Integration notes
 
-- Hold RST_N low for at least 80 CLKF cycles (1.25 us) after the supply is up. While RST_N is low the CMFB
-  is refreshed on every fourth CLKF cycle and its capacitors are precharged at the start of reset, so 20
-  refreshes precede the first conversion even when RST_N rises just before a CLKS edge; the first
-  conversion after release is then valid and none needs to be discarded.
+- Hold RST_N low for at least 20 CLKF cycles after the supply is up. The CMFB is refreshed from CLKF during
+  reset and its capacitors are precharged at the start of reset, so the first conversion after release is
+  valid and no conversion needs to be discarded.
 - CLKF must be running during reset.
 - Drive VINP and VINN from a source of 500 ohm or less per side. The tracking delay through the input gates
   depends on the level (see Noise and distortion), which is the converter's main limit at the slow, cold

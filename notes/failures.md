@@ -474,3 +474,10 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   time again; at reltol 1e-4, or with xtrtol 1, it passes the ramp. The two decks run whole at 1e-4 by hand
   convert the eight levels within 1 LSB (out_cm 31.5 mV).
 - Fix: not made. The four corners of CI pass the ramp at 1e-3; the crossing stays listed.
+
+## CMFB refreshed on every fourth CLKF cycle while RST_N was low broke the converter runs (gs_phase, undone)
+- What: with a two-flop counter and a nand3 gating the refresh in gs_phase, the fresh-clone run of 12:34 UTC
+  stopped with 'timestep too small' in conv_dc and settle at ss_hot (758 ns), ss_cold (1.09 us) and in
+  conv_dc at ff_cold (29 ns); tt passed, as it had by hand.
+- Cause: not found; the same decks without the counter passed at every corner in the run before.
+- Fix: gs_phase and the startup bench are back as they were (64 MHz refresh in reset).
