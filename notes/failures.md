@@ -476,8 +476,21 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Fix: not made. The four corners of CI pass the ramp at 1e-3; the crossing stays listed.
 
 ## CMFB refreshed on every fourth CLKF cycle while RST_N was low broke the converter runs (gs_phase, undone)
-- What: with a two-flop counter and a nand3 gating the refresh in gs_phase, the fresh-clone run of 12:34 UTC
-  stopped with 'timestep too small' in conv_dc and settle at ss_hot (758 ns), ss_cold (1.09 us) and in
-  conv_dc at ff_cold (29 ns); tt passed, as it had by hand.
-- Cause: not found; the same decks without the counter passed at every corner in the run before.
-- Fix: gs_phase and the startup bench are back as they were (64 MHz refresh in reset).
+- What: with a two-flop counter and a nand3 gating the refresh in gs_phase, the fresh-clone run of
+  2026-12-23 12:34 UTC stopped with 'timestep too small' in conv_dc and settle at ss_hot (758 ns), ss_cold
+  (1.09 us) and in conv_dc at ff_cold (29 ns); tt passed, as it had by hand. The divider cut the startup
+  bench from about 44 to 11 minutes a corner, which is why it was tried twice.
+- Cause, first part: the counter's flops were free in the supply ramp and started from the uic state.
+  Holding them reset while RST_N is high and through the CMFB precharge pulse (which starts with the ramp)
+  let conv_dc at ff_cold run through at reltol 1e-3 (out_cm 29.9 mV) and settle at ss_cold pass.
+- Cause, second part: numerical. Scratch decks stopped on an ordinary CLKF edge inside the kit flip-flops
+  XQX1 and XQX2 of gs_phase at reltol 1e-3 with xtrtol 7 and ran at 3e-4 and 1e-4; itl4 = 50, a shunt
+  capacitance and xtrtol 4 did not help, and the waveforms with and without the divider agree. With the
+  converter decks at reltol 3e-4, conv_dc passed at ss_hot and ss_cold (out_cm 52.7 and 46.5 mV, agree 1)
+  and settle at ss_hot (0.197 mV) and ff_cold, but conv_dc at ff_cold stopped at 90 ns in the second of
+  its two runs, where the precharge pulse ends and the counter is released; the first run, the same
+  circuit up to there with another input level, went through. A retry at 3e-4 after a stop at 1e-3 was
+  tried as well and dropped, because a run that met an ngspice error must give no figure.
+- Fix: none that holds at every corner. gs_phase and the startup bench stay as they were (64 MHz refresh
+  in reset, startup's cost as it was). A divider with state in it needs a release that the solver gets
+  through at every corner. A refresh gated by CLKS alone would need no flops but only halves the rate.
