@@ -37,8 +37,6 @@ XL clkf clks rst_n cmph cmpl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dou
 .control
 set num_threads=1
 set filetype=binary
-* 3e-4 takes 30% off the run and moves the logic's power by 1%; at 1e-3 it stops with 'timestep too small'
-option reltol=3e-4
 save v(vddd_s) i(vddd)
 tran 0.1n {stop} 0 1n uic
 write {folder}/logic.raw v(vddd_s) i(vddd)

@@ -45,7 +45,7 @@ Levers after that run, each measured at tt beside two to four other ngspice proc
 | lever | before | after | how it was checked |
 |---|---|---|---|
 | the CMFB refreshed on one CLKF cycle in four while RST_N is low (gs_phase), and the startup bench clocked the same (taken out again, see below) | startup about 44 minutes a corner in the whole run, about 25 alone | 11.2 minutes at tt, 10.2 at ff_cold | startup at tt: the same settled common mode (7.6 mV above VCM, no t_us); ff_cold met, 0.49 us; conv_dc at tt unchanged (1 LSB, out_cm 35.0 mV against 34.9, reset 0.01 mV, agree 1) |
-| power's logic run at reltol 3e-4 (1e-3 stops with 'timestep too small', with or without the 1 ohm supply) | 13.2 minutes for the logic alone | 9.1 minutes alone, 8.3 in the bench | the logic's power 0.1019 against 0.1009 mW; power 0.6394 mW at tt |
+| power's logic run at reltol 3e-4 (1e-3 stops with 'timestep too small', with or without the 1 ohm supply; taken out again, see below) | 13.2 minutes for the logic alone | 9.1 minutes alone, 8.3 in the bench | the logic's power 0.1019 against 0.1009 mW; power 0.6394 mW at tt |
 | conv_dc's two transistor runs and the model's block simulations one after the other, not two at once (signoff already runs a bench on every core, so two at once put up to 12 processes on 8 cores) | two processes side by side | one at a time | the model bench at tt: 75 s, sndr 59.27 dB as before |
 | cmp_offset: 12 trials (10 halvings of 60 mV, a last step of 59 uV) instead of 16 | about 28 s a sample | 21 s | the nominal sample's offset 1.85 mV |
 
@@ -57,3 +57,7 @@ flip-flops at reltol 1e-3, and at 3e-4 conv_dc still stopped at ff_cold where th
 (design failures). At 3e-4 the converter decks also cost more: settle at tt took 7.3 minutes at 1e-3
 beside five other runs and 10.5 minutes at 3e-4 beside three, with 42% more time points. The startup bench is back at its 64 MHz clock and is again the largest share
 of CI time.
+
+Power's logic run is back at the configuration's reltol 1e-4: at 3e-4 it stopped with 'timestep too small'
+at node vddd 540 ns into the run in the fresh-clone run of 17:08 UTC, once the converter run before it (whose
+waveforms drive it) was back without the refresh divider.

@@ -494,3 +494,12 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Fix: none that holds at every corner. gs_phase and the startup bench stay as they were (64 MHz refresh
   in reset, startup's cost as it was). A divider with state in it needs a release that the solver gets
   through at every corner. A refresh gated by CLKS alone would need no flops but only halves the rate.
+
+## The power bench's logic run stopped at reltol 3e-4 (tools/power.py)
+- What: in the fresh-clone run of 2026-12-23 17:08 UTC the logic alone on kit-cell transistors stopped with
+  'timestep too small' at node vddd, 540 ns into its run, so power gave no figure at tt. The same run at
+  3e-4 had passed when the converter run that drives its inputs still had the refresh divider.
+- Cause: numerical, as with the converter decks at 1e-3: its inputs are the converter's waveforms, which
+  moved a little when the divider came out, and the solver's stop moves with them.
+- Fix: the logic run is back at the configuration's reltol 1e-4, the deck of the whole run of 07:43 UTC
+  that passed (power 0.637 mW). It costs about four minutes more.
