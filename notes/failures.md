@@ -503,3 +503,96 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   moved a little when the divider came out, and the solver's stop moves with them.
 - Fix: the logic run is back at the configuration's reltol 1e-4, the deck of the whole run of 07:43 UTC
   that passed (power 0.637 mW). It costs about four minutes more.
+
+## The CMFB rework carried on, on the schematic only (not in the design yet)
+The three entries below continue the CMFB2 error amplifier above on a version of gs_ota that is kept out of
+the design until gs_ota_core and gs_ota_cmfb are redrawn: both CMFBs are refreshed in reset only, each on
+non-overlapping refresh and sense phases made in gs_ota from a kit delay cell and plain NAND and NOR gates,
+CMFB2 drives VG2 through the five-transistor error amplifier with CF as the fast path, and its sense
+switches are 16u/32u. On the schematic it meets out_cm at all four corners (12.0 to 25.5 mV), converts
+the eight levels within 1 LSB with the model agreeing within 1 LSB, and keeps amp_ac's gain, pm and cm_pm
+(tables below). What it still needs: the two cells redrawn for the new devices and ports, with DRC, LVS
+and every converter row run again extracted, and the startup bench's 100 us ramps, which were not run.
+
+## amp_ac lost its operating point with the CMFB2 error amplifier (benches/amp_ac.sp)
+- What: with the error amplifier on VG2, amp_ac found no operating point at one of its three output
+  points at ss_cold and at tt. The point that failed moved with every change to the deck: without a
+  nodeset the -0.5 V point failed at ss_cold, with VG2 set near BP the +0.5 V point failed, and with
+  both CMFB servo nodes held by a 1e12 H choke instead of the filtered servo both failed. Twice ngspice
+  fell back to its transient operating point, which finishes "successfully" with the 1 F servo filters
+  still empty; those runs printed figures that look plausible and are wrong (pm_deg 82.4 and cm_pm_deg
+  37.4 at ss_cold, with VCM2 90 mV off its target).
+- Cause: the 1 Tohm servo resistors leave the servo nodes with conductances near 1e-12 S, which the
+  error amplifier's high-gain node in series makes too poorly scaled for gmin and source stepping.
+  KLU, more gmin and source steps, and a non-cross-coupled phase generator did not change that.
+- Fix: all eight servo resistors are 1 Gohm (the servo sources follow their nodes, so the resistors
+  still carry only the filtered DC), no nodeset on VG2. Where the 1 Tohm deck did solve (ss_hot, and two
+  of the points at ss_cold), both gave the same figures within 0.003 dB and 0.004 deg.
+- Figures (schematic, build runs amp5_* of signoff sim on a copy of signoff/guistep.toml without the
+  layout keys; every log checked for a transient operating point, none):
+
+| corner | gain_db (+0.5, -0.5, 0 V) | pm_deg | cm_pm_deg (crossover) |
+|---|---|---|---|
+| tt | 77.51, 77.51, 78.41 | 80.60 | 98.52 (10.6 MHz) |
+| ss_hot | 68.97, 68.97, 70.99 | 82.21 | 99.38 (9.0 MHz) |
+| ss_cold | 81.17, 81.17, 82.25 | 64.81 | 85.91 (9.6 MHz) |
+| ff_cold | 82.29, 82.29, 82.94 | 74.60 | 91.91 (12.6 MHz) |
+
+## The step-end common mode at ss_cold trailed each large step (gs_ota_cmfb)
+- What: with both CMFBs on non-overlapping phases, conv_dc on the schematic at ss_cold still gave out_cm_mv
+  53.56 (build run cd1_ss_cold), as before the phases changed. agree_lsb was 1 there (24 before), so the
+  model's block simulations now find their operating point.
+- Cause: the output common mode dipped by up to 60 mV during each large differential step and
+  recovered over some 20 ns, so step 9 (15.6 ns) ended inside the dip. A scratch run with the inner nodes
+  saved showed VCM2 lagging the outputs by tens of mV and the stage-1 common mode rising by 20 mV as the
+  CMFB1 control dipped. The sense switches between the outputs and the CMFB2 sense plates were 1u/2u, and
+  at ss_cold an output near 0.6 V is where neither device of a gate conducts well (the input gates' own
+  figures give about 120 kohm for 1u/2u there), so the feedforward capacitor acted through a slow,
+  level-dependent resistance.
+- Attempts (first four levels of conv_dc, one scratch deck, schematic, ss_cold): feedforward capacitor CF
+  160 fF and 240 fF instead of 80 fF, 53.0 and 53.7 mV (the recovery was faster but the dip deeper);
+  CMFB2 sense switches 8u/16u, A-plate switches 2u/4u and CMFB1 sense switches 2u/4u, 23.8 mV; 16u/32u,
+  4u/8u and 4u/8u, 17.4 mV. The 4u/8u CMFB1 sense switches put the 160 fF sense capacitors onto the
+  stage-1 outputs and took amp_pm at tt from 80.6 to 66.3 deg and at ss_cold from 64.8 to 59.9 deg
+  (build runs amp6_*), so those stay 0.5u/1u.
+- Fix: CMFB2 sense switches 16u/32u and A-plate switches 4u/8u. The sense switches switch only around the
+  precharge, and the A-plate switches only in reset, so their size adds no charge during a conversion.
+- Figures after the fix (schematic, signoff sim on the copy of signoff/guistep.toml without the layout
+  keys; build runs cd2_* for conv_dc, amp7_* for amp_ac, no transient operating point in any amp_ac log):
+
+| corner | out_cm_mv | max_err_lsb | agree_lsb | out_low_v / out_high_v | reset_mv | gain_db (+0.5, -0.5, 0 V) | pm_deg | cm_pm_deg |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.02 | 1 | 1 | 0.4024 / 0.8071 | 0 | 77.51, 77.51, 78.41 | 77.14 | 101.18 |
+| ss_hot | 23.73 | 0 | 1 | 0.3780 / 0.8077 | 0 | 68.97, 68.97, 70.99 | 79.59 | 102.90 |
+| ss_cold | 26.74 | 0 | 1 | 0.3806 / 0.8167 | 0.17 | 81.17, 81.17, 82.25 | 63.66 | 90.10 |
+| ff_cold | 12.69 | 1 | 1 | 0.4039 / 0.8061 | 0 | 82.29, 82.29, 82.94 | 71.30 | 93.57 |
+
+## The reset-state common mode at ff_cold with 4u/8u A-plate switches (gs_ota_cmfb)
+- What: startup's 1 us ramps alone (a scratch copy of the startup deck without the 100 us ramps, run
+  through signoff sim on the schematic, build runs st1_*) settled within 5 mV at tt (t_us 0.23 and 0.27,
+  common mode at the end +2.0 mV), ss_hot (+1.7 mV) and ss_cold (t_us 0.38 and 0.71, +0.4 mV), but not at
+  ff_cold, where the common mode ended 5.8 mV above VCM from both initial states.
+- Cause: the CMFB2 A-plate switches toggle at 64 MHz while the amplifier is in reset, and at 4u/8u their
+  charge held the output common mode just outside the window at ff_cold.
+- Fix: A-plate switches back to 2u/4u, sense switches kept at 16u/32u. ff_cold then settled, t_us 0.19 and
+  0.21, common mode +4.7 mV at the end (build run st2_ff_cold), inside the window by 0.3 mV only.
+- Figures with this last circuit (schematic): conv_dc at ss_cold out_cm_mv 25.53, max_err_lsb 0,
+  agree_lsb 1, out_low_v 0.3790, out_high_v 0.8129, reset_mv 0.19 (build run cd3_ss_cold); at ss_hot
+  out_cm_mv 22.78, max_err_lsb 0, agree_lsb 1, out_low_v 0.3787, out_high_v 0.8065, reset_mv 0 (cd3_ss_hot).
+  startup's 1 us cases: tt t_us 0.23 and 0.27, +1.5 mV at the end; ss_cold t_us 0.37 and 0.41, -4.6 mV at
+  the end (st2_tt, st2_ss_cold). amp_ac (build runs amp8_*, no transient operating point):
+
+| corner | gain_db (+0.5, -0.5, 0 V) | pm_deg | cm_pm_deg (crossover) |
+|---|---|---|---|
+| tt | 77.51, 77.51, 78.41 | 77.42 | 101.07 (10.5 MHz) |
+| ss_hot | 68.97, 68.97, 70.99 | 79.73 | 102.86 (8.9 MHz) |
+| ss_cold | 81.17, 81.17, 82.25 | 63.63 | 90.66 (9.6 MHz) |
+| ff_cold | 82.29, 82.29, 82.94 | 71.61 | 93.46 (12.5 MHz) |
+
+- Not run: the startup bench's 100 us ramps (about 45 minutes a case on the schematic, judging by the
+  1 us cases), so the startup row itself was not run at any corner; the 1 us cases of this last circuit
+  were not run at ss_hot. conv_dc at tt and ff_cold was run only with the 4u/8u A-plate switches (12.02
+  and 12.69 mV above). The reset-state common mode is now within 5 mV at three corners with little to
+  spare (+4.7 mV at ff_cold, -4.6 mV at ss_cold), and out_cm at ss_cold has 4.5 mV to spare.
+  The drawn gs_ota_core and gs_ota_cmfb are not redrawn for the new devices and ports, so every bench on
+  the extracted cells still stops at the instance.
