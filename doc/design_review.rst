@@ -154,8 +154,8 @@ the README's table of results.
        its settled value from the same run, power's logic run shortened, at most one process a core
        (notes/ci_time.md).
      - CI time and CPU time of a whole fresh-clone run, in the README
-     - open: 140 minutes to 58.5 minutes (364 CPU-minutes) with the model, flow and capacitor fault added;
-       startup sets the end of the run
+     - open: 140 minutes to 51.4 minutes (305 CPU-minutes) with the model, flow and capacitor fault added;
+       63.6 minutes in the last run with other work beside it; startup sets the end of the run
    * - R7
      - The review table was not where the specification names it and had no severity.
      - low

@@ -78,7 +78,7 @@ A frame is 32 cycles (c0 to c31) of CLKF, 15.625 ns each, with T = 62.5 ns.
 
 ## Results
 
-The figures come from one whole sign-off run in a fresh clone (2026-12-23, 06:42 UTC, commit 436914e,
+The figures come from one whole sign-off run in a fresh clone (2026-12-23, 18:11 UTC, commit a5a4eb2,
 the run the README's table gives). Source: "extracted" means the drawn amplifier from its C-only
 extraction with every other block from its schematic and estimated wire loads; "model" means the
 real-number model with parameters from block simulations made in the same bench at the same corner.

@@ -61,3 +61,8 @@ of CI time.
 Power's logic run is back at the configuration's reltol 1e-4: at 3e-4 it stopped with 'timestep too small'
 at node vddd 540 ns into the run in the fresh-clone run of 17:08 UTC, once the converter run before it (whose
 waveforms drive it) was back without the refresh divider.
+
+The whole fresh-clone run of 2026-12-23 18:11 UTC (commit a5a4eb2) took 3819 s (63.6 minutes) and 355
+CPU-minutes, with other work (up to two ngspice processes) beside it at times. startup ran from 600 s to
+2900 to 3400 s, four corners side by side, and set the end; power's logic run at 1e-4 took 14 minutes.
+
