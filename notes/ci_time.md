@@ -63,6 +63,6 @@ at node vddd 540 ns into the run in the fresh-clone run of 17:08 UTC, once the c
 waveforms drive it) was back without the refresh divider.
 
 The whole fresh-clone run of 2026-12-23 18:11 UTC (commit a5a4eb2) took 3819 s (63.6 minutes) and 355
-CPU-minutes, with other work (up to two ngspice processes) beside it at times. startup ran from 600 s to
-2900 to 3400 s, four corners side by side, and set the end; power's logic run at 1e-4 took 14 minutes.
+CPU-minutes, with other work (up to two ngspice processes) beside it at times. startup ran from 590 s to
+3150 to 3640 s, four corners side by side, and set the end; power's logic run at 1e-4 took 14 minutes.
 
