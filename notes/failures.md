@@ -596,3 +596,22 @@ and every converter row run again extracted, and the startup bench's 100 us ramp
   spare (+4.7 mV at ff_cold, -4.6 mV at ss_cold), and out_cm at ss_cold has 4.5 mV to spare.
   The drawn gs_ota_core and gs_ota_cmfb are not redrawn for the new devices and ports, so every bench on
   the extracted cells still stops at the instance.
+
+## The CMFB rework on drawn cells misses out_cm at the slow corners (gs_ota_core, gs_ota_cmfb; not in the design)
+- What: with gs_ota_cmfb and gs_ota_core redrawn for the rework above (KLayout DRC 0, LVS match, ota_pm met
+  with 0.37 deg to spare at ss_cold), conv_dc on the extracted cells gave out_cm 15.0, 37.4, 100.8 and
+  12.9 mV at tt, ss_hot, ss_cold and ff_cold, out_low 0.253 V at ss_cold, and codes within 1 LSB. amp_ac
+  gave pm 69.9, 72.3, 55.4 and 62.8 deg and cm_pm 94.8 to 105.2 deg. startup's 1 us cases alone settled
+  (t_us 0.32 and 0.41 at tt, 0.90 and 2.01 at ss_cold); its 100 us ramps were not run.
+- Cause, as far as it was followed: at ss_cold one step-9 end of the mid-scale conversion holds the worst
+  value, after a last step of 0.49 V differential where the schematic stepped 49 mV, and the output common
+  mode dips during such large steps through the CMFB2 sense switches, which conduct less when drawn as 8u
+  fingers. Single-finger sense switches still gave 88.2 mV. Why the comparators take that large last
+  step there was not found, and the model's amplifier block simulation found no operating point at
+  ss_cold on these cells (agree_lsb 3 there is not a figure).
+- Measurement hazard met on the way: amp_ac printed cm_pm_deg of about 465 deg on these cells, a 360 deg
+  unwrap error with the phase starting at +-180 deg at 10 Hz, which the row would have taken as met. The
+  margin must be folded into -180 to +180 deg. The figures of the design as it stands (76.1 to 115.2 deg)
+  are not wrapped, but the bench in the design does not fold yet.
+- Fix: none yet. The rework stays out of the design; gs_ota and its drawn cells are as before.
+
