@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CFG      := signoff/guistep.toml
 LOGIC    := build/logic
 
-.PHONY: all logic deps convert test unit logic-test signoff layout clean flow model-sweep model-hist crossings plots
+.PHONY: all logic deps convert test unit logic-test signoff modelrange layout clean flow model-sweep model-hist crossings plots
 
 all: logic
 
@@ -22,8 +22,9 @@ logic: $(LOGIC)/gs_logic.vvp $(LOGIC)/gs_logic_syn.spice
 deps:
 	$(PY) -c "import numpy, pytest" 2>/dev/null || $(PY) -m pip install -q numpy pytest
 
-# The main job: the eight DC levels through the converter on transistors at typical.
-convert: logic deps
+# The main job: the eight DC levels through the converter on transistors at typical. The drawn
+# amplifier is simulated from its layout, so the layout is built first.
+convert: logic deps layout
 	$(SIGNOFF) sim $(CFG) conv_dc --corner tt
 
 unit: deps
@@ -37,7 +38,12 @@ logic-test: logic
 signoff: logic deps layout
 	status=0; for config in signoff/gs_ota.toml $(CFG); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: logic unit logic-test signoff
+# Every MOS instance that a bench simulates, the drawn amplifier's extraction included, within the
+# kit model's range; runs after signoff, which writes that extraction.
+modelrange:
+	$(PY) tools/modelrange.py
+
+test: logic unit logic-test signoff modelrange
 
 clean:
 	rm -rf build

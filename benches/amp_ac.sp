@@ -35,7 +35,7 @@ Xb3d bsnb_d outn_d hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb4d bfnb_d outn_d hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb5d tpb_d vcmi_d hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb6d tnb_d vcmi_d hi lo vdda 0 gs_sw wn=4u wp=8u
-* Comparator inputs (estimate until gs_cmp exists): 2 x 15 fF per side behind a TG.
+* Comparator inputs: 2 x 15 fF per side behind a TG, an estimate (the converter has 0.5 pF behind 4u/8u)
 Xkpd outp_d kp_d hi lo vdda 0 gs_sw wn=1u wp=2u
 Xknd outn_d kn_d hi lo vdda 0 gs_sw wn=1u wp=2u
 Ckpd kp_d 0 30f
@@ -92,7 +92,7 @@ Xb3 bsnb outn hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb4 bfnb outn hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb5 tpb vcmi hi lo vdda 0 gs_sw wn=4u wp=8u
 Xb6 tnb vcmi hi lo vdda 0 gs_sw wn=4u wp=8u
-* Comparator inputs (estimate until gs_cmp exists): 2 x 15 fF per side behind a TG.
+* Comparator inputs: 2 x 15 fF per side behind a TG, an estimate (the converter has 0.5 pF behind 4u/8u)
 Xkp outp kp hi lo vdda 0 gs_sw wn=1u wp=2u
 Xkn outn kn hi lo vdda 0 gs_sw wn=1u wp=2u
 Ckp kp 0 30f
@@ -127,45 +127,58 @@ Rc1 ec1 vcm1 1e12
 .nodeset v(outp_d)={0.6+vodt/2} v(outn_d)={0.6-vodt/2} v(outp)=0.6 v(outn)=0.6 v(tp_d)=0.5 v(tn_d)=0.5 v(tp)=0.5 v(tn)=0.5
 .control
 set num_threads=1
-* Open-loop gain A = -Vod/Vid at 10 Hz with the output held at +0.5, -0.5 and 0 V differential.
-* Differential loop (at 0 V): Vfpd/Vfnd inject +-1, T = -Vod/Vfd. Common-mode loop: Vcp/Vcn inject +1
-* each, T = -Vocm/Vscm.
+set wr_singlescale
+set wr_vecnames
+
+* Open-loop gain A = -Vod/Vid with the output held at +0.5, -0.5 and 0 V differential, and the
+* differential loop gain T = -Vod/Vfd (Vfpd/Vfnd inject +-1); then the common-mode loop gain
+* T = -Vocm/Vscm (Vcp/Vcn inject +1 each). tools/loopgain.py takes the figures from the tables.
+* A run writes its table only if the operating point holds the servos' targets (output at vodt,
+* input common mode at VCMI) and the output common mode within 50 mV of VCM: where Newton fails,
+* ngspice falls back on a transient operating point that can land far off.
 foreach vt 0.5 -0.5 0
   alterparam vodt = $vt
   reset
+  op
+  let off = abs(v(outp_d)-v(outn_d)-$vt) + abs(0.5*(v(tp_d)+v(tn_d))-v(vcmi_d))
+  let drift = abs(0.5*(v(outp_d)+v(outn_d))-v(vcm))
+  set good = 0
+  if off < 1e-3 & drift < 0.05
+    set good = 1
+  end
   alter vfpd acmag = 1
   alter vfnd acmag = -1
   alter vcp acmag = 0
   alter vcn acmag = 0
-  ac dec 20 10 1e9
+  ac dec 40 10 1e9
   let a = -(v(outp_d)-v(outn_d))/(v(tp_d)-v(tn_d))
-  let adb = db(a)
-  let gain = adb[0]
-  echo "gain_db = $&gain"
+  let t = -(v(outp_d)-v(outn_d))/(v(fp_d)-v(fn_d))
+  set table = "amp_ac_vod{$vt}.txt"
+  if $good > 0
+    wrdata $table a t
+  else
+    echo "amp_ac: no operating point at vod = $vt V, so no $table"
+  end
 end
-let tdm = -(v(outp_d)-v(outn_d))/(v(fp_d)-v(fn_d))
-let tdmag = mag(tdm)
-let tdph = 180/PI*cph(tdm)
-meas ac fc when tdmag=1 fall=1
-meas ac phc find tdph at=fc
-let pm = 180 + phc
-let ugf = fc/1e6
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf"
+
 reset
+op
+let off = abs(v(outp)-v(outn)) + abs(0.5*(v(tp)+v(tn))-v(vcmi))
+let drift = abs(0.5*(v(outp)+v(outn))-v(vcm))
+set good = 0
+if off < 1e-3 & drift < 0.05
+  set good = 1
+end
 alter vfpd acmag = 0
 alter vfnd acmag = 0
 alter vcp acmag = 1
 alter vcn acmag = 1
-ac dec 20 10 1e9
-let tcm = -(v(outp)+v(outn))/(v(sp)+v(sn))
-let tcmag = mag(tcm)
-let tcph = 180/PI*cph(tcm)
-meas ac fcm when tcmag=1 fall=1
-meas ac phcm find tcph at=fcm
-let cmpm = 180 + phcm
-let cmugf = fcm/1e6
-echo "cm_pm_deg = $&cmpm"
-echo "info: common-mode loop crossover $&cmugf MHz"
+ac dec 40 10 1e9
+let t = -(v(outp)+v(outn))/(v(sp)+v(sn))
+if $good > 0
+  wrdata amp_ac_cm.txt t
+else
+  echo "amp_ac: no operating point for the common-mode loop, so no amp_ac_cm.txt"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* model_track: set A tracking a full-scale ramp through the input switches, and one input switch's resistance
+* model_track: set A tracking a full-scale ramp through its input gates, and one input gate's resistance
 
 * supplies and bench sources
 Vdda vdda0 0 {vdd}
@@ -19,33 +19,36 @@ Bvn vinn0 0 V = 0.6 - 0.5*v(vd)
 Rvp vinp0 vinp 500
 Rvn vinn0 vinn 500
 
-* set A sampling as in the core: bottom plates on VIN, top plates on VCMI and shorted
+* set A sampling, the converter's own network, with the set A switches that stay open on the bottom plates
 XA tap tan bsap bfap bsan bfan 0 gs_caps
-XSIAS vinp bsap hi lo vcm 0 gs_sw wn=40u wp=80u
-XSIAF vinp bfap hi lo vcm 0 gs_sw wn=40u wp=80u
-XSIBS vinn bsan hi lo vcm 0 gs_sw wn=40u wp=80u
-XSIBF vinn bfan hi lo vcm 0 gs_sw wn=40u wp=80u
-XTAP tap vcmi hi lo vdda 0 gs_sw wn=8u wp=16u
-XTAN tan vcmi hi lo vdda 0 gs_sw wn=8u wp=16u
-XTAS tap tan hi lo vdda 0 gs_sw wn=4u wp=8u
+XSA vinp vinn tap tan bsap bfap bsan bfan vcmi cip cin hi lo hi lo hi lo vdda 0 gs_sample
+XOAP bsap outp lo hi vdda 0 gs_sw wn=8u wp=16u
+XOAN bsan outn lo hi vdda 0 gs_sw wn=8u wp=16u
+XFAP bfap outp lo hi vdda 0 gs_sw wn=8u wp=16u
+XFAN bfan outn lo hi vdda 0 gs_sw wn=8u wp=16u
+XRAP1 bsap refp lo hi vdda 0 gs_sw wn=4u wp=8u
+XRAN1 bsan refn lo hi vdda 0 gs_sw wn=4u wp=8u
+XRAP0 bsap vcm lo hi vdda 0 gs_sw wn=4u wp=8u
+XRAN0 bsan vcm lo hi vdda 0 gs_sw wn=4u wp=8u
+XRAP2 bsap refn lo hi vdda 0 gs_sw wn=4u wp=8u
+XRAN2 bsan refp lo hi vdda 0 gs_sw wn=4u wp=8u
+Vop outp 0 0.6
+Von outn 0 0.6
+Vrp refp 0 0.85
+Vrn refn 0 0.35
 
-* comparators track VIN too, clock low
+* comparators on the tracking inputs, clock low
 Vt3 th3 0 0.6625
 Vt5 th5 0 0.5375
-XCVP vinp cip hi lo vdda 0 gs_sw wn=4u wp=8u
-XCVN vinn cin hi lo vdda 0 gs_sw wn=4u wp=8u
-XCIP cip 0 cap_cmim w=18u l=18u
-XCIN cin 0 cap_cmim w=18u l=18u
-XWCP cip 0 cparasitic c=10f
-XWCN cin 0 cparasitic c=10f
 XCMPH vdda 0 cip cin th3 th5 lo qh qhb gs_cmp
 XCMPL vdda 0 cip cin th5 th3 lo ql qlb gs_cmp
 
-* one input switch alone: 1 mV across it at levels over the input range
+* one input gate alone (XSIAS of a second network): 1 mV across it at levels over the input range, with
+* every other gate of that network on the same level or open
 .param vsw=0.6
 Vsa swa 0 {vsw}
 Vsb swb 0 {vsw + 1m}
-XSW swa swb hi lo vcm 0 gs_sw wn=40u wp=80u
+XSW swa swa vcmi vcmi swb swa swa swa vcmi vcmi vcmi hi lo lo hi lo hi vdda 0 gs_sample
 
 .control
 set num_threads=1

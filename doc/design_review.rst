@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn (findings DR1 to DR11), the f
 on its simulations (R1 to R8), a second reading of the plan added SR1 and SR2, and the plan's changes
 for them were read once more (CR1 to CR4). A later change to the output CMFB, a tracking reference for
 its refresh, was read the same way (CRM1 to CRM6); the change was then taken out, so those rows record
-why. Each finding has a failing case, a severity, the fix or the
+why. The built converter, with its amplifier extracted, was reviewed on its waveforms (R9 to R22), and
+the plan's answer to that was read once more (CB1 to CB5). Each finding has a failing case, a severity, the fix or the
 reason for none, and the row, bench or test that covers it. Severity is high where a specification row
 fails or the converter gives wrong codes, medium where a margin or a cost is lost, low where only a
 measurement or a document was wrong. Figures quoted here come from the schematic and name their run in
@@ -80,14 +81,14 @@ the README's table of results.
      - Input gates sized for resistance spread times capacitance; the model gets a level-dependent
        tracking delay from a block simulation.
      - the model bench's tracking-network simulation and the datasheet's HD3
-     - open: sndr missed at ss_cold (HD3 near -43 dBc); the input gates were widened from 20u/40u to
-       40u/80u, which meets ss_hot (notes/failures.md)
+     - fixed with R13 and R22: the gates' dead zone was mostly the model's, used outside its range; with
+       fingered 120u/240u gates sndr is met at every corner
    * - DR10
      - Step-1 settling was budgeted with the crossover as decay rate, 1.1 pF and 1.5 ns of decision path.
      - high
      - Budget with 0.71 wc at 55 deg, 1.7 pF per side and 2.5 ns of decision path; crossover >= 45 MHz.
      - settle at +-0.49 V, every corner
-     - met at every corner, worst 0.197 mV at ss_hot (extracted amplifier)
+     - met at every corner, worst 0.278 mV at ss_cold (extracted amplifier)
    * - DR11
      - The residue's full-scale fixed point holds the output at the swing edge, where gain collapses.
      - high
@@ -116,7 +117,7 @@ the README's table of results.
        boundaries inside a conversion, with its capacitors precharged for about 70 ns at the start of a
        reset; CMFB1's capacitors went from 40 to 160 fF.
      - converter benches print out_cm_mv, out_low_v and out_high_v; project rows on them
-     - open: out_cm 34.9, 51.9, 45.7 and 30.2 mV at tt, ss_hot, ss_cold and ff_cold (extracted); sides and
+     - open: out_cm 36.5, 52.3, 54.1 and 29.0 mV at tt, ss_hot, ss_cold and ff_cold (extracted); sides and
        reset met; six attempts in notes/failures.md. The step-end error is CMFB1's creep at the boundary
        refreshes plus CMFB2's static error; the swing moves the common mode by under 1.5 mV (a DC sweep
        on the schematic)
@@ -133,13 +134,14 @@ the README's table of results.
      - The input gates' PMOS wells sit on VCM: with them on VDDA a 20u/40u gate reached 72 kohm at 0.64 V at
        ss_cold and set A tracked 170 of 200 mV. Wider gates (60u/120u) did not help.
      - dc_levels at ss_cold
-     - fixed: dc_levels 0 or 1 LSB at every corner
+     - fixed: dc_levels 0 or 1 LSB at every corner. The 72 kohm came from a one-finger device outside
+       the model's range (R22); fingered 120u/240u gates with their wells on VDDA convert the same
    * - R4
      - Startup misses by the output CM alone (8 to 28 mV from VCM).
      - medium
      - Closes with R1.
      - startup
-     - open: startup met at ff_cold only (0.147 us); the CM settles 8 to 36 mV above VCM elsewhere
+     - open: startup met at ff_cold only (0.178 us); the CM settles 11 to 38 mV above VCM elsewhere
    * - R5
      - The bootstrapped switch puts 1.42 to 1.58 V across 1.2 V devices, and the specification asks for
        CMOS transmission gates.
@@ -155,7 +157,7 @@ the README's table of results.
        (notes/ci_time.md).
      - CI time and CPU time of a whole fresh-clone run, in the README
      - open: 140 minutes to 51.4 minutes (305 CPU-minutes) with the model, flow and capacitor fault added;
-       63.6 minutes in the last run with other work beside it; startup sets the end of the run
+       77.2 minutes (420 CPU-minutes) in the last run; startup sets the end of the run
    * - R7
      - The review table was not where the specification names it and had no severity.
      - low
@@ -169,14 +171,15 @@ the README's table of results.
        comparator input capacitor 0.5 pF, Cf in series with Cs and the amplifier input about 0.27 pF, CMFB
        sense capacitors, switch junctions and wiring about 0.15 pF), against 1.7 pF in the plan.
      - settle at ss_cold (margin 1.5x or more)
-     - settle at ss_cold 0.196 mV extracted, five times inside its limit
+     - settle at ss_cold 0.278 mV extracted, more than three times inside its limit
    * - CR1
      - Reversing the polarity on every even step moves the output 1.0 V on steps 2, 4, 6 and 8; step 8
        then misses its 0.5T.
      - high
      - Reverse once, at step 1's transfer; only step 2 (a full T) moves up to 1.0 V.
      - settle prints step 2's settling (err2_mv); conv_offset
-     - built: settle_step2 met (worst 0.73 mV at ss_hot); amp_ac in the step-2 state not run
+     - built: settle_step2 met; amp_ac in the step-2 state, run once on the converter's full load outside
+       the bench, gave 0.2 to 1.1 deg less margin than step 1 (no figure at ss_cold, R14)
    * - CR2
      - A model that hands true decisions to a logic that negates some converts +0.3 V to 683.
      - high
@@ -236,3 +239,144 @@ the README's table of results.
      - 10 uA tail (tried); moot with the change taken out.
      - startup from outputs at 0 V and at VDD
      - not applicable
+   * - R9
+     - The upper comparator's threshold collapses when it latches: thp and thn sit behind 1u/2u switches with
+       only gates on them, and within 0.6 ns of the latch edge thp - thn falls from 125 mV to 42 to 66 mV
+       (tt). In conv_dc it says "above" on +51.5 mV at tt and +27.3 mV at ss_cold.
+     - high
+     - Hold both comparators' threshold nodes as firmly as their signal inputs, and take D10 without a
+       switched threshold (a third comparator whose threshold pair is one node).
+     - conv_dc checks every decision against its threshold and prints the largest step-end residue as a
+       fraction of VREF, at every corner
+     - open (pending row cmp_high_threshold)
+   * - R10
+     - cmp_offset and the model's comparator deck drive the threshold pins from 50 ohm sources, so they
+       measure a comparator that the converter does not have (mean +2.95 mV, model cmp_hi_v +126.9 mV
+       against about +47 mV in the circuit).
+     - high
+     - Both take the converter's threshold path (ladder, taps, switches, both comparators on the same
+       nodes) and print the trip's shift with its sigma; the model takes its thresholds from that deck.
+     - cmp_offset and the model bench
+     - open
+   * - R11
+     - The comparator input switches (4u/8u) sit near 0.6 V and lag a ramp with a 13 ns time constant at
+       ss_cold; D10 of the -0.45 V level came out wrong on a +5.3 mV residue.
+     - high
+     - Size or bias those switches for every corner once R9 is mended, with the branch in the amplifier's
+       load budget (CB4).
+     - a near-Nyquist sine on transistors at ss_cold
+     - open
+   * - R12
+     - The input gates' PMOS wells sat on VCM (3.8 pF behind 1 kohm), so the sampling edge kicked VCM to
+       0.620 V just as CMFB2 refreshed from it.
+     - medium
+     - The input gates' wells are on VDDA, so VCM biases no well.
+     - VCM and VCMI extremes printed by conv_dc
+     - the input gates' wells moved to VDDA; VCM still takes the top-plate and DAC charge, and conv_dc does not print the VCM and VCMI extremes yet
+   * - R13
+     - sndr misses at ss_cold (43.0 dB): the input gates' tracking delay runs from 1.3 ns at the ends to
+       5.4 ns at mid-scale. Every width tried was one finger far outside the model's range (R22).
+     - high
+     - Plain CMOS transmission gates in fingers of at most 10 um, sized so that the tracking-delay spread
+       over 0.35 to 0.85 V stays within 0.4 ns at ss_cold with the 500 ohm source.
+     - sndr at every corner; the model's tracking deck simulates the converter's own input network
+     - fixed: 120u/240u gates, spread 0.34 ns at ss_cold; sndr met at every corner (README)
+   * - R14
+     - amp_ac loaded the amplifier with an estimate of the comparators (2 x 15 fF behind a 1u/2u gate) and
+       4u/8u feedback and set-B switches, where the converter has a 0.5 pF branch behind 4u/8u and 8u/16u
+       switches: the phase margin at ss_cold was 56.8 deg with the real comparator branch.
+     - high
+     - amp_ac's load is the converter's network, switch for switch, in the step-1 state.
+     - amp_pm and ota_pm at every corner
+     - open (pending row amp_ac_load): a deck with the full network ran at some corners only (pm_deg 59.7 at ss_cold, 60.0 at ff_cold) and lost its operating point at others; the Miller capacitors went from 0.27 to 0.34 pF for it
+   * - R15
+     - amp_ac took the common-mode phase margin from an unwrapped phase: 465 deg on a CMFB rework, which
+       the row would take as met.
+     - medium
+     - Both margins are folded into -180 to +180 deg before they are taken.
+     - tests/cases/test_loopgain.py: a two-pole loop with a delay and a known margin, shifted by +-360 deg
+     - fixed
+   * - R16
+     - One planted circuit fault where two are asked for.
+     - medium
+     - A second circuit fault aimed at a short bench.
+     - signoff faults
+     - open
+   * - R17
+     - The layout is a row placer with a channel router (layout/rows.tcl), with long parallel spines.
+     - medium
+     - One short Magic script a cell that places each device and draws each wire.
+     - layout PNG and the extracted figures
+     - open
+   * - R18
+     - out_cm 34.9 to 51.9 mV and startup 8 to 36 mV off: the gainless SC CMFB2 passes the stage-1 common-mode
+       error and its reference error to the output.
+     - high
+     - A common-mode loop with gain (an error amplifier on CMFB2 or a replica-servoed reference), extracted,
+       after R9.
+     - out_cm, startup
+     - open
+   * - R19
+     - CI takes 51 to 64 minutes against its 30-minute aim; startup's two 100 us ramps set the end.
+     - medium
+     - The startup bench's cost, by what its slow ramp must show.
+     - CI time in the README
+     - open
+   * - R20
+     - At ss, 1.08 V, -40 C with bcs passives the phase margin is 51.5 deg; at ff, 1.08 V, 85 C the open-loop
+       gain is 57 dB and the common-mode loop gain about one.
+     - high
+     - Mend both and run the crossings again.
+     - make crossings
+     - open
+   * - R21
+     - `make convert` in a fresh clone stops at once: it built the logic but not the amplifier's layout.
+     - medium
+     - convert builds everything it needs.
+     - tests/cases/test_make_convert.py: the plan of `make -n convert` in a fresh clone builds the logic and both layouts before conv_dc
+     - fixed
+   * - R22
+     - gs_sw drew each width as one finger (26 switches with 16u to 80u fingers), four amplifier devices had
+       13u fingers and a bias start-up device was 20u long, outside the lv model's 0.15 to 10 um finger
+       width and 0.13 to 10 um length. At ss, -40 C and 0.6 V one 80u PMOS finger conducts 1/45,000 of
+       eight 10u fingers.
+     - high
+     - gs_sw takes its finger counts from its widths; the amplifier's wide devices are 6.5u fingers, drawn
+       the same; the start-up device is two 10u devices in series. Every bench was run again.
+     - `make modelrange` (tools/modelrange.py) in `make test`, on the schematics, the bench decks and the extraction; tests/cases/test_modelrange.py
+     - fixed
+   * - CB1
+     - A 30 mV common-mode error at the latch moves both comparator trips by about 27 mV at ss_cold; with
+       24 mV of 3-sigma mismatch that is past the 40 mV trip budget.
+     - high
+     - Output common mode within about 10 mV at the latch instants of D2 to D9, or thresholds that share the
+       signal's common mode; cmp_offset sweeps the signal common mode.
+     - cmp_offset over the common-mode window
+     - open
+   * - CB2
+     - Threshold capacitors switched to VCM every frame take 31 fC from each ladder tap, so over ten frames
+       the threshold span at D1 falls to 113.8 mV.
+     - medium
+     - D10 from a comparator with no switched threshold, or buffered taps; benches run two or more frames.
+     - cmp_offset over frames; conv_dc decisions
+     - open
+   * - CB3
+     - A bootstrap charged only while its gate is off is never charged after power-up, and its NMOS gate to
+       bulk reaches VIN + VDD (2.17 V at ff_cold).
+     - high
+     - No bootstrap: the input gates are plain transmission gates (R13). A bootstrap, if ever used, is
+       charged inside reset, in an isolated p-well that follows its source, with a stress row.
+     - spice/ holds transmission gates only
+     - not applicable: no bootstrap is built
+   * - CB4
+     - Comparator inputs that track within 1 ns add about 0.5 pF a side of load (22% of the 1.7 pF budget).
+     - medium
+     - Budget the branch; shrink its capacitor once the thresholds are held, or isolate it.
+     - amp_ac (the comparator branch is part of its load) and settle at ss_cold
+     - open
+   * - CB5
+     - The eight DC levels move at most 0.30 V in step 9, while 10% of inputs move more than 0.35 V there.
+     - medium
+     - A level among the benches' whose last steps move most.
+     - conv_dc's levels
+     - open

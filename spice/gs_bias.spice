@@ -20,10 +20,13 @@ XM5A IBO PB VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
 XM5B IBO PB VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
 * Start-up. In the zero state NB = 0, MS2 is off, the weak MS3 pulls SX high and MS1 pulls PB
 * down, which turns the mirror on. Once running MS2 sinks far more than MS3 can source (about
-* 0.1 uA), SX sits at VSS and MS1 is off: the only static cost is MS3's trickle.
+* 0.5 uA), SX sits at VSS and MS1 is off: the only static cost is MS3's trickle.
 XMS1 PB SX VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMS2 SX NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS3 SX VSS VDDA VDDA sg13_lv_pmos w=0.3u l=20u ng=1
+* MS3 is two 0.3u/10u devices in series, 20 um long in all: the kit's model is fitted up to
+* L = 10 um only, so a single 20u-long device would be simulated outside its range.
+XMS3A SX VSS SM VDDA sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3B SM VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1
 * Decoupling of the mirror gate against supply steps (also slows nothing that matters: 10 us budget).
 XCPB VDDA PB cap_cmim w=5u l=5u
 .ends gs_bias

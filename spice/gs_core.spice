@@ -20,19 +20,8 @@ XCA tap tan bsap bfap bsan bfan VSS gs_caps
 XCB tbp tbn bsbp bfbp bsbn bfbn VSS gs_caps
 
 * ---------------- set A switches
-* input sampling: 40u/80u. The level-dependent tracking delay near mid-rail sets the model's SNDR at the
-* slow corners: 20u/40u gave 55.7 dB at ss_hot, 40u/80u 57.4 dB.
-* The PMOS wells sit on VCM, not VDDA. With the well on VDDA a gate reaches 72 kohm at 0.64 V at ss, 1.08 V,
-* -40 C and set A cannot track the input in 62.5 ns; on VCM the PMOS keeps conducting through mid-rail.
-* An input side at 0.9 V forward-biases its junctions by 0.3 V only (pA).
-XSIAS VINP bsap sina sinab VCM VSS gs_sw wn=40u wp=80u
-XSIAF VINP bfap sina sinab VCM VSS gs_sw wn=40u wp=80u
-XSIBS VINN bsan sina sinab VCM VSS gs_sw wn=40u wp=80u
-XSIBF VINN bfan sina sinab VCM VSS gs_sw wn=40u wp=80u
-* top plates to VCMI while sampling, plus a direct short of the two plates for the differential charge
-XTAP tap vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u
-XTAN tan vcmi tcma tcmab VDDA VSS gs_sw wn=8u wp=16u
-XTAS tap tan tcma tcmab VDDA VSS gs_sw wn=4u wp=8u
+* sampling network: input gates, top plates to VCMI, comparator inputs on VIN
+XSA VINP VINN tap tan bsap bfap bsan bfan vcmi cip cin sina sinab tcma tcmab cvin cvinb VDDA VSS gs_sample
 * top plates to the amplifier inputs while amplifying: inside the loop, so a low 8u/16u on-resistance
 XIAP tap inp ampa ampab VDDA VSS gs_sw wn=8u wp=16u
 XIAN tan inn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
@@ -97,17 +86,9 @@ XRO3 outp outn rstg rstgb VDDA VSS gs_sw wn=8u wp=16u
 XRI1 inp vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 
-* ---------------- comparators: inputs on VIN while sampling, on the residue during the steps
-* 4u/8u: the inputs stay driven through the whole comparator clock pulse, and the kickback on them
-* (about 27 fF of input each, two comparators) decays within ~0.1 ns
-XCVP VINP cip cvin cvinb VDDA VSS gs_sw wn=4u wp=8u
-XCVN VINN cin cvin cvinb VDDA VSS gs_sw wn=4u wp=8u
+* ---------------- comparators: inputs on VIN while sampling (gs_sample), on the residue during the steps
 XCOP outp cip cout coutb VDDA VSS gs_sw wn=4u wp=8u
 XCON outn cin cout coutb VDDA VSS gs_sw wn=4u wp=8u
-* 0.5 pF on each comparator input: the StrongARM's kickback on a bare input node (about 40 fF) moved the
-* lower comparator's threshold from -125 mV to about -270 mV; with 0.5 pF it trips within ~10 mV of it
-XCIP cip VSS cap_cmim w=18u l=18u
-XCIN cin VSS cap_cmim w=18u l=18u
 * threshold ladder REFP-REFN, eight equal rhigh segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5).
 * About 50 kohm a segment (35 squares of 1 um rhigh), 1.25 uA in all: the ladder's current through the
 * 50 ohm reference sources lowers VREF by 0.025% only (5 kohm rppd segments, 12.5 uA, took 0.25% off VREF
@@ -143,8 +124,6 @@ XWOP outp VSS cparasitic c=25f
 XWON outn VSS cparasitic c=25f
 XWIP inp VSS cparasitic c=8f
 XWIN inn VSS cparasitic c=8f
-XWCP cip VSS cparasitic c=10f
-XWCN cin VSS cparasitic c=10f
 XWVC vcmi VSS cparasitic c=20f
 XWL1 latch VSS cparasitic c=15f
 XWS1 sina VSS cparasitic c=20f

@@ -21,7 +21,7 @@ XMCND VCND VCND VSS VSS sg13_lv_nmos w=1.7u l=0.3u ng=1
 * ---------------- VCMI: input common mode ----------------
 * VCMI = VDDA - Vsg(replica of the input device at its own density) - 10 uA x 24 kohm. The input
 * pair's tail then keeps about 0.22 V (typical) and 0.14 V (ss_cold, its vdsat 0.13 V) across it.
-XMVD VX VX VDDA VDDA sg13_lv_pmos w=26u l=0.5u ng=2
+XMVD VX VX VDDA VDDA sg13_lv_pmos w=26u l=0.5u ng=4
 XRV VX VCMI VSS rppd w=0.5u l=45.6u b=0
 XMVS VCMI IB VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * 2 pF decoupling: a top-plate recharge of 2 pF x a few mV moves VCMI by a few mV only.
@@ -31,7 +31,7 @@ XCV VCMI VSS cap_cmim w=36.5u l=36.5u
 * Same densities as one half of stage 1 (24 uA); MRL is diode-connected through its cascode, so at
 * VCM1 = VBN the stage-1 loads carry exactly half the tail current.
 XMRT RS BP VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1
-XMRI RD VCMI RS VDDA sg13_lv_pmos w=26u l=0.5u ng=2
+XMRI RD VCMI RS VDDA sg13_lv_pmos w=26u l=0.5u ng=4
 XMRC VBN VCP RD VDDA sg13_lv_pmos w=6.7u l=0.3u ng=1
 XMRCN VBN VCN RL VSS sg13_lv_nmos w=3.3u l=0.3u ng=1
 XMRL RL VBN VSS VSS sg13_lv_nmos w=2.5u l=1.5u ng=1
@@ -73,15 +73,15 @@ XMN2N OUTN O1N VSS VSS sg13_lv_nmos w=18u l=0.3u ng=3
 * PMOS sources, gate = CMFB2 control (nominal BP). 52u: at VCM2 = BP they carry what the drivers
 * sink at O1 = VO1R, so the CMFB2 reference error (output common mode minus VCM) stays within
 * -7..+3 mV over the four corners (nominal devices).
-XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=4
-XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=4
-* Miller capacitors 0.27 pF (13.5 um square) with 5.2 kohm rppd nulling resistors (20 squares): loop
-* crossover 46 MHz at 62 deg at ss_cold in the MDAC feedback (0.4 pF gave 37 MHz at 72 deg); MINUS
-* (Metal5) on the output.
+XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=8
+XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=8
+* Miller capacitors 0.34 pF (15 um square) with 5.2 kohm rppd nulling resistors (20 squares): on the
+* converter's whole step-1 load the drawn amplifier crosses over at 56 MHz with 59.8 deg at ff_cold, its
+* worst corner (0.27 pF gave 54.0 deg there). MINUS (Metal5) on the output.
 XRZP O1P ZP VSS rppd w=1u l=20u b=0
-XCCP ZP OUTP cap_cmim w=13.5u l=13.5u
+XCCP ZP OUTP cap_cmim w=15u l=15u
 XRZN O1N ZN VSS rppd w=1u l=20u b=0
-XCCN ZN OUTN cap_cmim w=13.5u l=13.5u
+XCCN ZN OUTN cap_cmim w=15u l=15u
 
 * ---------------- CMFB1: stage-1 output common mode ----------------
 * Same structure as CMFB2: CC1 from the sense plate X1P/X1N to VCM1, CS1 refreshed to (VO1R, VBN).

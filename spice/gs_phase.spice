@@ -99,7 +99,11 @@ XGTB gtb o3 p1 VDD VSS sg13g2_nor2_2
 * the rest: opened by P2
 XGAA gaa qan p2i VDD VSS sg13g2_nor2_2
 XGAB gab qbn p2i VDD VSS sg13g2_nor2_2
-XGSI gsi sinb p2i VDD VSS sg13g2_nor2_2
+* input gates: gsi = SIN & !P2 taken from d2 itself rather than through P2, two stages earlier, so the
+* heavy drivers below still open the bottom plates at least 0.3 ns before the next switches close at ff_cold
+XDWI dwn dw VDD VSS sg13g2_inv_1
+XGSI1 gsi d2 dwn sinb VDD VSS sg13g2_a21oi_2
+XGSI2 gsi d2 dwn sinb VDD VSS sg13g2_a21oi_2
 XO2 o2 qa qb VDD VSS sg13g2_nor2_1
 XGFO gfo o2 p2i VDD VSS sg13g2_nor2_2
 XGRS grs arstb p2i VDD VSS sg13g2_nor2_1
@@ -126,9 +130,15 @@ XAAB AMPAB gaa VDD VSS sg13g2_inv_4
 XAA AMPA AMPAB VDD VSS sg13g2_inv_8
 XABB AMPBB gab VDD VSS sg13g2_inv_4
 XAB AMPB AMPBB VDD VSS sg13g2_inv_8
-* the input gates take 320 um of PMOS and 160 um of NMOS gate
-XSIB SINAB gsi VDD VSS sg13g2_inv_8
-XSI SINA SINAB VDD VSS sg13g2_inv_16
+* input gates: 960 um of PMOS and 480 um of NMOS gate, about 3 pF. Each side has its own pair of inv_16
+* fed from gsi, so SINA no longer waits for SINAB's slow edge. With one inv_8 and an inv_16 behind it
+* the bottom plates opened 0.2 ns later at ff_cold and 0.5 ns later at ss_cold, eating the gap before
+* the next step's switches close.
+XSIB1 SINAB gsi VDD VSS sg13g2_inv_16
+XSIB2 SINAB gsi VDD VSS sg13g2_inv_16
+XSIP gsib gsi VDD VSS sg13g2_inv_8
+XSI1 SINA gsib VDD VSS sg13g2_inv_16
+XSI2 SINA gsib VDD VSS sg13g2_inv_16
 XFOB FOB gfo VDD VSS sg13g2_inv_4
 XFO FO FOB VDD VSS sg13g2_inv_8
 XOSB OBSB gos VDD VSS sg13g2_inv_2

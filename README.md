@@ -34,54 +34,59 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-23,
-18:11 UTC, commit a5a4eb2, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
+Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-24,
+03:10 UTC, commit 37eb708, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
 and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is simulated from its drawn layout,
 extracted with capacitance only, in every bench that holds it; every other block is simulated from its
 schematic with estimated wire loads, so signoff's own table calls these rows "met on the schematic". sndr
 and sndr_fast come from the real-number model, with its parameters from block simulations made in the same
-bench at the same corner. The run passed (exit 0): gs_ota SIGNOFF PASS, guistep SIGNOFF OPEN with every
-failure on the pending list. Every figure is the same as in the whole runs of 06:42 and 07:43 UTC, which
-had the same circuits.
+bench at the same corner. Every MOS finger in these runs is 0.15 to 10 um wide and 0.13 to 10 um long, the
+range the kit's model is fitted for (`make modelrange`). The run ended
+with gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL, and exited 2: every missed row was on the pending
+list, but the planted nulling-resistor fault was not caught (below). That fault is now on the pending list
+too; the whole run was not repeated after that change, which touches the pending list alone.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
-| dc_levels: eight DC levels (<= 2 LSB) | 1 | 0 | 0 | 1 | met |
-| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.254 ns, aperture 0.410 ns) | - | - | - | met |
-| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.038 | 0.197 | 0.196 | 0.009 | met |
-| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.63 (worst of 68.07, 67.63, 71.00) | - | - | met |
-| amp_pm: MDAC loop phase margin (>= 55 deg) | 73.4 | 76.4 | 58.0 | 65.9 | met |
-| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 112.6 | 105.6 | 76.1 | 115.2 | met |
-| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 73.4 | 76.4 | 58.0 | 65.9 | met (SIGNOFF PASS) |
-| startup (<= 10 us) | no figure: CM settles 8 mV above VCM | no figure: 22 mV above | no figure: 36 mV above | 0.147 | missed, pending |
-| cmp_offset: sigma over 30 samples (<= 15 mV) | 8.08 | - | - | - | met |
-| power (<= 1.8 mW), logic included | 0.637 (VDDA 0.475, VDDD 0.061, logic alone on transistors 0.101) | - | - | - | met |
-| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.27 | 57.38 | 43.03 | 59.53 | missed at ss_cold, pending |
-| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.27 | 56.49 | 41.08 | 59.73 | stretch, gates nothing |
-| model_agree: model against transistors, eight levels (<= 1 LSB) | 1 | 1 | 1 | 1 | met |
+| dc_levels: eight DC levels (<= 2 LSB) | 0 | 1 | 1 | 1 | met |
+| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.455 ns, aperture 0.407 ns) | - | - | - | met |
+| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.233 | 0.278 | 0.002 | met |
+| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.73 (worst of 68.16, 67.73, 71.10) | - | - | met |
+| amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met, on amp_ac's estimated load (below) |
+| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 114.4 | 108.3 | 80.2 | 116.6 | met |
+| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 77.6 | 80.8 | 64.7 | 71.2 | met (SIGNOFF PASS) |
+| startup (<= 10 us) | no figure: CM settles 11 mV above VCM | no figure: 25 mV above | no figure: 38 mV above | 0.178 | missed, pending |
+| cmp_offset: sigma over 30 samples (<= 15 mV) | 8.09 | - | - | - | met |
+| power (<= 1.8 mW), logic included | 0.640 (VDDA 0.475, VDDD 0.165 of which the logic alone on transistors 0.101) | - | - | - | met |
+| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.35 | 58.53 | 58.25 | 59.78 | met |
+| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.26 | 57.39 | 56.64 | 59.69 | stretch, missed at the slow corners, gates nothing |
+| model_agree: model against transistors, eight levels (<= 1 LSB) | 0 | 1 | 1 | 1 | met |
 | logic_tb: failures of the logic's bench around the model (0) | 0 | - | - | - | met |
 | logic_reset: unknown outputs (0) | 0 | - | - | - | met |
 | flow: violations (0), setup and hold slack (>= 0 ns) | 0; 0.501; 0.130 | - | - | - | met |
-| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.41 to +0.35 | - | - | - | met |
-| settle_step2 (project row, <= 1.96 mV) | 0.096 | 0.727 | 0.561 | 0.013 | met |
-| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 34.9 | 51.9 | 45.7 | 30.2 | missed, pending |
-| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.38 / 0.84 | 0.32 / 0.85 | 0.41 / 0.83 | met |
-| reset_diff (project row, <= 5 mV) | 0.01 | 0.07 | 0.18 | 0.00 | met |
+| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.41 to +0.28 | - | - | - | met |
+| settle_step2 (project row, <= 1.96 mV) | 0.074 | 0.981 | 0.720 | 0.028 | met |
+| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 36.5 | 52.3 | 54.1 | 29.0 | missed at three corners, pending |
+| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.39 / 0.85 | 0.41 / 0.84 | 0.38 / 0.84 | 0.41 / 0.83 | met |
+| reset_diff (project row, <= 5 mV) | 0.01 | 0.06 | 0.13 | 0.00 | met |
 
-Figures are in the row's unit. Planted faults, each a patch applied to a copy: the logic's (DOUT without
-reset) is caught by logic_reset, the amplifier layout's (nulling resistors 2 um long) by amp_pm, and the
-drawn input pair's pattern by LVS; the capacitor fault (one Cf unit missing) takes sndr from 59.2 to 33.3 dB
-at tt by hand but cannot be judged in CI while sndr misses at ss_cold. The datasheet is doc/datasheet.md.
+Figures are in the row's unit. amp_ac still loads the amplifier with an estimate of the comparator inputs
+(2 x 15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches. A deck with the converter's own
+step-1 network, switch for switch, was built and run outside CI: where it found its operating point the
+phase margin was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold (72.7 at ss_hot with the earlier input
+gates), which is why the Miller capacitors are now 0.34 pF, but it lost its operating point at other corners
+and settings, so it is not the bench yet (pending row amp_ac_load, design failures). Planted faults, each a
+patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the amplifier layout's
+(nulling resistors 2 um long) by amp_pm, the drawn input pair's pattern by LVS, and the capacitor fault (one
+Cf unit missing) by sndr (33.2 to 34.0 dB where the design gives 58.2 to 59.8 dB). The
+nulling-resistor fault took amp_pm to 42.8 deg at ss_cold, but at ff_cold amp_ac lost the faulted
+amplifier's operating point and gave no value, so signoff did not count the fault as caught; it is on the
+pending list. A second circuit fault is not built yet. The datasheet is doc/datasheet.md.
 
-Crossings of the specification's ranges, run once outside CI with `make crossings` (amp_ac and the model
-bench; conv_dc later the same day, see the datasheet): at ss, 1.08 V, -40 C with bcs passives the phase margin
-is 51.5 deg (limit 55) and the model's SNDR 44.5 dB; at ff, 1.08 V, 85 C the open-loop gain falls to 57 dB
-and the common-mode loop's gain is barely above one (its crossover measure finds nothing above 51 Hz), with
-a model SNDR of 56.5 dB; tt with wcs and with bcs passives gives 74.6 and 72.0 deg and 59.4 and 59.1 dB.
-conv_dc converts its eight levels within 1 LSB at three crossings (out_cm 60.8, 31.5 and 40.9 mV; the model
-2 LSB off at the ss one), and at tt with wcs passives ngspice stopped in the power-up ramp at reltol 1e-3 (run by hand at 1e-4:
-1 LSB, 31.5 mV).
-These faults are not mended; they are on the pending list. The datasheet has the table.
+Crossings of the specification's ranges were run with `make crossings` on the earlier design (see the
+datasheet); they were not run again after the input gates, the bias start-up device and the Miller
+capacitors changed. Of the crossings' faults, the phase margin at ss, 1.08 V, -40 C with bcs passives
+(51.5 deg then) and the common-mode loop at ff, 1.08 V, 85 C are on the pending list.
 
 ![Residue of one conversion at tt](doc/residue_tt.png)
 
@@ -93,7 +98,8 @@ the comparator thresholds, the grey lines the step boundaries.
 ![Model spectrum at ss_cold](doc/model_spectrum.png)
 
 doc/model_spectrum.png: the model's spectrum at ss_cold with the parameters of the model bench in the run
-above; made by `make plots`. The third harmonic is the input gates' level-dependent tracking delay.
+above; made by `make plots`. SNDR 58.25 dB, HD3 -69.6 dBc: with fingered 120u/240u input gates the tracking
+delay no longer limits SNDR, noise does.
 
 ![Layout of the amplifier](doc/gs_ota_layout.png)
 
@@ -112,7 +118,8 @@ pending list (signoff/pending), which is not a sign-off.
       make convert
 
 - Tests (what CI runs: build the logic and the amplifier's layout, the project's own tests, then
-  `signoff run` on both configurations in signoff/):
+  `signoff run` on both configurations in signoff/, then the model-range check of every MOS instance
+  the benches simulate, the amplifier's extraction included):
 
       make test
 
@@ -121,21 +128,21 @@ Records too long for CI run on the model or outside CI: `make model-sweep` (SNDR
 (the datasheet's plots, needs matplotlib) and `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges). The datasheet is doc/datasheet.md.
 
-CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-23 18:11 UTC, commit a5a4eb2): 3819 s
-(63.6 minutes), 355 CPU-minutes (21209 s user and 94 s system, as the run printed). Other work (up to
-two ngspice processes) ran beside it at times, so the figure is somewhat pessimistic; the
-whole run of 07:43 UTC on the same circuits took 3085 s (51.4 minutes) and 305 CPU-minutes. Either is well
-over the 30-minute aim. The startup bench is the critical path: its four corners ran side by side for 43
-to 51 minutes each, nearly all of it in the two 100 us ramps with the 64 MHz CMFB clock. Refreshing the
-CMFB on one CLKF cycle in four while RST_N is low cut that to about 11 minutes a corner, but the converter
-runs then stopped with 'timestep too small' at some corners, so it is not in the design (notes/failures.md).
+CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-24 03:10 UTC, commit 37eb708): 4633 s
+(77.2 minutes), 420 CPU-minutes (25081 s user and 120 s system, as the run printed), of which startup's four
+corners ran from about 12 to 78 minutes.
+The datasheet plots were made beside it for a few minutes near its end at the lowest priority. The 30-minute
+aim is not met. The startup bench is the critical path: its four corners run side by side for about 45
+minutes each, nearly all of it in the two 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on
+one CLKF cycle in four while RST_N is low cut that to about 11 minutes a corner, but the converter runs then
+stopped with 'timestep too small' at some corners, so it is not in the design (notes/failures.md).
 notes/ci_time.md lists each lever and what it gave.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| spice/ | hand-written SPICE, one block a file (the leaf cells are listed in signoff/guistep.toml), plus the parents gs_ota, gs_core and guistep |
+| spice/ | hand-written SPICE, one block a file (the leaf cells, gs_sample for set A's sampling network among them, are listed in signoff/guistep.toml), plus the parents gs_ota, gs_core and guistep |
 | layout/ | Magic scripts that draw gs_ota_core and gs_ota_cmfb from the kit's device generators |
 | rtl/ | gs_logic.sv (step clock generator, conversion control, redundancy correction) and its co-simulation wrapper |
 | model/ | the real-number model of the analog core (gs_analog.sv), guistep_model.sv with the converter's ports around gs_logic, and the model's own run bench |

@@ -78,7 +78,7 @@ A frame is 32 cycles (c0 to c31) of CLKF, 15.625 ns each, with T = 62.5 ns.
 
 ## Results
 
-The figures come from one whole sign-off run in a fresh clone (2026-12-23, 18:11 UTC, commit a5a4eb2,
+The figures come from one whole sign-off run in a fresh clone (2026-12-24, 03:10 UTC, commit 37eb708,
 the run the README's table gives). Source: "extracted" means the drawn amplifier from its C-only
 extraction with every other block from its schematic and estimated wire loads; "model" means the
 real-number model with parameters from block simulations made in the same bench at the same corner.
@@ -89,33 +89,32 @@ Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 |---|---|---|---|---|---|---|
 | resolution, conversion rate | 10 bit, 2 MS/s | 10 bit, 2 MS/s | | | | design |
 | latency (sampling edge to DOUT valid) | | 437.5 ns | | | | design |
-| eight DC levels, worst code error | <= 2 LSB | 1 | 0 | 0 | 1 | extracted |
+| eight DC levels, worst code error | <= 2 LSB | 0 | 1 | 1 | 1 | extracted |
 | near-Nyquist sine, 8 conversions, worst code error | <= 2 LSB | 0 | | | | extracted |
-| tracking delay, fitted over the sine | | 1.254 ns | | | | extracted |
-| aperture (CLKS edge to top-plate opening) | | 0.410 ns | | | | extracted |
-| step-1 residue error 55 ns after the step start | <= 1 mV | 0.038 | 0.197 | 0.196 | 0.009 | extracted |
-| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.096 | 0.727 | 0.561 | 0.013 | extracted |
-| amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.50 | 67.63 | 81.07 | 82.27 | extracted |
-| loop phase margin, MDAC configuration | >= 55 deg | 73.4 | 76.4 | 58.0 | 65.9 | extracted |
-| common-mode loop phase margin | >= 45 deg | 112.6 | 105.6 | 76.1 | 115.2 | extracted |
-| start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.147 us | extracted |
-| output common mode at step ends, worst distance from VCM | <= 30 mV | 34.9 | 51.9 | 45.7 | 30.2 | extracted |
-| either output at step ends | 0.3 to 0.9 V | 0.41 to 0.83 | 0.38 to 0.84 | 0.32 to 0.85 | 0.41 to 0.83 | extracted |
-| comparator offset, sigma of 30 mismatch samples | <= 15 mV | 8.08 | | | | schematic |
-| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.41 to +0.35 | | | | extracted |
-| power, logic included | <= 1.8 mW | 0.637 | | | | extracted |
-| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.27 | 57.38 | 43.03 | 59.53 | model |
-| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.27 | 56.49 | 41.08 | 59.73 | model |
-| model against transistors, eight levels | <= 1 LSB | 1 | 1 | 1 | 1 | model and extracted |
+| tracking delay, fitted over the sine | | 1.455 ns | | | | extracted |
+| aperture (CLKS edge to top-plate opening) | | 0.407 ns | | | | extracted |
+| step-1 residue error 55 ns after the step start | <= 1 mV | 0.008 | 0.233 | 0.278 | 0.002 | extracted |
+| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.074 | 0.981 | 0.720 | 0.028 | extracted |
+| amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.52 | 67.73 | 81.09 | 82.29 | extracted |
+| loop phase margin, MDAC configuration (estimated comparator load) | >= 55 deg | 77.6 | 80.8 | 64.7 | 71.2 | extracted |
+| common-mode loop phase margin | >= 45 deg | 114.4 | 108.3 | 80.2 | 116.6 | extracted |
+| start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.178 us | extracted |
+| output common mode at step ends, worst distance from VCM | <= 30 mV | 36.5 | 52.3 | 54.1 | 29.0 | extracted |
+| either output at step ends | 0.3 to 0.9 V | 0.39 to 0.85 | 0.41 to 0.84 | 0.38 to 0.84 | 0.41 to 0.83 | extracted |
+| comparator offset, sigma of 30 mismatch samples | <= 15 mV | 8.09 | | | | schematic |
+| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.41 to +0.28 | | | | extracted |
+| power, logic included | <= 1.8 mW | 0.640 | | | | extracted |
+| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.35 | 58.53 | 58.25 | 59.78 | model |
+| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.26 | 57.39 | 56.64 | 59.69 | model |
+| model against transistors, eight levels | <= 1 LSB | 0 | 1 | 1 | 1 | model and extracted |
 | logic through the OpenROAD flow at 80 MHz: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.501 ns, 0.130 ns | | | | flow, slow and fast Liberty with 5% derate |
 
-Three rows are missed. At start-up the output common mode settles 8, 22 and 36 mV above VCM at tt, ss_hot
-and ss_cold, outside the 5 mV window, and inside a conversion it moves up to 52 mV from VCM. Both come from
-the switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage
-and has no gain of its own (the reasons and five attempts are in the project's failure notes). The SNDR
-misses at ss_cold because of the input gates, as described under Noise and distortion. The start-up bench
-prints no time for the bias alone; it settles to 9.88 uA at tt and 6.07 uA at ss_cold, and the row misses
-on the common-mode window.
+Two rows are missed. At start-up the output common mode settles 11, 25 and 38 mV above VCM at tt, ss_hot
+and ss_cold, outside the 5 mV window, while the bias settles (9.88 uA at tt, 6.07 uA at ss_cold). The output common mode moves up to 54 mV from VCM inside a conversion. It comes from the
+switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage and has
+no gain of its own (the reasons and the attempts are in the project's failure notes). The loop phase margin
+is simulated with an estimate of the comparator load; with the converter's own step-1 network, run outside
+CI where it found its operating point, it was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold.
 
 ## Power
 
@@ -144,16 +143,15 @@ sine, which the model's 59.27 dB at tt matches. Left out: flicker-noise correlat
 noise of the references, VCM and supplies, comparator noise (the redundancy absorbs it in every decision but
 D10) and clock jitter at the sampling edge.
 
-Distortion comes from the input gates. Their resistance near mid-rail grows steeply at the slow corners,
-so set A's tracking delay depends on the input level: the model bench's tracking simulation fits it as
-t0 + t2 vd^2 with t0 = 1.13 ns and t2 = -0.03 ns/V^2 at tt, against t0 = 4.50 ns and t2 = -18.7 ns/V^2 at
-ss_cold. From the model's spectrum at 995.6 kHz, THD is -43.2 dBc at ss_cold, nearly all of it third
-harmonic (HD2 -90.4 dBc), and SNDR falls with input frequency there: 57.8 dB at 49 kHz, 54.7 dB at
-196 kHz, 48.8 dB at 489 kHz and 42.9 dB at 1 MHz. At tt SNDR stays between 59.2 and 59.4 dB over the same
-frequencies. At -40 C and 1.08 V both devices of a gate near 0.6 V sit at or below threshold; widening the
-gates from 20u/40u to 40u/80u took ss_hot from 55.7 to 57.4 dB and ss_cold from 40.3 to 43.0 dB, and much
-wider gates add enough junction capacitance on VIN to limit the gain (50.9 dB with 320u/640u in the
-tracking simulation).
+Distortion comes from the input gates, whose resistance depends on the level. They are plain CMOS
+transmission gates of 120u/240u in 10 um fingers with their wells on the rails. Over 0.35 to 0.85 V a side,
+behind the 500 ohm source, their tracking delay spreads by 0.34 ns at ss_cold and 0.13 ns at tt (scratch
+deck of the sampling network). The model bench's tracking simulation fits the delay as t0 + t2 vd^2. From
+the model's spectrum at 995.6 kHz at ss_cold, THD is -69.3 dBc (HD3 -69.6 dBc, HD2 -88.1 dBc), so noise
+sets the SNDR there. SNDR stays flat with input frequency: 58.5 dB at 3.4 kHz and 58.2 dB at 1 MHz at
+ss_cold, 59.3 to 59.5 dB at tt (`make plots`, the model bench's parameters of the run above). Earlier
+figures of a 43 dB SNDR at ss_cold came from one-finger gates far outside the range where the kit's MOS
+model holds.
 
 ## What changed from the published clocking scheme, and why
 
@@ -193,7 +191,8 @@ the step start at the worst corner.
 ## Crossings
 
 Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges
-(`make crossings`, benches/crossings.toml), on 2026-12-23 with the design of the run above: amp_ac for the
+(`make crossings`, benches/crossings.toml), on 2026-12-23 with the design before its input gates, bias
+start-up device and Miller capacitors changed (the table below was not run again since): amp_ac for the
 amplifier and its bias, and the model bench, whose block simulations cover the amplifier, comparators,
 input gates and capacitors. conv_dc (eight DC levels on transistors, the extracted amplifier, and the model
 on the same levels) was run at the crossings later the same day (`signoff sim benches/crossings.toml conv_dc --corner C`).
@@ -221,9 +220,8 @@ the eight levels within 1 LSB. The bench itself still stops there.
   reset and its capacitors are precharged at the start of reset, so the first conversion after release is
   valid and no conversion needs to be discarded.
 - CLKF must be running during reset.
-- Drive VINP and VINN from a source of 500 ohm or less per side. The tracking delay through the input gates
-  depends on the level (see Noise and distortion), which is the converter's main limit at the slow, cold
-  corner.
+- Drive VINP and VINN from a source of 500 ohm or less per side. The two input gates of each side put about
+  1.2 pF of their own on that input while they track and 0.4 pF while they are open (AC at tt).
 - REFP, REFN and VCM see switched-capacitor loads only; the on-chip decoupling keeps a step's reference
   error below about 1% of its charge with a 50 ohm source.
 

@@ -66,3 +66,9 @@ The whole fresh-clone run of 2026-12-23 18:11 UTC (commit a5a4eb2) took 3819 s (
 CPU-minutes, with other work (up to two ngspice processes) beside it at times. startup ran from 590 s to
 3150 to 3640 s, four corners side by side, and set the end; power's logic run at 1e-4 took 14 minutes.
 
+
+The whole fresh-clone run of 2026-12-24 03:10 UTC (commit 37eb708) took 4633 s (77.2 minutes) and 420
+CPU-minutes. startup ran from about 12 minutes to the end of the spec check, four corners side by side, and
+its ss_cold and ff_cold cases took about 55 minutes each; the datasheet plots ran beside it for a few
+minutes at the lowest priority. amp_ac's tables and the model's block simulations made no visible
+difference.

@@ -17,6 +17,9 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Later: the bootstrapped switch and its bench were removed, because it put 1.42 to 1.58 V across 1.2 V
   devices and the specification asks for transmission gates. The input gates now have their PMOS wells on
   VCM, which carries them through the dead zone (see "dc_levels at ss_cold: three attempts" below).
+- Later still: every figure above came from single fingers up to 80 um wide, far outside the model's 10 um
+  a finger. Fingered, the dead zone is much milder, and the input gates are plain gates with their wells on
+  the rails again (see "The input gates on fingered devices" below).
 
 ## The co-simulated logic was silently absent
 - What: a phase-generator run with d_cosim showed no boundary at all; ngspice printed only
@@ -266,6 +269,8 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   sees little or no body effect over the input range and conducts through the dead zone. Its source and
   drain junctions are forward-biased by at most 0.3 V (an input side at 0.9 V), which leaks pA, and VCM
   takes the wells' gate coupling at each sampling edge on its 3.8 pF decoupling.
+- Later: these three attempts ran single-finger gates of 20 to 60 um, outside the model's range, so they
+  say little about the circuit. The gates are now fingered, with their wells on VDDA.
 
 ## The logic alone on transistors stops at reltol 1e-3 (tools/power.py)
 - What: the power bench's run of the synthesised logic on kit-cell transistors stopped with 'timestep too
@@ -329,6 +334,7 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
   The amplifier's noise costs about 1 dB at ss_hot.
 - Fix: not made yet. The input gates (gs_core with gs_sw) must meet their budget of on-resistance spread
   times capacitance within 0.1 ns at ss_cold.
+- Later: met with fingered gates, 58.21 dB at ss_cold (see "The input gates on fingered devices" below).
 
 ## The model's DC levels stopped at the model bench's delay check (conv_dc)
 - What: at ss_cold the model run of conv_dc's eight levels stopped with "a tracking delay beyond 5 ns looks
@@ -397,6 +403,8 @@ Each entry: what failed, the cause, the fix (or the plan where the fix is not in
 - Open: at ss, 1.08 V and -40 C both devices of a gate near 0.6 V sit at or below threshold, so a CMOS
   transmission gate's resistance there is exponential in the level; the delay spread that 56 dB needs
   (about 0.4 ns, against 6.5 ns now) was not reached with any width.
+- Later: every width here was one finger, outside the model's range, and the dead zone these runs show is
+  mostly the model's. See "The input gates on fingered devices" below.
 
 ## Two crossings break the amplifier (make crossings)
 - What: at ss, 1.08 V, -40 C with bcs passives amp_pm is 51.5 deg against 55 (crossover 56 MHz, 45 MHz with
@@ -615,3 +623,237 @@ and every converter row run again extracted, and the startup bench's 100 us ramp
   are not wrapped, but the bench in the design does not fold yet.
 - Fix: none yet. The rework stays out of the design; gs_ota and its drawn cells are as before.
 
+
+## Wide single fingers were simulated outside the model's range (gs_sw, gs_ota_core, gs_bias)
+- What: the kit fits its lv MOS model for 0.15 to 10 um a finger and 0.13 to 10 um of length. gs_sw drew
+  each half as one finger, so 26 switches ran 16u to 80u fingers, four amplifier devices had 13u fingers and
+  the start-up device XMS3 of gs_bias was 20u long. Many figures in this file come from those switches.
+- Fix: gs_sw takes its finger counts from its widths (ng = ceil(w/10u)), the amplifier's 13u devices are
+  two 6.5u fingers, drawn the same, and XMS3 is two 0.3u/10u devices in series. `make modelrange`
+  (tools/modelrange.py, run by `make test` after signoff) now fails any sg13_lv or sg13_hv instance outside
+  the range in every netlist the benches simulate, the extracted amplifier included. On the tree it
+  checks 15206 instances through the hierarchy and finds none.
+- gs_bias start-up, scratch deck of gs_bias alone into a 4u/1u diode: 90% of the final current is reached
+  0.81 us after the 1 us ramp starts at tt and 0.64 us at ss_cold (81.2 and 85.4 us into the 100 us
+  ramps), the same as with the 20u-long device within 0.01 us. Final current 9.88 uA at tt and 6.07 uA at
+  ss_cold, trickle 0.54 and 0.43 uA (0.1 uA was stated before). Without the trickle device the bias stays
+  off at ss_cold, so the deck does see a failed start-up. A scratch copy of the startup bench with its
+  1 us cases only (extracted amplifier) gives the same with either device from both initial states: bias
+  9.88 uA at tt and 6.07 uA at ss_cold, output common mode at the end 11.0 and 38.0 mV above VCM, so still
+  no t_us at either corner (the common mode, not the bias). The 100 us ramps were not run in that bench.
+
+The rows again, each corner in its own `signoff sim` run on the extracted amplifier with every other
+block on the schematic (mismatch samples left out except for cmp_offset, 30 samples). "Before" is the
+fresh-clone CI run of the Results table.
+
+| row | tt before | tt now | ss_cold before | ss_cold now |
+|---|---|---|---|---|
+| dc_levels (LSB) | 1 | 0 | 0 | 1 |
+| model_agree (LSB) | 1 | 0 | 1 | 1 |
+| out_cm (mV) | 34.9 | 36.86 | 45.7 | 51.53 |
+| out_low / out_high (V) | 0.41 / 0.83 | 0.387 / 0.856 | 0.32 / 0.85 | 0.374 / 0.842 |
+| reset_diff (mV) | 0.01 | 0.01 | 0.18 | 0.14 |
+| settle (mV) | 0.038 | 0.028 | 0.196 | 0.202 |
+| settle_step2 (mV) | 0.096 | 0.072 | 0.561 | 0.470 |
+| sndr (dB) | 59.27 | 59.23 | 43.03 | 58.15 |
+| sndr_fast (dB) | 59.27 | 59.28 | 41.08 | 57.50 |
+| amp_pm (deg) | 73.4 | 73.43 | 58.0 | 58.71 |
+| amp_cm_pm (deg) | 112.6 | 112.57 | 76.1 | 76.48 |
+| amp_gain, worst of three (dB) | - | 77.52 | - | 81.09 |
+| cmp_offset sigma (mV) | 8.08 | 8.09 | - | - |
+
+`signoff run signoff/gs_ota.toml` passed (DRC, LVS, extraction) with ota_pm 73.43, 76.53, 58.71 and 65.81
+deg at tt, ss_hot, ss_cold and ff_cold. The model bench at the two other corners, run after the gs_bias
+change, gives sndr 58.43 dB at ss_hot and 59.66 dB at ff_cold (57.38 and 59.53 before), sndr_fast 57.60
+and 59.65 dB, so sndr is now met at all four corners. startup, power, conv_offset and conv_sine were not
+run again.
+
+DC on-resistance of one gs_sw, 0.5 mV across it, level swept from 0.3 to 0.9 V (scratch deck; ss_cold is
+ss, 1.08 V, -40 C). "One finger" is the same width drawn as before.
+
+| gate | PMOS well | ss_cold, peak | ss_cold, one finger | tt, peak | tt, one finger |
+|---|---|---|---|---|---|
+| 1u/2u | VDDA | 122.5 k at 0.54 V (35 k at 0.6 V) | the same | 5.11 k at 0.60 V | the same |
+| 4u/8u | VDDA | 19.4 k at 0.55 V (8.4 k at 0.6 V) | the same | 1.09 k at 0.625 V | the same |
+| 8u/16u | VDDA | 7.27 k at 0.56 V | 9.15 k at 0.565 V | 495 at 0.64 V | 537 at 0.645 V |
+| 16u/32u | VDDA | 3.64 k at 0.56 V | 75.1 k at 0.65 V | 247 at 0.64 V | 798 at 0.72 V |
+| 20u/40u | VDDA | 2.63 k at 0.565 V | 109 k at 0.67 V | 192 at 0.645 V | 854 at 0.735 V |
+| 20u/40u | VCM | 1.06 k at 0.535 V | 18.1 k at 0.63 V | 130 at 0.615 V | 330 at 0.695 V |
+| 40u/80u | VDDA | 1.32 k at 0.565 V | 147 k at 0.71 V | 96 at 0.645 V | 735 at 0.775 V |
+| 40u/80u | VCM | 529 at 0.535 V | 19.7 k at 0.665 V | 65 at 0.615 V | 219 at 0.725 V |
+
+What still stands, and what does not:
+- The dead zone of the transmission gates stands for narrow gates, which were in range all along (1u/2u
+  and 4u/8u above). For wide gates it was mostly the model's: a fingered 40u/80u gate peaks at 1.32 kohm
+  at ss_cold, against 147 kohm as one finger, and the peak sits near 0.55 V rather than 0.65 to 0.7 V.
+- The three attempts on dc_levels at ss_cold do not stand as a case for the VCM wells. With fingered
+  40u/80u gates and the wells on VDDA, the peak of 1.32 kohm gives about 1.5 ns with set A's 1.1 pF in a
+  62.5 ns sampling phase, and conv_dc at ss_cold with those wells on VDDA (tools/conv_dc.py on a scratch
+  copy of the tree, the same header and cells as the run above) converts all eight levels within 1 LSB,
+  the same codes as with the wells on VCM (+0.128, +0.2002 and -0.128 V were 15 to 34 LSB off before),
+  out_cm 51.56 mV, agree_lsb 1.
+- The input-gate widths tried for sndr do not stand. The model bench's tracking deck at ss_cold, run
+  again with each width in fingers and every other parameter from the ss_cold model run, gives 57.39 dB
+  for 20u/40u, 58.15 dB for 40u/80u, 58.30 dB for 80u/160u and 58.33 dB for 320u/640u (40.3, 43.0, 44.9
+  and 50.9 dB with single fingers). The tracking delay of the 40u/80u gates spreads from 1.13 to 1.29 ns
+  over the input range, against 1.20 to 7.72 ns for the single-finger 20u/40u gates, so sndr is met at
+  ss_cold and sndr_fast misses its 58 dB stretch goal by 0.5 dB.
+- The PMOS wells on VCM still help, but far less: at ss_cold the model gives 56.68 dB with the 40u/80u
+  wells on VDDA against 58.15 dB on VCM, and 54.08 against 57.39 dB for 20u/40u (same tracking deck).
+- The CMFB sense-switch studies: the 1u/2u figure (about 120 kohm near 0.6 V at ss_cold) stands as a
+  peak of 122.5 kohm at 0.54 V, and so does the 4u/8u figure of 8.5 to 19.3 kohm at 0.55 to 0.6 V. The
+  schematic study's 8u/16u and 16u/32u sense switches were single fingers, and the 16u/32u one then
+  peaked at 75 kohm at ss_cold against 3.6 kohm in fingers, so its out_cm figures (23.8 and 17.4 mV at
+  ss_cold) must be run again before they are used. The drawn rework's cause does not stand either: its
+  sense switches conduct better in 8u fingers, not worse, so its 100.8 mV at ss_cold has another cause,
+  not yet found.
+- settle's margins stand: 0.028 and 0.202 mV against 1 mV at tt and ss_cold, and step 2 0.072 and 0.470
+  mV against 1.96 mV.
+- out_cm still misses, by more at ss_cold (51.53 mV against 45.7 mV).
+
+## amp_ac on the converter's own load missed amp_pm at ff_cold (benches/amp_ac.sp, gs_ota_core)
+- What: amp_ac's load was an estimate (comparator inputs as 2 x 15 fF behind a 1u/2u gate, 4u/8u feedback
+  and set-B switches). With gs_core's step-1 network switch for switch (benches/amp_ac_load.inc: set A
+  amplifying with its 40u/80u input switches off on its plates, set B taking the output crossed, both
+  comparator branches with 0.5 pF and gs_cmp at clock low, every off switch on OUTP/OUTN, INP/INN and VCMI,
+  and gs_core's wire loads) the extracted amplifier gave pm_deg 60.63, 68.10, 57.78 and 53.95 at tt,
+  ss_hot, ss_cold and ff_cold (crossover 45.1, 35.8, 39.2, 59.5 MHz), cm_pm_deg 108.7, 103.5, 78.6, 110.8,
+  gain_db 69.08 to 71.11 at ss_hot (`signoff sim signoff/guistep.toml amp_ac --corner
+  tt,ss_hot,ss_cold,ff_cold -j 2`; `signoff run signoff/gs_ota.toml` gave the same ota_pm).
+- Cause: the real load is heavier, and the worst corner moved to ff_cold, where the crossover is highest.
+- Attempts (extracted netlist with the compensation edited, ff_cold and ss_cold): Miller capacitors 13.5 um
+  with 30-square nulling resistors gave 57.15 and 64.86 deg; 15 um with 20 squares gave 59.82 and 63.94
+  deg; 15 um with 28 squares and 16.5 um with 24 squares lost the operating point (below).
+- Fix: XCCP/XCCN 15 um square (0.34 pF), nulling resistors unchanged, drawn the same. amp_ac then gave
+  pm_deg 65.56, 72.74, 63.88, 59.77 (crossover 42.1, 32.5, 35.2, 56.3 MHz), cm_pm_deg 110.6, 105.8, 81.6,
+  112.4, gain_db 69.08 to 71.11 at ss_hot; `signoff run signoff/gs_ota.toml` passed (DRC, LVS, ota_pm
+  the same four values). settle at ss_cold (`--samples 0`): err_mv 0.2095 and 0.255, err2_mv 0.3272 and
+  0.5784. With the nulling-resistor fault planted (2 um), amp_pm read 50.87, 56.35 and 46.19 deg at tt,
+  ss_hot and ff_cold, and ss_cold found no operating point.
+- Step-2 state (set B amplifying, set A taking the output straight; a scratch copy of the deck): pm_deg
+  64.74, 72.54 and 58.68 at tt, ss_hot and ff_cold, 0.2 to 1.1 deg below step 1, so the step-2 load is
+  slightly heavier. At ss_cold that state found no operating point, so it has no figure there.
+
+## amp_ac found no operating point on the full load (benches/amp_ac.sp)
+- What: with the load above, the operating points failed gmin and source stepping (at tt on every run
+  of the deck, and at ss_cold), and ngspice's transient fallback held the outputs 20 to 500 mV off their
+  targets.
+- Causes and fixes, each found by removing one part at a time:
+  - Both copies powered: each converges alone. Only the copy under test is now powered (parameter
+    differential); the other sits at 0 V.
+  - The unpowered copy's nodesets at 0.6 V: ss_cold failed until they scale with the same parameter.
+  - The input servos drove through 1 Tohm from a source that followed the node, which left the inputs'
+    DC to the off switches' leakage (exponential at -40 C). They now drive through 1 Gohm from VCMI plus
+    the correction.
+  - The comparators' SR latches sat at their metastable point. A 100 Mohm pull on each QBI picks a state.
+- Still fragile: a 1 Mohm latch pull, or the CMFB control servos rewritten the same way as the input
+  servos, lost the operating point at ss_cold and ff_cold again, and changing only the nulling
+  resistors' length did as well, and so did 10 Mohm input servo resistors (transient fallbacks at tt,
+  ss_hot, ff_cold and x_ff_hot_low). The crossing x_ss_cold_bcs (`signoff sim benches/crossings.toml
+  amp_ac`) finds no operating point at all; x_ff_hot_low, x_tt_wcs and x_tt_bcs gave pm_deg 64.49, 66.43
+  and 64.61, cm_pm_deg 113.8, 111.3 and 109.8. The deck now checks each operating point (output at its target within
+  1 mV with the input common mode at VCMI, output common mode within 50 mV of VCM) and writes no table
+  when it fails, so the row fails instead of reading a margin from a wrong bias (a transient fallback
+  had read 48.6 deg at ss_cold).
+- The loop gains fall below 1 under about 30 Hz (the summing nodes' and the CMFB's DC path is leakage;
+  the old deck's common-mode loop read 0.38 at 10 Hz too). tools/loopgain.py takes every fall of |T|
+  through 1, passes over a rise, and folds each margin into -180..180 deg.
+
+## The full-load amp_ac lost its operating point again with the fingered input gates (benches/amp_ac.sp)
+- What: with set A's sampling network taken from gs_sample (120u/240u input gates, wells on VDDA) and the
+  start-up device of gs_bias in two pieces, the full-load deck found no operating point at ss_cold
+  (vod -0.5 V) and ff_cold (vod +0.5 V) with the default gmin. Other settings, each on all four corners
+  or on the failing ones: gmin 1e-10 failed ss_cold (+0.5 and 0 V) and ff_cold (0 V); gmin 1e-9 passed
+  ss_cold and failed ff_cold (0 V and the common-mode loop); gmin 1e-10 or 1e-9 with 100 gmin and source
+  steps failed ss_cold; nodesets on every comparator node failed ss_cold and ff_cold; rshunt 1e11 passed
+  tt, ss_cold and ff_cold and failed ss_hot (-0.5 V); the deck as it was before the gates changed
+  failed ff_cold (0 V). A ladder of gmin values inside the deck found every operating point, but the
+  failed tries leave ngspice errors in the run's log, and a run with an error gives no figure.
+- Figures where the full load converged (extracted amplifier, 0.34 pF Miller capacitors): with the
+  40u/80u gates pm_deg 65.56, 72.74, 63.88 and 59.77 at tt, ss_hot, ss_cold and ff_cold (entry above);
+  with gs_sample and rshunt 1e11, 65.38 at tt, 59.65 at ss_cold and 60.04 at ff_cold, cm_pm_deg 110.2,
+  82.0 and 111.9. rshunt and gmin moved no figure by more than 0.01 dB or 0.01 deg at tt.
+- Cause: not found. The full load adds two comparators whose tail node floats with the clock low, an SR
+  latch with no preferred state and about 60 switches whose plates hang on leakage, to a bench whose
+  operating point is already held by stiff servos.
+- Fix: none yet. amp_ac is back on its earlier load (4u/8u feedback and set-B switches, the comparator
+  inputs as 2 x 15 fF behind a 1u/2u gate), which converges at every corner, and writes its loop gains
+  for tools/loopgain.py, so the fold stands. The Miller capacitors stay at 0.34 pF, which the full load
+  needs at ff_cold. The full load is listed as open (amp_ac_load).
+
+## make convert stopped in a fresh clone (Makefile)
+- What: "layout of gs_ota_core: there is no file build/layout/gs_ota_core.gds".
+- Cause: convert built the logic but not the amplifier's layout, which the converter's configuration
+  simulates.
+- Fix: convert depends on layout; tests/cases/test_make_convert.py clones HEAD and checks that
+  `make -n convert` builds the logic and both layouts ahead of conv_dc.
+
+## The input gates on fingered devices (gs_sample, gs_phase)
+- What: once gs_sw took its finger count from its width, the 40u/80u input gates with their wells on VCM
+  were no longer the circuit the earlier figures described, and the specification wants the wells on the
+  rails. The model's tracking deck also carried its own copy of the input network, which could drift.
+- Change: set A's sampling network (input gates, top-plate switches, comparator input switches and their
+  0.5 pF) is now one cell, gs_sample, used by gs_core and by the model's tracking deck alike. The deck adds
+  the open set A switches on the bottom plates as in gs_core.
+- Measurement: a scratch copy of the tracking deck with the ramp widened to 0.3 to 0.9 V a side (same
+  slope), reading how far each bottom plate lags the source ahead of the 500 ohm at every 10 mV from 0.35
+  to 0.85 V on both ramps. The spread is the largest lag less the smallest. sndr is the model bench at
+  ss_cold (`signoff sim signoff/guistep.toml model --corner ss_cold -j 1 --samples 0`).
+
+| attempt | gates | PMOS wells | spread ss_cold | spread tt | sndr ss_cold | sndr_fast ss_cold |
+|---|---|---|---|---|---|---|
+| 1 | 40u/80u | VDDA | 0.86 ns | 0.08 ns | 56.53 dB | 55.55 dB |
+| 2 | 100u/200u | VDDA | 0.39 ns | 0.11 ns | 57.99 dB | 57.45 dB |
+| 3 | 120u/240u | VDDA | 0.34 ns | 0.13 ns | 58.21 dB | 57.39 dB |
+
+- For comparison, the previous 40u/80u gates with wells on VCM gave 58.15 dB at ss_cold in the old deck.
+  The peak lag sits near 0.57 V at ss_cold and stays at about 1.75 ns from 80u/160u up; wider gates
+  mainly raise the smallest lag, since their junction capacitance on VIN adds delay behind the source.
+  The same capacitance makes the spread at tt grow with width. One 120u/240u gate measures 24, 407, 266
+  and 21 ohm at 0.35, 0.55, 0.6 and 0.85 V at ss_cold.
+- Fix: 120u/240u with the wells on VDDA (attempt 3). The model bench then gives sndr 59.26, 58.53, 58.21
+  and 59.65 dB at tt, ss_hot, ss_cold and ff_cold, and sndr_fast 59.14, 57.80, 57.39 and 59.60 dB (build
+  run run_model). The fitted delay is t0 = 1.61 ns and t2 = -0.90 ns/V^2 at ss_cold (1.46 ns and -0.40
+  ns/V^2 at tt). With a flat delay the old entry above found 58.2 dB at ss_cold, so the tracking delay is
+  no longer what limits SNDR there.
+- Cost on the nodes: an open 120u/240u gate puts 186 fF on the terminal it isolates and a closed one 617
+  fF (64 and 213 fF for 40u/80u; AC at tt, the other terminal held at 0.6 V). On VIN that is two closed
+  gates a side while tracking. On the amplifier output it is the open gate on the Cf bottom plate, through
+  FO: settle at ss_cold gave err 0.206 mV and err2 0.575 mV, against 0.196 and 0.561 mV before.
+- Cost on the gate drive: the input gates now carry about 3 pF of gate. In a driver deck (gs_sample as
+  the load, 0.6 V inputs) the old inv_8 on SINAB with an inv_16 behind it for SINA opened the gates
+  0.42 ns after P2 at ff_cold (SINAB 10-90% 481 ps) and 1.02 ns at ss_cold, against 0.22 ns with
+  40u/80u. Each side now has two inv_16 of its own fed from the gate signal (0.22 ns at ff_cold, 0.48 ns
+  at ss_cold, SINAB 10-90% 144 and 290 ps).
+- Non-overlap: in a scratch converter run at ff_cold (one conversion at +0.3 V, 20 ps steps, 50% points
+  of each pair) the input gates opened 236 ps before AMPA and FO closed, and 230 ps with the previous
+  40u/80u gates and drivers. The other switches at a step boundary get 320 to 332 ps. The input gates'
+  signal now comes from d2 through an a21oi gate (SIN & !(d2 & !dw)) instead of through P2, two stages
+  earlier: at ff_cold the gates then open 382 ps before AMPA and FO close, and 353 ps after the top
+  plates open (SINA 10-90% 67 ps, SINAB 162 ps). At ss_cold the same run gives 762 ps and 716 ps (SINA
+  124 ps, SINAB 325 ps), and the bottom plates hold the input level (0.750 V) until the gates open.
+- conv_dc with the final circuit (`signoff sim signoff/guistep.toml conv_dc --corner ss_cold,tt -j 2
+  --samples 0`, build run run_cd3): at tt max_err 1 LSB, agree 1 LSB, out_low 0.3816 V, out_high 0.8564
+  V, reset 0.01 mV, out_cm 35.1 mV; at ss_cold max_err 1 LSB, agree 1 LSB, out_low 0.3708 V, out_high
+  0.8404 V, reset 0.14 mV, out_cm 52.58 mV. out_cm was missed before this change too. The settle run
+  above came before the drivers were taken from d2.
+
+## An inverter output on an existing node of gs_phase (gs_phase)
+- What: with the input gates' signal first taken from d2, conv_dc at ss_cold stopped with 'timestep too
+  small' at 1.004 us, and the scratch run at ff_cold opened the input gates later than before and closed
+  them 7.4 ns late at the start of sampling.
+- Cause: the new inverter of dw drove a node named dwb, which already was the middle tap of the dw delay
+  line, so two cell outputs fought on it.
+- Fix: the inverter drives its own node, dwn.
+
+## The nulling-resistor fault was not counted as caught (tests/faults/layout_nulling_resistor.patch)
+- What: in the fresh-clone run of 2026-12-24 03:10 UTC, with the nulling resistors drawn 2 um long,
+  amp_pm read 58.2, 60.2 and 42.8 deg at tt, ss_hot and ss_cold, but at ff_cold the operating point of the
+  faulted amplifier landed off its servo targets at 0 V output and in the common-mode loop, so amp_ac wrote
+  no table there. A row with a corner that gives no value is an error, not a miss, so signoff did not
+  count the fault as caught and the run ended SIGNOFF FAIL.
+- Cause: the same fragile operating point as the full-load deck; the nulling resistor carries no DC
+  current, so the faulted circuit's operating point is the same as the design's, and only the solver's
+  path differs. With the 0.27 pF Miller capacitors and the earlier bias device the same fault converged.
+- Fix: none yet; the fault is on the pending list. An amp_ac operating point that converges at every
+  corner whatever the layout's small changes is the fix, and it serves the full load as well.
