@@ -89,35 +89,14 @@ XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 * ---------------- comparators: inputs on VIN while sampling (gs_sample), on the residue during the steps
 XCOP outp cip cout coutb VDDA VSS gs_sw wn=4u wp=8u
 XCON outn cin cout coutb VDDA VSS gs_sw wn=4u wp=8u
-* threshold ladder REFP-REFN, eight equal rhigh segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5).
-* About 50 kohm a segment (35 squares of 1 um rhigh), 1.25 uA in all: the ladder's current through the
-* 50 ohm reference sources lowers VREF by 0.025% only (5 kohm rppd segments, 12.5 uA, took 0.25% off VREF
-* and showed as a 0.3% gain error of the converter).
-XL1 REFP th1 VSS rhigh w=1u l=35u b=0
-XL2 th1 th2 VSS rhigh w=1u l=35u b=0
-XL3 th2 th3 VSS rhigh w=1u l=35u b=0
-XL4 th3 th4 VSS rhigh w=1u l=35u b=0
-XL5 th4 th5 VSS rhigh w=1u l=35u b=0
-XL6 th5 th6 VSS rhigh w=1u l=35u b=0
-XL7 th6 th7 VSS rhigh w=1u l=35u b=0
-XL8 th7 REFN VSS rhigh w=1u l=35u b=0
-* tap decoupling, 1 pF each: a comparator's kickback charge moves a tap by a few mV only, and the taps
-* (about 90 kohm Thevenin) recover within a frame; the redundancy absorbs up to +-125 mV anyway
-XCT3 th3 VSS cap_cmim w=25u l=25u
-XCT5 th5 VSS cap_cmim w=25u l=25u
-* upper comparator thresholds: ladder taps, or VCM for the final decision (D10 = sign of V10)
-XFHP th3 thp finbg finbgb VDDA VSS gs_sw wn=1u wp=2u
-XFHN th5 thn finbg finbgb VDDA VSS gs_sw wn=1u wp=2u
-XFZP VCM thp fing fingb VDDA VSS gs_sw wn=1u wp=2u
-XFZN VCM thn fing fingb VDDA VSS gs_sw wn=1u wp=2u
-XCMPH VDDA VSS cip cin thp thn latch CMPH cmphb gs_cmp
-XCMPL VDDA VSS cip cin th5 th3 latch CMPL cmplb gs_cmp
+* comparators with their threshold ladder; FSEL gives CMPH the final-decision comparator for D10
+XCB VDDA VSS REFP REFN cip cin latch fsel CMPH CMPL gs_cmpbank
 
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + obs obsb obx obxb fb fbb clb clbb dneg szr szrb
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
-+ fing fingb finbg finbgb latch cmck cmckb cmrst cmrstb gs_phase
++ fsel latch cmck cmckb cmrst cmrstb gs_phase
 
 * ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn
 XWOP outp VSS cparasitic c=25f

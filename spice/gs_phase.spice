@@ -28,9 +28,10 @@
 *         reconnects at dw)
 *   RSTG  amplifier reset (outputs shorted together, inputs to VCMI)
 *   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output
-*   FING  upper comparator thresholds to VCM (final decision); FINBG: thresholds to the ladder
-* The comparator input and threshold muxes are never blanked: they change only at the end of the
-* comparator clock pulse (dl), so the comparators evaluate with driven inputs and thresholds (with floating
+*   FSEL  CMPH from the final-decision comparator: the step after step 9 (FIN one boundary back), so it
+*         holds through the logic's read of D10
+* The comparator input muxes are never blanked: they change only at the end of the
+* comparator clock pulse (dl), so the comparators evaluate with driven inputs (with floating
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock
 *   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
@@ -40,7 +41,7 @@
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG SZR SZRB
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
-+ FING FINGB FINBG FINBGB LATCH CMCK CMCKB CMRST CMRSTB
++ FSEL LATCH CMCK CMCKB CMRST CMRSTB
 
 * ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
 XBG bclkb CLKS ENS CLKF ENF VDD VSS sg13g2_a22oi_1
@@ -83,9 +84,10 @@ XNSI nsinb NSIN VDD VSS sg13g2_inv_1
 XQS sinb sin ck nsinb RST_N VDD VSS sg13g2_dfrbp_1
 XNRI narstb NARST VDD VSS sg13g2_inv_1
 XQR arstb arst ck narstb RST_N VDD VSS sg13g2_dfrbp_1
-* comparator-side copies of SIN and FIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
+* comparator-side copy of SIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
 XQSD sindb sind dl sinb RST_N VDD VSS sg13g2_dfrbp_1
-XQFD find findb dl qf RST_N VDD VSS sg13g2_dfrbp_1
+* final decision: FIN one boundary back
+XQFS fsel fselb ck qf RST_N VDD VSS sg13g2_dfrbp_1
 * step 1 (x1) and step 2 (x2): SIN one and two boundaries back (reset 0)
 XQX1 x1 x1b ck sin RST_N VDD VSS sg13g2_dfrbp_1
 XQX2 x2 x2b ck x1 RST_N VDD VSS sg13g2_dfrbp_1
@@ -117,7 +119,7 @@ XGCL gcl sinb p2i VDD VSS sg13g2_nor2_1
 * the input pair's gate capacitance, so its share of the offset is the same in every step and cancels
 XGSZ gsz d2b dwa VDD VSS sg13g2_nor2_1
 * comparator muxes: COUT = !SIN & !SIN_d (off as soon as sampling starts, on once the c0 decision is
-* taken), CVIN = SIN_d; thresholds to VCM = FIN_d
+* taken), CVIN = SIN_d
 XGCO gco sin sind VDD VSS sg13g2_nor2_1
 
 * drivers: NAME through two inverters, NAMEB through one, so the pair is skewed by one stage only.
@@ -158,10 +160,7 @@ XCOB COUTB gco VDD VSS sg13g2_inv_2
 XCO COUT COUTB VDD VSS sg13g2_inv_4
 XCVB CVINB sind VDD VSS sg13g2_inv_2
 XCV CVIN CVINB VDD VSS sg13g2_inv_4
-XFIB FINGB find VDD VSS sg13g2_inv_1
-XFI FING FINGB VDD VSS sg13g2_inv_2
-XFBB FINBGB findb VDD VSS sg13g2_inv_1
-XFB FINBG FINBGB VDD VSS sg13g2_inv_2
+XFS FSEL fselb VDD VSS sg13g2_inv_1
 
 * ---- CMFB refresh: CMCK = P2 | (CLKF & ARST)
 * Inside a conversion the CMFB is refreshed at the step boundaries only: a refresh inside a step moves
