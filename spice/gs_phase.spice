@@ -33,7 +33,7 @@
 * The comparator input muxes are never blanked: they change only at the end of the
 * comparator clock pulse (dl), so the comparators evaluate with driven inputs (with floating
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
-*   LATCH comparator clock
+*   LATCH comparator clock; LATCHZ: the final-decision comparator's clock, in the final decision only
 *   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
 *         low included), so the common mode is regulated before the first step
 *   CMRST CMFB precharge to the nominal charge for 60 to 125 ns from the start of a reset (RST_N
@@ -41,7 +41,7 @@
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG SZR SZRB
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
-+ FSEL LATCH CMCK CMCKB CMRST CMRSTB
++ FSEL LATCH LATCHZ CMCK CMCKB CMRST CMRSTB
 
 * ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
 XBG bclkb CLKS ENS CLKF ENF VDD VSS sg13g2_a22oi_1
@@ -75,6 +75,8 @@ XP2 p2i d2b dw VDD VSS sg13g2_nor2_2
 XD1I d1b d1 VDD VSS sg13g2_inv_1
 XLA lat d1b dl VDD VSS sg13g2_nor2_1
 XLAB LATCH lat VDD VSS sg13g2_buf_4
+* LATCHZ from lat rather than LATCH: lat falls well before FIN_d rises at the end of step 9's pulse
+XLAZ LATCHZ lat find VDD VSS sg13g2_and2_1
 
 * ---- state flops (reset state: SIN = ARST = 1, the rest 0)
 XQA qa qan ck NAMPA RST_N VDD VSS sg13g2_dfrbp_1
@@ -84,8 +86,9 @@ XNSI nsinb NSIN VDD VSS sg13g2_inv_1
 XQS sinb sin ck nsinb RST_N VDD VSS sg13g2_dfrbp_1
 XNRI narstb NARST VDD VSS sg13g2_inv_1
 XQR arstb arst ck narstb RST_N VDD VSS sg13g2_dfrbp_1
-* comparator-side copy of SIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
+* comparator-side copies of SIN and FIN, taken at the end of the comparator clock pulse (reset: SIN = 1)
 XQSD sindb sind dl sinb RST_N VDD VSS sg13g2_dfrbp_1
+XQFD find findb dl qf RST_N VDD VSS sg13g2_dfrbp_1
 * final decision: FIN one boundary back
 XQFS fsel fselb ck qf RST_N VDD VSS sg13g2_dfrbp_1
 * step 1 (x1) and step 2 (x2): SIN one and two boundaries back (reset 0)
@@ -156,9 +159,9 @@ XSZB SZRB gsz VDD VSS sg13g2_inv_2
 XSZ SZR SZRB VDD VSS sg13g2_inv_4
 XRSB RSTGB grs VDD VSS sg13g2_inv_2
 XRS RSTG RSTGB VDD VSS sg13g2_inv_4
-XCOB COUTB gco VDD VSS sg13g2_inv_2
+XCOB COUTB gco VDD VSS sg13g2_inv_4
 XCO COUT COUTB VDD VSS sg13g2_inv_4
-XCVB CVINB sind VDD VSS sg13g2_inv_2
+XCVB CVINB sind VDD VSS sg13g2_inv_4
 XCV CVIN CVINB VDD VSS sg13g2_inv_4
 XFS FSEL fselb VDD VSS sg13g2_inv_1
 

@@ -18,14 +18,13 @@ XTAN TAN VCMI TCM TCMB VDDA VSS gs_sw wn=8u wp=16u
 XTAS TAP TAN TCM TCMB VDDA VSS gs_sw wn=4u wp=8u
 
 * comparator inputs on VIN
-* 4u/8u: the inputs stay driven through the whole comparator clock pulse, and the kickback on them
-* (about 27 fF of input each, two comparators) decays within ~0.1 ns
-XCVP VINP CIP CVIN CVINB VDDA VSS gs_sw wn=4u wp=8u
-XCVN VINN CIN CVIN CVINB VDDA VSS gs_sw wn=4u wp=8u
-* 0.5 pF on each comparator input: the StrongARM's kickback on a bare input node (about 40 fF) moved the
-* lower comparator's threshold from -125 mV to about -270 mV; with 0.5 pF it trips within ~10 mV of it
-XCIP CIP VSS cap_cmim w=18u l=18u
-XCIN CIN VSS cap_cmim w=18u l=18u
+* 20u/40u, as the switches from the amplifier output: D1 is taken on VIN about 1 ns late at ss_cold
+XCVP VINP CIP CVIN CVINB VDDA VSS gs_sw wn=20u wp=40u
+XCVN VINN CIN CVIN CVINB VDDA VSS gs_sw wn=20u wp=40u
+* 0.3 pF on each comparator input holds the kickback of the two comparators that fire every step: the
+* upper trip moved +7 mV at tt (0.5 pF: +6 mV, 0.15 pF: +12 mV, single-corner trip search)
+XCIP CIP VSS cap_cmim w=14u l=14u
+XCIN CIN VSS cap_cmim w=14u l=14u
 * wire load estimate, until drawn
 XWCP CIP VSS cparasitic c=10f
 XWCN CIN VSS cparasitic c=10f
