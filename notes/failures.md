@@ -857,3 +857,12 @@ What still stands, and what does not:
   path differs. With the 0.27 pF Miller capacitors and the earlier bias device the same fault converged.
 - Fix: none yet; the fault is on the pending list. An amp_ac operating point that converges at every
   corner whatever the layout's small changes is the fix, and it serves the full load as well.
+
+## The comparator bank's first cut lost the step-2 decode (gs_core, gs_cmpbank)
+- What: with the comparators first moved into gs_cmpbank, conv_dc at tt gave 639 for -0.1 mV (ideal 511).
+  Step 2 took a "0" decision (upper below, lower above) and still slewed its residue to -0.56 V.
+- Cause: the step-2 decode muxes (XNBH, XNBL) read the comparators' complements cmphb and cmplb, which
+  were nets of gs_core until the comparators moved; they were left floating. The bank's instance also
+  took the name XCB, which capacitor set B already had.
+- Fix: the bank brings out CMPHB and CMPLB, and its instance is XCMP. The same run then gave 51, 173,
+  380 and 511 for the four negative levels.
