@@ -1,4 +1,4 @@
-# Guistep: build, main job and tests. `make convert` converts the eight DC levels at typical on
+# Guistep: build, main job and tests. `make convert` converts the nine DC levels at typical on
 # transistors; `make test` builds everything and runs the project's tests and the whole sign-off.
 PY       ?= python3
 SIGNOFF  ?= signoff
@@ -22,7 +22,7 @@ logic: $(LOGIC)/gs_logic.vvp $(LOGIC)/gs_logic_syn.spice
 deps:
 	$(PY) -c "import numpy, pytest" 2>/dev/null || $(PY) -m pip install -q numpy pytest
 
-# The main job: the eight DC levels through the converter on transistors at typical. The drawn
+# The main job: the nine DC levels through the converter on transistors at typical. The drawn
 # amplifier is simulated from its layout, so the layout is built first.
 convert: logic deps layout
 	$(SIGNOFF) sim $(CFG) conv_dc --corner tt

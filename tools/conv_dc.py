@@ -1,4 +1,4 @@
-"""conv_dc bench: eight DC levels through the converter on transistors, then through the real-number model with
+"""conv_dc bench: nine DC levels through the converter on transistors, then through the real-number model with
 its parameters from this corner's block simulations."""
 import os
 import sys
@@ -11,8 +11,13 @@ import modelparams  # noqa: E402
 from gsmeas import MeasureError  # noqa: E402
 
 # Two near +-90% of full scale, +-(VREF/4 + 3 mV) beside the comparator thresholds, -0.1 mV (ideal 511),
-# +0.3 V (ideal 819) and two more inside the range
-LEVELS = (-0.45, -0.3301, -0.128, -0.0001, 0.128, 0.2002, 0.3, 0.45)
+# +0.3 V (ideal 819) and two more inside the range.
+# 0.1666015625 V makes the largest last steps. Just under VREF/3 the residue swings between about +-VREF/3
+# in every step and leaves that cycle only near the end (V8 = -0.175 V, V9 = +0.15 V, V10 = -0.2 V in the
+# ideal recurrence), so step 8 moves 0.325 V and step 9 0.35 V. A step-9 move of 3 VREF/4 needs V9 right
+# at a threshold, so we keep V9 25 mV beyond it and every earlier residue at least 37.5 mV from one. The
+# level is given to the last digit because 256 times its distance from VREF/3 sets V9.
+LEVELS = (-0.45, -0.3301, -0.128, -0.0001, 0.128, 0.1666015625, 0.2002, 0.3, 0.45)
 HALVES = (LEVELS[:4], LEVELS[4:])
 LEAD_NS = 1.0                  # CLKF leads the CLKS edges (the order that DR5 guards against)
 APPLY_AFTER = 20e-9            # each level follows the previous sampling edge by this much
@@ -25,7 +30,7 @@ QUIET = "model_params_quiet.txt"
 # as well, since the model's bench refuses a delay beyond 5 ns (ss_cold's mid-rail) whatever its input.
 NOISE = ("vn_amp_v", "temp_k", "track_t0_s", "track_t1_s", "track_t2_s")
 SAVES = ["v(done)"] + [f"v(dout{bit})" for bit in range(10)] + \
-        ["v(clks)", "v(clkf)", "v(rst_n)", "v(cmph)", "v(cmpl)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"]
+        ["v(clks)", "v(clkf)", "v(rst_n)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"] + list(gsmeas.CMP_SAVES)
 
 
 def levels_pwl(levels, first=convdeck.FIRST_C0):
@@ -68,12 +73,38 @@ def agreement(model_codes, transistor_codes):
     return max(abs(m - t) for m, t in zip(model_codes, transistor_codes))
 
 
+def judge_decisions(plots, vddd):
+    """Prints every conversion's worst decision against its threshold and its closest call, then
+    cmp_disagree_mv over every decision and resid_peak over every step end of the runs."""
+    worst, residues = [], []
+    for plot, levels in zip(plots, HALVES):
+        conversions = gsmeas.whole_conversions(plot, vddd)
+        if len(conversions) != len(levels):
+            raise MeasureError(f"{len(conversions)} whole conversions in a run of {len(levels)} levels")
+        for vd, (c0, _) in zip(levels, conversions):
+            decisions = gsmeas.conversion_decisions(plot, c0, vddd)
+            one = gsmeas.worst_decision(decisions)
+            closest = min(decisions, key=lambda d: abs(d["signal"] - d["threshold"]))
+            spans = [d["threshold"] for d in decisions if d["comparator"] == "upper"]
+            print(f"* level {vd:+.4f} V: worst {gsmeas.describe(one)}, off by {one['disagree'] * 1e3:.1f} mV; "
+                  f"closest {gsmeas.describe(closest)}; th3 - th5 at the latch edges {min(spans) * 1e3:.1f} to "
+                  f"{max(spans) * 1e3:.1f} mV")
+            worst.append((vd, one))
+        residues += gsmeas.step_residues(plot, vddd)
+    vd, one = max(worst, key=lambda item: item[1]["disagree"])
+    print(f"* worst decision of all: level {vd:+.4f} V, {gsmeas.describe(one)}")
+    print(f"cmp_disagree_mv = {one['disagree'] * 1e3:.2f}")
+    peak, n, step = gsmeas.residue_peak(residues)
+    print(f"* largest step-end residue: level {LEVELS[n]:+.4f} V, end of step {step}")
+    print(f"resid_peak = {peak:.4f}")
+
+
 def main():
     folder, header, netlist = convdeck.signoff_inputs()
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
 
-    # transistors: two runs of four levels, each from the same short reset, one after the other, since
-    # signoff already runs a bench on every core
+    # transistors: two runs of four and five levels, each from the same short reset, one after the other,
+    # since signoff already runs a bench on every core
     for half, levels in enumerate(HALVES):
         name = f"conv_dc_{half}"
         stop = convdeck.FIRST_C0 + (len(levels) - 1) * FRAME + LAST_READ
@@ -96,6 +127,7 @@ def main():
         print(f"* level {vd:+.4f} V: code {code}, ideal {gsmeas.ideal_code(vd)}, error {error:+d}")
     print(f"max_err_lsb = {gsmeas.max_abs(errors)}")
     gsmeas.report_output_levels(plots, vddd)
+    judge_decisions(plots, vddd)
 
     # the model on the same levels, with this corner's block simulations
     params = modelparams.block_parameters(folder, os.path.abspath(header), os.path.abspath(netlist))

@@ -250,18 +250,33 @@ def step_end_times(c0, clkf_rises, before=0.5e-9):
 
 def output_levels(t, outp, outn, c0, ends, vcm=0.6, reset_read=2e-9):
     """Output figures of one conversion: common mode minus vcm at each step end (V), the lowest and highest
-    single-ended output at the step ends and at any time from c0 to the end of step 9, and the differential
-    output in reset just before c0."""
+    single-ended output at the step ends and at any time from c0 to the end of step 9, the differential
+    output (residue) at each step end and the differential output in reset just before c0."""
     t, outp, outn = map(np.asarray, (t, outp, outn))
     if not ends or c0 - reset_read < t[0] or ends[-1] > t[-1] or list(ends) != sorted(ends) or ends[0] <= c0:
         raise MeasureError("the conversion's step ends are not inside the run, in order, after its sampling edge")
     cm = [at(t, (outp + outn) / 2, e) - vcm for e in ends]
     sides = [at(t, v, e) for v in (outp, outn) for e in ends]
     window = (t >= c0) & (t <= ends[-1])
-    return {"cm": cm, "low": min(sides), "high": max(sides),
+    return {"cm": cm, "low": min(sides), "high": max(sides), "residue": [at(t, outp - outn, e) for e in ends],
             "peak_low": float(min(outp[window].min(), outn[window].min())),
             "peak_high": float(max(outp[window].max(), outn[window].max())),
             "reset": at(t, outp - outn, c0 - reset_read)}
+
+
+def whole_conversions(plot, vddd):
+    """(c0, step end times) of every conversion of a run whose step 9 ends inside it, in order."""
+    t = vector(plot, "time")
+    rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
+    found = []
+    for c0 in conversion_starts(plot, vddd):
+        try:
+            ends = step_end_times(c0, rises)
+        except MeasureError:
+            continue  # the run ends inside this frame
+        if ends[-1] <= t[-1]:
+            found.append((c0, ends))
+    return found
 
 
 def output_figures(plots, vddd, vcm=0.6):
@@ -273,14 +288,7 @@ def output_figures(plots, vddd, vcm=0.6):
     for plot in plots:
         t = vector(plot, "time")
         outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
-        rises = crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise")
-        for c0 in conversion_starts(plot, vddd):
-            try:
-                ends = step_end_times(c0, rises)
-            except MeasureError:
-                continue  # the run ends inside this frame
-            if ends[-1] > t[-1]:
-                continue
+        for c0, ends in whole_conversions(plot, vddd):
             one = output_levels(t, outp, outn, c0, ends, vcm)
             print(f"* conversion at {c0 * 1e9:.1f} ns: CM - VCM at step ends (mV) "
                   + " ".join(f"{x * 1e3:+.1f}" for x in one["cm"])
@@ -301,6 +309,104 @@ def report_output_levels(plots, vddd, vcm=0.6):
     """Prints the output figures of output_figures as the benches' figure lines."""
     for name, value in output_figures(plots, vddd, vcm).items():
         print(f"{name} = {value:.2f}" if name.endswith("_mv") else f"{name} = {value:.4f}")
+
+
+def step_residues(plot, vddd):
+    """The residue V(OUTP) - V(OUTN) at the nine step ends of each whole conversion of a run, a list a
+    conversion."""
+    t = vector(plot, "time")
+    outp, outn = vector(plot, "v(xdut.xcore.outp)"), vector(plot, "v(xdut.xcore.outn)")
+    found = [output_levels(t, outp, outn, c0, ends)["residue"] for c0, ends in whole_conversions(plot, vddd)]
+    if not found:
+        raise MeasureError("no whole conversion in the run to read the step residues from")
+    return found
+
+
+def residue_peak(residues):
+    """The largest |residue| over the step ends of the conversions, as a fraction of VREF, with the
+    conversion's index and the step (1 to 9) where it is."""
+    if not residues or any(len(one) != len(STEP_ENDS) for one in residues):
+        raise MeasureError(f"residue peak needs {len(STEP_ENDS)} step ends of every conversion")
+    peak = max((abs(v), n, step) for n, one in enumerate(residues) for step, v in enumerate(one, start=1))
+    return peak[0] / VREF, peak[1], peak[2]
+
+
+# ----------------------------------------------------------------------------- comparator decisions
+
+# The comparators latch at every boundary: D1 at c0 on the input, Dk at the end of step k - 1, and the
+# final decision D10 at c27, which the final-decision comparator takes against zero and hands to CMPH
+# while FSEL is high.
+DECISION_CYCLES = (0,) + STEP_ENDS
+LATCH_WITHIN = 3e-9     # latch rise after its boundary edge, at most
+READ_AFTER = 6e-9       # the logic reads the comparators at the falling CLKF edge, about 7.5 ns after the latch
+CMP_SAVES = ("v(xdut.xcore.cip)", "v(xdut.xcore.cin)", "v(xdut.xcore.xcb.th3)", "v(xdut.xcore.xcb.th5)",
+             "v(xdut.xcore.latch)", "v(xdut.xcore.fsel)", "v(cmph)", "v(cmpl)")
+
+
+def disagreement(signal, threshold, above):
+    """How far a decision lies on the wrong side of its threshold (V): threshold - signal for "above" taken
+    below the threshold, signal - threshold for "below" taken above it, zero for a decision that agrees."""
+    if not all(map(math.isfinite, (signal, threshold))) or not isinstance(above, bool):
+        raise MeasureError(f"no decision to judge: {signal!r} against {threshold!r}, above {above!r}")
+    return max(threshold - signal, 0.0) if above else max(signal - threshold, 0.0)
+
+
+def latch_edges(c0, clkf_rises, latch_rises):
+    """The latch's rising edge at each of the ten boundaries of the conversion sampled at c0: c0 itself (the
+    CLKS edge) and the CLKF edges that start c4 to c27."""
+    latch_rises = np.asarray(latch_rises)
+    cycles = cycle_edges(c0, clkf_rises)
+    out = []
+    for cycle in DECISION_CYCLES:
+        edge = c0 if cycle == 0 else cycles[cycle - 1]
+        found = latch_rises[(latch_rises >= edge) & (latch_rises <= edge + LATCH_WITHIN)]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} latch edges within {LATCH_WITHIN * 1e9:.0f} ns after boundary "
+                               f"c{cycle} at {edge:.6g} s, one expected")
+        out.append(float(found[0]))
+    return out
+
+
+def conversion_decisions(plot, c0, vddd):
+    """Every decision of the conversion sampled at c0, each a dict: decision (1 to 10), cycle, comparator
+    (upper, lower or final), time of the latch edge, signal CIP - CIN and threshold there (V), above (the
+    comparator's output READ_AFTER later) and disagree (V)."""
+    t = vector(plot, "time")
+    signal = vector(plot, "v(xdut.xcore.cip)") - vector(plot, "v(xdut.xcore.cin)")
+    span = vector(plot, "v(xdut.xcore.xcb.th3)") - vector(plot, "v(xdut.xcore.xcb.th5)")
+    fsel, cmph, cmpl = (vector(plot, name) for name in ("v(xdut.xcore.fsel)", "v(cmph)", "v(cmpl)"))
+    latch = crossings(t, vector(plot, "v(xdut.xcore.latch)"), vddd / 2, "rise")
+    edges = latch_edges(c0, crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise"), latch)
+    out = []
+    for k, (cycle, when) in enumerate(zip(DECISION_CYCLES, edges), start=1):
+        read = when + READ_AFTER
+        later = latch[latch > when + LATCH_WITHIN]
+        if len(later) and later[0] <= read:
+            raise MeasureError(f"the latch rises again at {later[0]:.6g} s, before D{k} is read")
+        final = k == len(DECISION_CYCLES)
+        if logic_level(t, fsel, read, vddd, "FSEL") != final:
+            raise MeasureError(f"FSEL is {'low' if final else 'high'} when D{k} is read at {read:.6g} s")
+        x, th = at(t, signal, when), at(t, span, when)
+        pairs = [("final", 0.0, cmph)] if final else [("upper", th, cmph), ("lower", -th, cmpl)]
+        for name, threshold, output in pairs:
+            above = bool(logic_level(t, output, read, vddd, "CMPH" if output is cmph else "CMPL"))
+            out.append({"decision": k, "cycle": cycle, "comparator": name, "time": when, "signal": x,
+                        "threshold": threshold, "above": above, "disagree": disagreement(x, threshold, above)})
+    return out
+
+
+def worst_decision(decisions):
+    """The decision furthest on the wrong side of its threshold (the first of equals)."""
+    if not decisions:
+        raise MeasureError("no decision to take the worst of")
+    return max(decisions, key=lambda one: one["disagree"])
+
+
+def describe(one):
+    """A decision in words, for the comment lines."""
+    return (f"D{one['decision']} at c{one['cycle']}, {one['comparator']} comparator: CIP - CIN "
+            f"{one['signal'] * 1e3:+.1f} mV against {one['threshold'] * 1e3:+.1f} mV, "
+            f"{'above' if one['above'] else 'below'}")
 
 
 # ----------------------------------------------------------------------------- power

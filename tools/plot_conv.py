@@ -1,5 +1,5 @@
 """Plots of a converter run for the datasheet (doc/*.png): the residue V(OUTP) - V(OUTN) of one conversion
-with the step boundaries, from a conv_dc run folder. conv_dc converts its levels in two runs of four
+with the step boundaries, from a conv_dc run folder. conv_dc converts its levels in two runs
 (conv_dc_0.raw, conv_dc_1.raw); LEVEL picks the run and the conversion in it.
 
     python3 tools/plot_conv.py FOLDER LEVEL OUT.png TITLE [VDDD]

@@ -45,10 +45,39 @@ def test_levels_pwl_refuses_no_level():
         conv_dc.levels_pwl(())
 
 
-def test_the_eight_levels_split_into_two_runs_of_four():
+def test_the_nine_levels_split_into_runs_of_four_and_five():
     assert conv_dc.HALVES[0] + conv_dc.HALVES[1] == conv_dc.LEVELS
-    assert len(conv_dc.LEVELS) == 8 and all(len(half) == 4 for half in conv_dc.HALVES)
+    assert len(conv_dc.LEVELS) == 9 and [len(half) for half in conv_dc.HALVES] == [4, 5]
     assert -0.0001 in conv_dc.LEVELS and 0.3 in conv_dc.LEVELS
+
+
+def ideal_residues(vin, vref=0.5):
+    """V(1) to V(10) of the ideal recurrence; the comparators see +V(k) up to k = 2 and -V(k) after, and
+    each decision's margin to the nearer threshold."""
+    v, margins = [vin], []
+    for k in range(1, 10):
+        seen = v[-1] if k <= 2 else -v[-1]
+        raw = 1 if seen > vref / 4 else -1 if seen < -vref / 4 else 0
+        margins.append(abs(abs(seen) - vref / 4))
+        v.append(2 * v[-1] - (raw if k <= 2 else -raw) * vref)
+    return v, margins
+
+
+def test_one_level_makes_the_largest_last_steps():
+    moves = {vd: (abs(v[8] - v[7]), abs(v[9] - v[8]), min(m))
+             for vd in conv_dc.LEVELS for v, m in [ideal_residues(vd)]}
+    last = max(moves, key=lambda vd: moves[vd][1])
+    assert last == 0.1666015625
+    step8, step9, margin = moves[last]
+    assert step8 == pytest.approx(0.325, abs=1e-6) and step9 == pytest.approx(0.35, abs=1e-6)
+    assert margin == pytest.approx(0.025, abs=1e-6)
+    # every other level stays below 0.30 V in step 9
+    assert max(m[1] for vd, m in moves.items() if vd != last) <= 0.30 + 1e-9
+
+
+def test_ideal_residues_known_path():
+    v, _ = ideal_residues(0.3)
+    assert v[:4] == pytest.approx([0.3, 0.1, 0.2, -0.1])      # D1 = +1, D2 = 0, D3 = +1 (below on -V(3))
 
 
 def test_silence_sets_only_the_noise_to_zero(tmp_path):
@@ -63,3 +92,30 @@ def test_silence_sets_only_the_noise_to_zero(tmp_path):
         conv_dc.silence(str(full), str(quiet))
     with pytest.raises(MeasureError):
         conv_dc.silence(str(tmp_path / "none.txt"), str(quiet))
+
+
+@pytest.mark.parametrize("wrong", [(0.025, 0.010), (0.010, 0.025)])
+def test_judge_decisions_worst_over_both_runs(monkeypatch, capsys, wrong):
+    from test_gsmeas import AGREE, decision_plot
+    plots = []
+    for amount in wrong:
+        signals = list(AGREE)
+        signals[3] = 0.125 - amount
+        upper = [x > 0.125 for x in signals[:9]]
+        upper[3] = True
+        plots.append(decision_plot(signals, upper=upper, residues=[0.1] * 8 + [amount * 10])[0])
+    monkeypatch.setattr(conv_dc, "HALVES", ((0.1,), (0.2,)))
+    monkeypatch.setattr(conv_dc, "LEVELS", (0.1, 0.2))
+    conv_dc.judge_decisions(plots, 1.2)
+    out = capsys.readouterr().out
+    assert "cmp_disagree_mv = 25.00" in out
+    worst_level = 0.1 if wrong[0] > wrong[1] else 0.2
+    assert f"* worst decision of all: level {worst_level:+.4f} V, D4 at c12, upper comparator" in out
+    assert "resid_peak = 0.5000" in out and f"level {worst_level:+.4f} V, end of step 9" in out
+
+
+def test_judge_decisions_refuses_a_missing_conversion(monkeypatch):
+    from test_gsmeas import AGREE, decision_plot
+    monkeypatch.setattr(conv_dc, "HALVES", ((0.1, 0.2), (0.3,)))
+    with pytest.raises(MeasureError):
+        conv_dc.judge_decisions([decision_plot(AGREE)[0], decision_plot(AGREE)[0]], 1.2)

@@ -220,3 +220,184 @@ def test_conversion_starts_in_order_after_reset():
     rst = np.where(t > 0.45e-6, 1.2, 0.0)
     starts = gsmeas.conversion_starts({"time": t, "v(clks)": clks, "v(rst_n)": rst}, 1.2)
     assert starts == pytest.approx([0.75e-6, 1.25e-6, 1.75e-6], abs=2e-10)
+
+
+# comparator decisions and step residues
+
+PERIOD = 15.625e-9
+BOUNDS = (0, 4, 8, 12, 16, 19, 22, 24, 26, 27, 28)
+AGREE = [0.3, -0.2, 0.0, 0.1, -0.15, 0.2, -0.05, 0.13, -0.3, 0.05]
+
+
+def decision_plot(signals, upper=None, lower=None, final=None, span=0.125, after_span=None, residues=None,
+                  c0=100e-9, lead=1e-9, dt=0.02e-9, vddd=1.2):
+    """One conversion sampled at c0 (CLKF leading by `lead`), with a 1.9 ns latch pulse 0.3 ns after each
+    boundary. CIP - CIN holds signals[k] from 2 ns before latch k to 0.5 ns after it, then its negative, and
+    th3 - th5 holds span there, then after_span. The comparators switch 1 ns after each latch edge (by
+    default to the decisions that agree), FSEL is high from just after the c27 latch to the c28 boundary,
+    and the residue holds residues[k] through step k + 1."""
+    upper = [x > span for x in signals[:9]] if upper is None else upper
+    lower = [x > -span for x in signals[:9]] if lower is None else lower
+    final = signals[9] > 0 if final is None else final
+    after_span = span if after_span is None else after_span
+    t = np.arange(0, c0 + 29.5 * PERIOD, dt)
+    edges = [c0] + [c0 - lead + k * PERIOD for k in BOUNDS[1:]]
+    latches = [e + 0.3e-9 for e in edges]
+    plot = {"time": t, "v(rst_n)": np.where(t > 10e-9, vddd, 0.0), "v(clks)": np.where(t > c0, vddd, 0.0)}
+    plot["v(clkf)"] = np.where(((t - c0 + lead) % PERIOD) < PERIOD / 2, vddd, 0.0)
+    plot["v(xdut.xcore.latch)"] = np.zeros_like(t)
+    signal, th = np.zeros_like(t), np.full_like(t, span)
+    cmph, cmpl, fsel = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for k, when in enumerate(latches):
+        plot["v(xdut.xcore.latch)"][(t >= when) & (t < when + 1.9e-9)] = vddd
+        if k >= len(signals):
+            continue
+        hold = (t >= when - 2e-9) & (t < when + 0.5e-9)
+        signal[hold] = signals[k]
+        later = (t >= when + 0.5e-9) & (t < latches[k + 1] - 2e-9)
+        signal[later] = -signals[k]
+        th[later] = after_span
+        out = t >= when + 1e-9
+        cmph[out] = vddd * (final if k == 9 else upper[k])
+        cmpl[out] = vddd * (k < 9 and lower[k])
+    fsel[(t >= latches[9] + 0.6e-9) & (t < edges[10] + 0.6e-9)] = vddd
+    plot["v(xdut.xcore.cip)"], plot["v(xdut.xcore.cin)"] = 0.6 + signal / 2, 0.6 - signal / 2
+    plot["v(xdut.xcore.xcb.th3)"], plot["v(xdut.xcore.xcb.th5)"] = 0.6 + th / 2, 0.6 - th / 2
+    plot["v(cmph)"], plot["v(cmpl)"], plot["v(xdut.xcore.fsel)"] = cmph, cmpl, fsel
+    diff = np.zeros_like(t)
+    for k, value in enumerate(residues or []):
+        diff[(t >= edges[k]) & (t < edges[k + 1])] = value
+    plot["v(xdut.xcore.outp)"], plot["v(xdut.xcore.outn)"] = 0.6 + diff / 2, 0.6 - diff / 2
+    return plot, c0
+
+
+def test_disagreement_known_answers():
+    assert gsmeas.disagreement(0.10, 0.125, True) == pytest.approx(0.025)
+    assert gsmeas.disagreement(0.10, 0.125, False) == 0.0
+    assert gsmeas.disagreement(-0.10, -0.125, False) == pytest.approx(0.025)
+    assert gsmeas.disagreement(-0.10, -0.125, True) == 0.0
+    assert gsmeas.disagreement(0.05, 0.0, False) == pytest.approx(0.05)
+    for bad in ((float("nan"), 0.1, True), (0.1, float("inf"), False), (0.1, 0.1, 1)):
+        with pytest.raises(MeasureError):
+            gsmeas.disagreement(*bad)
+
+
+def test_decisions_that_agree_give_zero():
+    plot, c0 = decision_plot(AGREE)
+    decisions = gsmeas.conversion_decisions(plot, c0, 1.2)
+    assert [(d["decision"], d["comparator"]) for d in decisions[:3]] == [(1, "upper"), (1, "lower"), (2, "upper")]
+    assert len(decisions) == 19 and decisions[-1]["comparator"] == "final" and decisions[-1]["cycle"] == 27
+    # inputs and thresholds from the latch's rising edge: after it the input turns over and the span halves
+    plot, c0 = decision_plot(AGREE, after_span=0.06)
+    decisions = gsmeas.conversion_decisions(plot, c0, 1.2)
+    assert [d["signal"] for d in decisions if d["comparator"] != "lower"] == pytest.approx(AGREE, abs=1e-9)
+    assert {round(d["threshold"], 9) for d in decisions} == {0.125, -0.125, 0.0}
+    assert gsmeas.worst_decision(decisions)["disagree"] == 0.0
+
+
+def test_a_wrong_upper_decision_by_a_known_amount():
+    signals = list(AGREE)
+    signals[3] = 0.100
+    upper = [x > 0.125 for x in signals[:9]]
+    upper[3] = True
+    plot, c0 = decision_plot(signals, upper=upper, after_span=0.06)
+    worst = gsmeas.worst_decision(gsmeas.conversion_decisions(plot, c0, 1.2))
+    assert worst["disagree"] == pytest.approx(0.025, abs=1e-6)
+    assert (worst["decision"], worst["cycle"], worst["comparator"], worst["above"]) == (4, 12, "upper", True)
+
+
+def test_a_wrong_lower_decision_by_a_known_amount():
+    signals = list(AGREE)
+    signals[5] = -0.2
+    lower = [x > -0.125 for x in signals[:9]]
+    lower[5] = True
+    plot, c0 = decision_plot(signals, lower=lower)
+    worst = gsmeas.worst_decision(gsmeas.conversion_decisions(plot, c0, 1.2))
+    assert worst["disagree"] == pytest.approx(0.075, abs=1e-6)
+    assert (worst["decision"], worst["comparator"]) == (6, "lower")
+
+
+def test_the_final_decision_is_judged_against_zero():
+    signals = list(AGREE)
+    signals[9] = 0.05
+    plot, c0 = decision_plot(signals, final=False)
+    worst = gsmeas.worst_decision(gsmeas.conversion_decisions(plot, c0, 1.2))
+    assert worst["disagree"] == pytest.approx(0.05, abs=1e-6)
+    assert (worst["decision"], worst["comparator"], worst["threshold"]) == (10, "final", 0.0)
+    plot, c0 = decision_plot(signals, final=True)
+    assert gsmeas.worst_decision(gsmeas.conversion_decisions(plot, c0, 1.2))["disagree"] == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01)])
+def test_the_worst_of_two_wrong_decisions_in_both_orders(first, second):
+    signals = list(AGREE)
+    signals[1], signals[6] = 0.125 - first, 0.125 - second
+    upper = [x > 0.125 for x in signals[:9]]
+    upper[1] = upper[6] = True
+    plot, c0 = decision_plot(signals, upper=upper)
+    worst = gsmeas.worst_decision(gsmeas.conversion_decisions(plot, c0, 1.2))
+    assert worst["disagree"] == pytest.approx(max(first, second), abs=1e-6)
+    assert worst["decision"] == (2 if first > second else 7)
+
+
+def test_worst_decision_both_orders():
+    small, large = {"decision": 3, "disagree": 0.01}, {"decision": 10, "disagree": 0.04}
+    assert gsmeas.worst_decision([small, large]) is large
+    assert gsmeas.worst_decision([large, small]) is large
+    assert gsmeas.worst_decision([dict(small, disagree=0.05), large])["decision"] == 3
+    assert gsmeas.worst_decision([large, dict(small, disagree=0.05)])["decision"] == 3
+
+
+@pytest.mark.parametrize("name", list(gsmeas.CMP_SAVES) + ["v(clkf)", "time"])
+def test_decisions_refuse_a_missing_vector(name):
+    plot, c0 = decision_plot(AGREE)
+    del plot[name]
+    with pytest.raises(MeasureError):
+        gsmeas.conversion_decisions(plot, c0, 1.2)
+
+
+def test_decisions_refuse_garbled_waveforms():
+    plot, c0 = decision_plot(AGREE)
+    plot["v(cmpl)"][:] = 0.6                 # no logic level
+    with pytest.raises(MeasureError):
+        gsmeas.conversion_decisions(plot, c0, 1.2)
+    plot, c0 = decision_plot(AGREE)
+    t = plot["time"]
+    gone = (t > c0 + 8 * PERIOD - 2e-9) & (t < c0 + 8 * PERIOD + 3e-9)
+    plot["v(xdut.xcore.latch)"][gone] = 0.0  # no latch at c8
+    with pytest.raises(MeasureError):
+        gsmeas.conversion_decisions(plot, c0, 1.2)
+    plot, c0 = decision_plot(AGREE)
+    plot["v(xdut.xcore.fsel)"][:] = 0.0      # CMPH never carries the final decision
+    with pytest.raises(MeasureError):
+        gsmeas.conversion_decisions(plot, c0, 1.2)
+    plot, c0 = decision_plot(AGREE)
+    with pytest.raises(MeasureError):
+        gsmeas.conversion_decisions(plot, c0 + 200e-9, 1.2)
+    with pytest.raises(MeasureError):
+        gsmeas.worst_decision([])
+
+
+def test_step_residues_and_their_peak():
+    residues = [0.4, -0.3, 0.2, -0.45, 0.1, 0.0, -0.2, 0.25, -0.1]
+    plot, _ = decision_plot(AGREE, residues=residues)
+    got = gsmeas.step_residues(plot, 1.2)
+    assert len(got) == 1 and got[0] == pytest.approx(residues, abs=1e-9)
+    assert gsmeas.residue_peak(got) == (pytest.approx(0.9), 0, 4)
+    with pytest.raises(MeasureError):
+        gsmeas.step_residues({k: v for k, v in plot.items() if k != "v(xdut.xcore.outp)"}, 1.2)
+
+
+@pytest.mark.parametrize("runs, expected", [([[0.1] * 9, [0.2] * 8 + [-0.3]], (0.6, 1, 9)),
+                                            ([[0.2] * 8 + [-0.3], [0.1] * 9], (0.6, 0, 9)),
+                                            ([[0.1, 0.45] + [0.0] * 7, [0.3] * 9], (0.9, 0, 2))])
+def test_residue_peak_both_orders(runs, expected):
+    peak, n, step = gsmeas.residue_peak(runs)
+    assert (peak, n, step) == (pytest.approx(expected[0]), expected[1], expected[2])
+
+
+def test_residue_peak_refuses_short_or_no_conversions():
+    with pytest.raises(MeasureError):
+        gsmeas.residue_peak([])
+    with pytest.raises(MeasureError):
+        gsmeas.residue_peak([[0.1] * 8])

@@ -113,7 +113,7 @@ the tests), OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME (the log
 last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the
 pending list (signoff/pending), which is not a sign-off.
 
-- Main job, the eight DC levels through the converter on transistors at typical:
+- Main job, the nine DC levels through the converter on transistors at typical:
 
       make convert
 
