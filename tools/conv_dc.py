@@ -86,9 +86,10 @@ def judge_decisions(plots, vddd):
             one = gsmeas.worst_decision(decisions)
             closest = min(decisions, key=lambda d: abs(d["signal"] - d["threshold"]))
             spans = [d["threshold"] for d in decisions if d["comparator"] == "upper"]
-            print(f"* level {vd:+.4f} V: worst {gsmeas.describe(one)}, off by {one['disagree'] * 1e3:.1f} mV; "
-                  f"closest {gsmeas.describe(closest)}; th3 - th5 at the latch edges {min(spans) * 1e3:.1f} to "
-                  f"{max(spans) * 1e3:.1f} mV")
+            verdict = (f"worst {gsmeas.describe(one)}, off by {one['disagree'] * 1e3:.1f} mV" if one["disagree"]
+                       else "every decision on the side of its threshold")
+            print(f"* level {vd:+.4f} V: {verdict}; closest {gsmeas.describe(closest)}; th3 - th5 at the latch "
+                  f"edges {min(spans) * 1e3:.1f} to {max(spans) * 1e3:.1f} mV")
             worst.append((vd, one))
         residues += gsmeas.step_residues(plot, vddd)
     vd, one = max(worst, key=lambda item: item[1]["disagree"])
