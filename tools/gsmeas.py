@@ -1,5 +1,6 @@
 """Guistep's own measurements: codes from the converter's outputs, code error against the ideal transfer,
-the fitted tracking delay of the near-Nyquist sine, the first-step settling error and the power sum.
+the fitted tracking delay of the near-Nyquist sine, the first-step settling error, the output levels, the
+comparator decisions against their thresholds and the power sum.
 
 Every function refuses a missing or malformed input with MeasureError rather than returning a number.
 The command line (`python3 tools/gsmeas.py KIND`) reads what a bench deck wrote in $SIGNOFF_DIR and prints
