@@ -61,6 +61,7 @@ module logic_tb;
         void'(ideal.u_analog.set_parameter("vos_v", 0.0));
         void'(ideal.u_analog.set_parameter("cmp_hi_v", VREF / 4.0));
         void'(ideal.u_analog.set_parameter("cmp_lo_v", -VREF / 4.0));
+        void'(ideal.u_analog.set_parameter("cmp_zero_v", 0.0));
         void'(ideal.u_analog.set_parameter("track_t0_s", 0.0));
         void'(ideal.u_analog.set_parameter("track_t1_s", 0.0));
         void'(ideal.u_analog.set_parameter("track_t2_s", 0.0));
@@ -71,6 +72,7 @@ module logic_tb;
 
         void'(offsets.u_analog.set_parameter("cmp_hi_v", model_real(1, "cmp_hi_v") + 0.060));
         void'(offsets.u_analog.set_parameter("cmp_lo_v", model_real(1, "cmp_lo_v") - 0.050));
+        void'(offsets.u_analog.set_parameter("cmp_zero_v", model_real(1, "cmp_zero_v") + 0.040));
         void'(offsets.u_analog.set_parameter("vos_v", model_real(1, "vos_v") + 2.0e-3));
         offsets.u_analog.seed = typical.u_analog.seed + 1;
 
@@ -139,8 +141,8 @@ module logic_tb;
                 sum += magnitude(model_real(copy, "vos_v") * (cs + cf + cp) / den) / 512.0;
         end
 
-        // final comparison against the upper comparator's own offset
-        sum += magnitude(model_real(copy, "cmp_hi_v") - VREF / 4.0) / 512.0;
+        // final comparison against its own comparator's trip
+        sum += magnitude(model_real(copy, "cmp_zero_v")) / 512.0;
 
         // acquisition of the input from a full-scale residue
         tau_ref = model_real(copy, "ron_in") * (model_real(copy, "cs_a") + model_real(copy, "cf_a"));

@@ -1,4 +1,4 @@
-* model_cmp: trip levels of both gs_cmp on slow input ramps, and the delay from the comparator clock to the DAC level
+* model_cmp: trips of the three comparators of gs_cmpbank in the converter's drive and clocking
 
 * supplies, 1 ohm
 Vdda vdda0 0 {vdd}
@@ -6,75 +6,60 @@ Rdda vdda0 vdda 1
 Vddd vddd0 0 {vddd}
 Rddd vddd0 vddd 1
 
-* ladder taps through 50 ohm, and the references
-Vtp tp0 0 0.6625
-Rtp tp0 th3 50
-Vtn tn0 0 0.5375
-Rtn tn0 th5 50
+* references through 50 ohm; each gs_cmpbank holds its taps with its own capacitors
 Vrp rp0 0 0.85
 Rrp rp0 refp 50
 Vrn rn0 0 0.35
 Rrn rn0 refn 50
-Vcm cm0 0 0.6
-Rcm cm0 vcm 1k
 
-* differential input ramps through the amplifier's output impedance (1.5 kohm, 1 pF a side): 140 to
-* 110 mV below zero in the first half microsecond, then 110 to 140 mV above
+* Differential input ramps, one a comparator, 60 mV in 1.5 us each at 0.6 V common mode: the lower
+* comparator's from 1 us, the final-decision comparator's from 2.5 us, the upper's from 4 us. The level
+* before 1 us is the first ramp's start, so the taps see two frames of decisions before the first read.
+* Each jump falls between boundary 27 and the next frame's boundary 0.
 Bip ip0 0 V = 0.6 + 0.5*v(vd)
 Bin in0 0 V = 0.6 - 0.5*v(vd)
-Vvd vd 0 pwl(0 -0.14 0.05u -0.14 0.55u -0.11 0.6u 0.11 1.1u 0.14)
-Rip ip0 cip 1.5k
-Cip cip 0 1p
-Rin in0 cin 1.5k
-Cin cin 0 1p
+Vvd vd 0 pwl(0 -0.165 1u -0.165 2.5u -0.105 2.5001u -0.03 4u 0.03 4.0001u 0.105 5.5u 0.165)
 
-* comparator clock: 64 MHz, 2.5 ns pulses, 200 ps edges, 50 ohm
-Vclk clk0 0 pulse(0 {vddd} 1n 200p 200p 2.3n 15.625n)
-Rclk clk0 latch 50
+* amplifier outputs (1.5 kohm, the MDAC's 1 pF and wire a side) and the comparator inputs as in gs_core
+Rip ip0 outp 1.5k
+Cop outp 0 1p
+Rin in0 outn 1.5k
+Con outn 0 1p
+XWOP outp 0 cparasitic c=25f
+XWON outn 0 cparasitic c=25f
+XCOP outp cip vddd 0 vdda 0 gs_sw wn=4u wp=8u
+XCON outn cin vddd 0 vdda 0 gs_sw wn=4u wp=8u
+XCIP cip 0 cap_cmim w=18u l=18u
+XCIN cin 0 cap_cmim w=18u l=18u
+XWCP cip 0 cparasitic c=10f
+XWCN cin 0 cparasitic c=10f
 
-* both comparators as in the core, each with its decode as the latch load
-XCMPH vdda 0 cip cin th3 th5 latch qh qhb gs_cmp
-XCMPL vdda 0 cip cin th5 th3 latch ql qlb gs_cmp
-XDS vddd 0 qh ql 0 sp spb sz szb sn snb gs_dacsel
-XWH qh 0 cparasitic c=20f
-XWHB qhb 0 cparasitic c=10f
-XWL ql 0 cparasitic c=20f
-XWLB qlb 0 cparasitic c=10f
+* comparator clock: one frame's boundaries (cycles 0 4 8 12 16 19 22 24 26 27 of 15.625 ns), each pulse
+* 1.9 ns wide from 0.3 ns after its boundary, repeated every 500 ns from 60 ns on
+Vlat lat0 0 PWL(0 0 0.300n 0 0.380n {vddd} 2.200n {vddd} 2.280n 0 62.800n 0 62.880n {vddd} 64.700n
++ {vddd} 64.780n 0 125.300n 0 125.380n {vddd} 127.200n {vddd} 127.280n 0 187.800n 0 187.880n {vddd}
++ 189.700n {vddd} 189.780n 0 250.300n 0 250.380n {vddd} 252.200n {vddd} 252.280n 0 297.175n 0
++ 297.255n {vddd} 299.075n {vddd} 299.155n 0 344.050n 0 344.130n {vddd} 345.950n {vddd} 346.030n 0
++ 375.300n 0 375.380n {vddd} 377.200n {vddd} 377.280n 0 406.550n 0 406.630n {vddd} 408.450n {vddd}
++ 408.530n 0 422.175n 0 422.255n {vddd} 424.075n {vddd} 424.155n 0 500n 0) r=0 td=60n
+Rlat lat0 latch 50
+XWLA latch 0 cparasitic c=15f
+Vfs fsel 0 PWL(0 {vddd} 0.6n {vddd} 0.68n 0 422.475n 0 422.555n {vddd} 500n {vddd}) r=0 td=60n
 
-* DAC path: a third comparator decides +0.3 V on the first clock edge at 20 ns while its set's AMP rises
-* on the same edge; its decode moves a Cs bottom plate of set A from VCM to REFP through the DAC switches
-Vd1 dip 0 0.75
-Vd2 din 0 0.45
-Vcd cdk0 0 pwl(0 0 20n 0 20.2n {vddd} 22.5n {vddd} 22.7n 0)
-Rcd cdk0 dclk 50
-Vam am0 0 pwl(0 0 20n 0 20.2n {vddd})
-Ram am0 amp 50
-Vab ab0 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
-Rab ab0 ampb 50
-XCD vdda 0 dip din th3 th5 dclk dh dhb gs_cmp
-XCDL vdda 0 dip din th5 th3 dclk dl dlb gs_cmp
-XDD vddd 0 dh dl amp dsp dspb dsz dszb dsn dsnb gs_dacsel
-XCA tp tn bsp bfp bsn bfn 0 gs_caps
-Vtop tp 0 0.5
-Vton tn 0 0.5
-Vfb bfp 0 0.6
-Vfn bfn 0 0.6
-* bottom plates held at VCM until AMP rises (the previous phase's switch)
-XPV bsp vcm ampb amp vdda 0 gs_sw wn=8u wp=16u
-XNV bsn vcm ampb amp vdda 0 gs_sw wn=8u wp=16u
-XRP1 bsp refp dsp dspb vdda 0 gs_sw wn=4u wp=8u
-XRN1 bsn refn dsp dspb vdda 0 gs_sw wn=4u wp=8u
-XRP0 bsp vcm dsz dszb vdda 0 gs_sw wn=4u wp=8u
-XRN0 bsn vcm dsz dszb vdda 0 gs_sw wn=4u wp=8u
-XRP2 bsp refn dsn dsnb vdda 0 gs_sw wn=4u wp=8u
-XRN2 bsn refp dsn dsnb vdda 0 gs_sw wn=4u wp=8u
-XWDH dh 0 cparasitic c=20f
-XWDL dl 0 cparasitic c=20f
+* the comparators, with the output loads of gs_core: DAC A's decode, DAC B's select muxes (idle), wire
+XCB vdda 0 refp refn cip cin latch fsel cmph cmpl gs_cmpbank
+XDA vddd 0 cmph cmpl 0 spa spab sza szab sna snab gs_dacsel
+XNBH hb cmph 0 0 vddd 0 sg13g2_mux2_1
+XNBL lb cmpl 0 0 vddd 0 sg13g2_mux2_1
+XWH cmph 0 cparasitic c=20f
+XWL cmpl 0 cparasitic c=20f
 
 .control
 set num_threads=1
 set filetype=binary
-tran 0.1n 1.1u 0 0.5n
-write model_cmp.raw v(latch) v(cip) v(cin) v(qh) v(ql) v(dclk) v(bsp) v(bsn)
+save v(latch) v(cip) v(cin) v(xcb.cmph_l) v(cmpl) v(xcb.cmpz)
+* 2 ns largest step: the same trips as 0.5 ns in three quarters of the time
+tran 0.1n 5.5u 0 2n
+write model_cmp.raw v(latch) v(cip) v(cin) v(xcb.cmph_l) v(cmpl) v(xcb.cmpz)
 .endc
 .end

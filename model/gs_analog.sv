@@ -48,6 +48,7 @@ module gs_analog (
     real vos_v      = 0.0;
     real cmp_hi_v   = 0.125;
     real cmp_lo_v   = -0.125;
+    real cmp_zero_v = 0.0;
     real track_t0_s = 1.25e-9;
     real track_t1_s = 0.0;
     real track_t2_s = 0.0;
@@ -86,6 +87,8 @@ module gs_analog (
             cmp_hi_v = value;
         else if (name == "cmp_lo_v")
             cmp_lo_v = value;
+        else if (name == "cmp_zero_v")
+            cmp_zero_v = value;
         else if (name == "track_t0_s")
             track_t0_s = value;
         else if (name == "track_t1_s")
@@ -134,6 +137,8 @@ module gs_analog (
             return cmp_hi_v;
         else if (name == "cmp_lo_v")
             return cmp_lo_v;
+        else if (name == "cmp_zero_v")
+            return cmp_zero_v;
         else if (name == "track_t0_s")
             return track_t0_s;
         else if (name == "track_t1_s")
@@ -197,6 +202,8 @@ module gs_analog (
             $fatal(1, "gs_analog: a0, tau_s and slew_vps must be positive, t_dac_s not negative");
         if (cmp_hi_v <= cmp_lo_v)
             $fatal(1, "gs_analog: cmp_hi_v must lie above cmp_lo_v");
+        if (cmp_zero_v <= cmp_lo_v || cmp_zero_v >= cmp_hi_v)
+            $fatal(1, "gs_analog: cmp_zero_v must lie between cmp_lo_v and cmp_hi_v");
         if (ron_in < 0.0 || temp_k < 0.0 || vn_amp_v < 0.0 || c_ref <= 0.0 || r_ref < 0.0 || vout_max_v <= 0.0)
             $fatal(1, "gs_analog: ron_in, temp_k, vn_amp_v and r_ref must not be negative, c_ref and vout_max_v positive");
     endtask
@@ -380,9 +387,11 @@ module gs_analog (
         end
 
         // Comparators
-        // Thresholds on the REFP-REFN ladder taps, the upper one on VCM in
-        // the final comparison; each keeps its offset from the nominal VREF/4.
-        threshold_hi = (st_fin ? 0.0 : (refp - refn) / 4.0) + (cmp_hi_v - 0.125);
+        // Thresholds on the REFP-REFN ladder taps, each keeping its offset
+        // from the nominal VREF/4. The final comparison is the third
+        // comparator's, with both threshold gates on the mid tap, so its
+        // trip does not follow VREF.
+        threshold_hi = st_fin ? cmp_zero_v : (refp - refn) / 4.0 + (cmp_hi_v - 0.125);
         threshold_lo = -(refp - refn) / 4.0 + (cmp_lo_v + 0.125);
         cmph = v_compare > threshold_hi;
         cmpl = v_compare > threshold_lo;

@@ -15,7 +15,8 @@ from gsmeas import MeasureError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = "model_params.txt"
 NAMES = ("cs_a", "cf_a", "cs_b", "cf_b", "cp_in", "a0", "tau_s", "slew_vps", "t_dac_s", "vos_v", "cmp_hi_v",
-         "cmp_lo_v", "track_t0_s", "track_t1_s", "track_t2_s", "ron_in", "temp_k", "vn_amp_v", "c_ref", "r_ref")
+         "cmp_lo_v", "cmp_zero_v", "track_t0_s", "track_t1_s", "track_t2_s", "ron_in", "temp_k", "vn_amp_v", "c_ref",
+         "r_ref")
 
 # step benches: the DAC edge is at 2.1 ns (mid edge), the small step settles to 1e-3 of its size
 STEP_EDGE = 2.1e-9
@@ -26,9 +27,10 @@ RAMP_WINDOWS = ((20e-9, 340e-9), (400e-9, 720e-9))
 # An input side settles from its old level to the new one through the switch's resistance along the way,
 # so the model's acquisition takes the mean over the input range rather than the mid-rail peak
 SWITCH_LEVELS = ("0.35", "0.45", "0.55", "0.6", "0.65", "0.75", "0.85")
-# comparator input ramps (benches/model_cmp.sp): the lower comparator in the first, the upper in the second
-LOWER_WINDOW = (0.05e-6, 0.55e-6)
-UPPER_WINDOW = (0.6e-6, 1.1e-6)
+# comparator input ramps (benches/model_cmp.sp): the lower comparator, the final-decision one, the upper one
+LOWER_WINDOW = (1.0e-6, 2.5e-6)
+ZERO_WINDOW = (2.5e-6, 4.0e-6)
+UPPER_WINDOW = (4.0e-6, 5.5e-6)
 DECISION_READ = 10e-9
 DAC_EDGE_WINDOW = (15e-9, 60e-9)
 
@@ -341,6 +343,7 @@ def block_parameters(folder, header, netlist):
 
     run_each([("model_amp", deck_text("benches/model_amp.sp", header, netlist)),
               ("model_cmp", deck_text("benches/model_cmp.sp", header, netlist)),
+              ("model_dac", deck_text("benches/model_dac.sp", header, netlist)),
               ("model_track", deck_text("benches/model_track.sp", header, netlist)),
               ("model_caps", f"* model_caps\n.include {header}\n" + capacitor_deck(sizes).split("\n", 1)[1])],
               folder)
@@ -374,10 +377,12 @@ def block_parameters(folder, header, netlist):
     t = gsmeas.vector(cmp, "time")
     vin = gsmeas.vector(cmp, "v(cip)") - gsmeas.vector(cmp, "v(cin)")
     latch = gsmeas.vector(cmp, "v(latch)")
-    p["cmp_hi_v"] = trip_level(t, vin, latch, gsmeas.vector(cmp, "v(qh)"), UPPER_WINDOW, vddd)
-    p["cmp_lo_v"] = trip_level(t, vin, latch, gsmeas.vector(cmp, "v(ql)"), LOWER_WINDOW, vddd)
-    p["t_dac_s"] = dac_delay(t, gsmeas.vector(cmp, "v(dclk)"),
-                             gsmeas.vector(cmp, "v(bsp)") - gsmeas.vector(cmp, "v(bsn)"), vddd)
+    p["cmp_hi_v"] = trip_level(t, vin, latch, gsmeas.vector(cmp, "v(xcb.cmph_l)"), UPPER_WINDOW, vddd)
+    p["cmp_lo_v"] = trip_level(t, vin, latch, gsmeas.vector(cmp, "v(cmpl)"), LOWER_WINDOW, vddd)
+    p["cmp_zero_v"] = trip_level(t, vin, latch, gsmeas.vector(cmp, "v(xcb.cmpz)"), ZERO_WINDOW, vddd)
+    dac = gsmeas.read_raw(os.path.join(folder, "model_dac.raw"))[0]
+    p["t_dac_s"] = dac_delay(gsmeas.vector(dac, "time"), gsmeas.vector(dac, "v(dclk)"),
+                             gsmeas.vector(dac, "v(bsp)") - gsmeas.vector(dac, "v(bsn)"), vddd)
 
     track = gsmeas.read_raw(os.path.join(folder, "model_track.raw"))[0]
     t = gsmeas.vector(track, "time")
@@ -400,10 +405,13 @@ def check(p):
     missing = [name for name in NAMES if name not in p or not math.isfinite(p[name])]
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")
-    positive = [name for name in NAMES if name not in ("vos_v", "cmp_lo_v", "track_t1_s", "track_t2_s", "track_t0_s")]
+    positive = [name for name in NAMES
+                if name not in ("vos_v", "cmp_lo_v", "cmp_zero_v", "track_t1_s", "track_t2_s", "track_t0_s")]
     bad = [name for name in positive if p[name] <= 0]
     if bad or not p["cmp_lo_v"] < 0 < p["cmp_hi_v"]:
         raise MeasureError(f"parameters of the wrong sign: {', '.join(bad) or 'comparator trip levels'}")
+    if not p["cmp_lo_v"] < p["cmp_zero_v"] < p["cmp_hi_v"]:
+        raise MeasureError("the final-decision comparator does not trip between the other two")
 
 
 def write(p, path):

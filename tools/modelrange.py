@@ -483,7 +483,7 @@ def generated_decks():
               power.LOGIC.format(header=HEADER, netlist=NETLIST, root=ROOT, c0="0", stop="1u", folder=".",
                                  loads="", cmph="0", cmpl="0")),
              ("tools/modelparams.py (model_caps)", modelparams.capacitor_deck([(5e-6, 5e-6)]))]
-    for bench in ("model_amp", "model_cmp", "model_track"):
+    for bench in ("model_amp", "model_cmp", "model_dac", "model_track"):
         decks.append((f"tools/modelparams.py ({bench})",
                       modelparams.deck_text(f"benches/{bench}.sp", HEADER, NETLIST)))
     return decks

@@ -11,7 +11,7 @@ from model_run import ModelError  # noqa: E402
 IDEAL = {
     "cs_a": 0.5e-12, "cf_a": 0.5e-12, "cs_b": 0.5e-12, "cf_b": 0.5e-12, "cp_in": 0.0,
     "a0": 1e15, "tau_s": 1e-15, "slew_vps": 1e15, "t_dac_s": 0.0, "vos_v": 0.0,
-    "cmp_hi_v": 0.125, "cmp_lo_v": -0.125, "track_t0_s": 0.0, "track_t1_s": 0.0, "track_t2_s": 0.0,
+    "cmp_hi_v": 0.125, "cmp_lo_v": -0.125, "cmp_zero_v": 0.0, "track_t0_s": 0.0, "track_t1_s": 0.0, "track_t2_s": 0.0,
     "ron_in": 0.0, "temp_k": 0.0, "vn_amp_v": 0.0, "c_ref": 5.7e-12, "r_ref": 0.0,
 }
 
@@ -61,6 +61,21 @@ def test_comparator_offsets_absorbed(tmp_path):
     ideal = model_run.run_levels(levels, params(tmp_path))
     shifted = model_run.run_levels(levels, params(tmp_path, cmp_hi_v=0.175, cmp_lo_v=-0.165))
     assert ideal == shifted == [819, 511, 641, 385, 921]
+
+
+def test_final_decision_on_its_own_comparator(tmp_path):
+    """-0.1 mV leaves V10 = -51.2 mV, which the comparators see as +51.2 mV (the residue is reversed from
+    step 3 on): D10 = -1 (code 511) while the final comparator trips below it, D10 = +1 (512) above it. The
+    upper comparator's offset no longer moves D10."""
+    assert model_run.run_levels([-0.0001], params(tmp_path, cmp_zero_v=0.050)) == [511]
+    assert model_run.run_levels([-0.0001], params(tmp_path, cmp_zero_v=0.053)) == [512]
+    assert model_run.run_levels([-0.0001], params(tmp_path, cmp_zero_v=-0.053)) == [511]
+    assert model_run.run_levels([-0.0001], params(tmp_path, cmp_hi_v=0.185)) == [511]
+
+
+def test_final_comparator_outside_the_other_two_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model_run.run_levels([0.3], params(tmp_path, cmp_zero_v=0.13))
 
 
 def test_garbled_parameter_file_fails(tmp_path):

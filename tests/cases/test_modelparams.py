@@ -155,11 +155,46 @@ def test_echoed_values_and_missing_ones(tmp_path):
 
 def test_parameter_file_refuses_a_missing_or_wrong_value(tmp_path):
     good = {name: 1.0 for name in modelparams.NAMES}
-    good.update(cmp_lo_v=-0.125, cmp_hi_v=0.125, vos_v=-1e-4)
+    good.update(cmp_lo_v=-0.125, cmp_hi_v=0.125, cmp_zero_v=-2e-3, vos_v=-1e-4)
     modelparams.write(good, str(tmp_path / "p.txt"))
     lines = (tmp_path / "p.txt").read_text().splitlines()
     assert [line.split()[0] for line in lines] == list(modelparams.NAMES)
     for broken in ({k: v for k, v in good.items() if k != "a0"}, dict(good, tau_s=math.nan), dict(good, cs_a=-1e-12),
-                   dict(good, cmp_lo_v=0.2)):
+                   dict(good, cmp_lo_v=0.2), dict(good, cmp_zero_v=0.13), dict(good, cmp_zero_v=-0.13)):
         with pytest.raises(MeasureError):
             modelparams.write(broken, str(tmp_path / "q.txt"))
+
+
+def frame_run(trip, start_level, slope, stop=1.5e-6, vddd=1.2):
+    """A rising ramp clocked with a frame's boundary pattern (cycles 0 4 8 12 16 19 22 24 26 27 of
+    15.625 ns, every 500 ns); Q holds each decision from 1 ns after its edge."""
+    t = np.arange(0, stop, 0.05e-9)
+    vin = start_level + slope * t
+    edges = np.array([f * 500e-9 + c * 15.625e-9 + 10e-9 for f in range(int(stop / 500e-9) + 1)
+                      for c in (0, 4, 8, 12, 16, 19, 22, 24, 26, 27)])
+    edges = edges[edges < stop - 20e-9]
+    latch = np.zeros_like(t)
+    q = np.zeros_like(t)
+    for edge in edges:
+        latch[(t >= edge) & (t < edge + 1.9e-9)] = vddd
+        q[t >= edge + 1e-9] = vddd if np.interp(edge, t, vin) > trip else 0.0
+    return t, vin, latch, q
+
+
+@pytest.mark.parametrize("trip", [-0.0021, 0.0123])
+def test_trip_level_on_the_frame_pattern(trip):
+    # 60 mV in 1.5 us: the widest gap between boundaries (78 ns) moves the input 3.1 mV
+    t, vin, latch, q = frame_run(trip, -0.03, 0.06 / 1.5e-6)
+    assert modelparams.trip_level(t, vin, latch, q, (0.0, 1.5e-6), 1.2) == pytest.approx(trip, abs=1.6e-3)
+
+
+def test_ramp_windows_hold_each_nominal_trip():
+    """Each window of the comparator deck's input ramp rises through its comparator's nominal trip."""
+    text = open(os.path.join(modelparams.ROOT, "benches", "model_cmp.sp")).read()
+    line = next(x for x in text.splitlines() if x.lower().startswith("vvd "))
+    values = [modelparams.spice_number(x) for x in line[line.index("(") + 1:line.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    for window, nominal in ((modelparams.LOWER_WINDOW, -0.125), (modelparams.ZERO_WINDOW, 0.0),
+                            (modelparams.UPPER_WINDOW, 0.125)):
+        first, last = np.interp([window[0] + 1e-9, window[1] - 1e-9], times, levels)
+        assert first + 0.015 < nominal < last - 0.015
