@@ -23,11 +23,11 @@ Con outn 0 1p
 XWOP outp 0 cparasitic c=25f
 XWON outn 0 cparasitic c=25f
 
-* comparator inputs as in gs_core: COUT switches held on, 0.5 pF and wire on each input
-XCOP outp cip vddd 0 vdda 0 gs_sw wn=4u wp=8u
-XCON outn cin vddd 0 vdda 0 gs_sw wn=4u wp=8u
-XCIP cip 0 cap_cmim w=18u l=18u
-XCIN cin 0 cap_cmim w=18u l=18u
+* comparator inputs as in gs_core: COUT switches held on, 0.3 pF and wire on each input
+XCOP outp cip vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCON outn cin vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCIP cip 0 cap_cmim w=14u l=14u
+XCIN cin 0 cap_cmim w=14u l=14u
 XWCP cip 0 cparasitic c=10f
 XWCN cin 0 cparasitic c=10f
 
@@ -40,17 +40,20 @@ Vlat lat0 0 PWL(0 0 0.300n 0 0.380n {vddd} 2.200n {vddd} 2.280n 0 62.800n 0 62.8
 + 375.300n 0 375.380n {vddd} 377.200n {vddd} 377.280n 0 406.550n 0 406.630n {vddd} 408.450n {vddd}
 + 408.530n 0 422.175n 0 422.255n {vddd} 424.075n {vddd} 424.155n 0 500n 0) r=0 td=10n
 Rlat lat0 latch 50
+* the final-decision comparator's clock: boundary 27 alone
+Vlaz laz0 0 PWL(0 0 422.175n 0 422.255n {vddd} 424.075n {vddd} 424.155n 0 500n 0) r=0 td=10n
+Rlaz laz0 latchz 50
 XWLA latch 0 cparasitic c=15f
 * FSEL: high from the state clock after boundary 27 to the one after the next frame's boundary 0
 Vfs fsel 0 PWL(0 {vddd} 0.6n {vddd} 0.68n 0 422.475n 0 422.555n {vddd} 500n {vddd}) r=0 td=10n
 
 * device under test
-XCB vdda 0 refp refn cip cin latch fsel cmph cmpl gs_cmpbank
+XCB vdda 0 refp refn cip cin latch latchz fsel cmph cmphb cmpl cmplb gs_cmpbank
 
 * output loads as in gs_core: DAC A's decode, DAC B's select muxes (idle) and wire
 XDA vddd 0 cmph cmpl 0 spa spab sza szab sna snab gs_dacsel
-XNBH hb cmph 0 0 vddd 0 sg13g2_mux2_1
-XNBL lb cmpl 0 0 vddd 0 sg13g2_mux2_1
+XNBH hb cmph cmplb 0 vddd 0 sg13g2_mux2_1
+XNBL lb cmpl cmphb 0 vddd 0 sg13g2_mux2_1
 XWH cmph 0 cparasitic c=20f
 XWL cmpl 0 cparasitic c=20f
 
@@ -63,7 +66,7 @@ XWL cmpl 0 cparasitic c=20f
 .control
 set num_threads=1
 set filetype=binary
-save v(latch) v(cip) v(cin) v(vdda) v(vddd) v(xcb.cmph_l) v(xcb.cmphb) v(cmpl) v(xcb.cmplb)
+save v(latch) v(cip) v(cin) v(vdda) v(vddd) v(xcb.cmph_l) v(cmphb) v(cmpl) v(cmplb)
 
 * searches: comparator (1 upper, 0 lower) and common mode
 compose upper values 1 1 1 0 0
@@ -142,6 +145,6 @@ while s lt searches
 end
 delete all
 resume
-write cmp_offset.raw v(latch) v(cip) v(cin) v(vdda) v(vddd) v(xcb.cmph_l) v(xcb.cmphb) v(cmpl) v(xcb.cmplb)
+write cmp_offset.raw v(latch) v(cip) v(cin) v(vdda) v(vddd) v(xcb.cmph_l) v(cmphb) v(cmpl) v(cmplb)
 .endc
 .end

@@ -27,10 +27,10 @@ Rin in0 outn 1.5k
 Con outn 0 1p
 XWOP outp 0 cparasitic c=25f
 XWON outn 0 cparasitic c=25f
-XCOP outp cip vddd 0 vdda 0 gs_sw wn=4u wp=8u
-XCON outn cin vddd 0 vdda 0 gs_sw wn=4u wp=8u
-XCIP cip 0 cap_cmim w=18u l=18u
-XCIN cin 0 cap_cmim w=18u l=18u
+XCOP outp cip vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCON outn cin vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCIP cip 0 cap_cmim w=14u l=14u
+XCIN cin 0 cap_cmim w=14u l=14u
 XWCP cip 0 cparasitic c=10f
 XWCN cin 0 cparasitic c=10f
 
@@ -43,14 +43,17 @@ Vlat lat0 0 PWL(0 0 0.300n 0 0.380n {vddd} 2.200n {vddd} 2.280n 0 62.800n 0 62.8
 + 375.300n 0 375.380n {vddd} 377.200n {vddd} 377.280n 0 406.550n 0 406.630n {vddd} 408.450n {vddd}
 + 408.530n 0 422.175n 0 422.255n {vddd} 424.075n {vddd} 424.155n 0 500n 0) r=0 td=60n
 Rlat lat0 latch 50
+* the final-decision comparator is clocked during its own ramp only, as the converter clocks it for D10
+* alone, so its kickback stays out of the other two trips
+Blaz latchz 0 V = (time > 2.5e-6 && time < 4e-6) ? v(latch) : 0
 XWLA latch 0 cparasitic c=15f
 Vfs fsel 0 PWL(0 {vddd} 0.6n {vddd} 0.68n 0 422.475n 0 422.555n {vddd} 500n {vddd}) r=0 td=60n
 
 * the comparators, with the output loads of gs_core: DAC A's decode, DAC B's select muxes (idle), wire
-XCB vdda 0 refp refn cip cin latch fsel cmph cmpl gs_cmpbank
+XCB vdda 0 refp refn cip cin latch latchz fsel cmph cmphb cmpl cmplb gs_cmpbank
 XDA vddd 0 cmph cmpl 0 spa spab sza szab sna snab gs_dacsel
-XNBH hb cmph 0 0 vddd 0 sg13g2_mux2_1
-XNBL lb cmpl 0 0 vddd 0 sg13g2_mux2_1
+XNBH hb cmph cmplb 0 vddd 0 sg13g2_mux2_1
+XNBL lb cmpl cmphb 0 vddd 0 sg13g2_mux2_1
 XWH cmph 0 cparasitic c=20f
 XWL cmpl 0 cparasitic c=20f
 

@@ -11,7 +11,7 @@ from gsmeas import MeasureError  # noqa: E402
 NOMINAL = {"upper": 0.125, "lower": -0.125}
 NOMINAL_CM = 0.6
 CM_ENDS = (0.57, 0.63)
-OUTPUTS = {"upper": ("v(xcb.cmph_l)", "v(xcb.cmphb)"), "lower": ("v(cmpl)", "v(xcb.cmplb)")}
+OUTPUTS = {"upper": ("v(xcb.cmph_l)", "v(cmphb)"), "lower": ("v(cmpl)", "v(cmplb)")}
 TRIALS = "cmp_trials.txt"
 RAW = "cmp_offset.raw"
 

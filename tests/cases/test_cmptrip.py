@@ -96,7 +96,7 @@ def test_deck_and_waveform_disagreeing_fail(tmp_path):
 
 def test_undecided_output_or_missing_edge_fail(tmp_path):
     trials, plot = reading(tmp_path, KNOWN)
-    plot["v(xcb.cmphb)"] = plot["v(xcb.cmph_l)"].copy()
+    plot["v(cmphb)"] = plot["v(xcb.cmph_l)"].copy()
     with pytest.raises(MeasureError):
         cmptrip.trips(trials, plot)
     trials, plot = reading(tmp_path, KNOWN)
