@@ -24,7 +24,7 @@ Vam am0 0 pwl(0 0 20n 0 20.2n {vddd})
 Ram am0 amp 50
 Vab ab0 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
 Rab ab0 ampb 50
-XCD vdda 0 refp refn dip din dclk 0 dh dl gs_cmpbank
+XCD vdda 0 refp refn dip din dclk 0 0 dh dhb dl dlb gs_cmpbank
 XDD vddd 0 dh dl amp dsp dspb dsz dszb dsn dsnb gs_dacsel
 XCA tp tn bsp bfp bsn bfn 0 gs_caps
 Vtop tp 0 0.5

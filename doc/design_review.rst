@@ -246,9 +246,11 @@ the README's table of results.
      - high
      - Hold both comparators' threshold nodes as firmly as their signal inputs, and take D10 without a
        switched threshold (a third comparator whose threshold pair is one node).
-     - conv_dc checks every decision against its threshold and prints the largest step-end residue as a
-       fraction of VREF, at every corner
-     - open (pending row cmp_high_threshold)
+     - conv_dc checks every decision against its threshold (row cmp_disagree) and prints the largest
+       step-end residue as a fraction of VREF, at every corner
+     - fixed: gs_cmpbank holds both comparators on the 1 pF taps, and a third comparator on the mid tap,
+       clocked for D10 only, takes the final decision; th3 - th5 stays within 124.8 to 125.3 mV at the
+       latch edges (conv_dc at tt and ss_cold)
    * - R10
      - cmp_offset and the model's comparator deck drive the threshold pins from 50 ohm sources, so they
        measure a comparator that the converter does not have (mean +2.95 mV, model cmp_hi_v +126.9 mV
@@ -256,16 +258,20 @@ the README's table of results.
      - high
      - Both take the converter's threshold path (ladder, taps, switches, both comparators on the same
        nodes) and print the trip's shift with its sigma; the model takes its thresholds from that deck.
-     - cmp_offset and the model bench
-     - open
+     - cmp_offset and the model bench; rows cmp_trip_high_cm_low, cmp_trip_high_cm_high,
+       cmp_trip_low_cm_low and cmp_trip_low_cm_high (30 samples, mean +- 3 sigma)
+     - fixed: both decks simulate gs_cmpbank in the converter's drive, clocked with the frame's boundary
+       pattern for two frames before the first read; tools/cmptrip.py reads every trial from the
+       waveforms (tests/cases/test_cmptrip.py)
    * - R11
      - The comparator input switches (4u/8u) sit near 0.6 V and lag a ramp with a 13 ns time constant at
        ss_cold; D10 of the -0.45 V level came out wrong on a +5.3 mV residue.
      - high
      - Size or bias those switches for every corner once R9 is mended, with the branch in the amplifier's
        load budget (CB4).
-     - a near-Nyquist sine on transistors at ss_cold
-     - open
+     - row conv_ss_cold: conv_sine's eight near-Nyquist conversions at ss_cold
+     - fixed: 20u/40u switches on both sides of the comparator inputs and 0.3 pF a side; conv_sine at
+       ss_cold gave 1 LSB (fitted delay 2.32 ns)
    * - R12
      - The input gates' PMOS wells sat on VCM (3.8 pF behind 1 kohm), so the sampling edge kicked VCM to
        0.620 V just as CMFB2 refreshed from it.
@@ -300,8 +306,9 @@ the README's table of results.
      - One planted circuit fault where two are asked for.
      - medium
      - A second circuit fault aimed at a short bench.
-     - signoff faults
-     - open
+     - signoff faults: cmpbank_low_taps_swapped fails cmp_trip_low_cm_high
+     - fixed: the lower comparator's threshold gates swapped in gs_cmpbank; in a patched copy at tt its
+       trip reads about +250 mV from -VREF/4
    * - R17
      - The layout is a row placer with a channel router (layout/rows.tcl), with long parallel spines.
      - medium
@@ -352,14 +359,16 @@ the README's table of results.
      - Output common mode within about 10 mV at the latch instants of D2 to D9, or thresholds that share the
        signal's common mode; cmp_offset sweeps the signal common mode.
      - cmp_offset over the common-mode window
-     - open
+     - open (pending rows cmp_trip_high_cm_low and cmp_trip_low_cm_low): at 0.57 V the trips sit 22.1 and
+       -26.9 mV off on average at tt, so mean +- 3 sigma reaches 40.2 and -56.1 mV; at 0.63 V both rows are
+       met. The threshold pair does not follow the signal's common mode yet, and out_cm still misses
    * - CB2
      - Threshold capacitors switched to VCM every frame take 31 fC from each ladder tap, so over ten frames
        the threshold span at D1 falls to 113.8 mV.
      - medium
      - D10 from a comparator with no switched threshold, or buffered taps; benches run two or more frames.
      - cmp_offset over frames; conv_dc decisions
-     - open
+     - fixed: no threshold node is switched; D10 has its own comparator
    * - CB3
      - A bootstrap charged only while its gate is off is never charged after power-up, and its NMOS gate to
        bulk reaches VIN + VDD (2.17 V at ff_cold).
@@ -373,10 +382,13 @@ the README's table of results.
      - medium
      - Budget the branch; shrink its capacitor once the thresholds are held, or isolate it.
      - amp_ac (the comparator branch is part of its load) and settle at ss_cold
-     - open
+     - partly: the branch is 20u/40u and 0.3 pF a side behind the comparators' own input (0.5 pF before);
+       settle runs on it at every corner, but amp_ac still carries the old estimate (pending row
+       amp_ac_load)
    * - CB5
      - The eight DC levels move at most 0.30 V in step 9, while 10% of inputs move more than 0.35 V there.
      - medium
      - A level among the benches' whose last steps move most.
      - conv_dc's levels
-     - open
+     - fixed: conv_dc converts a ninth level, 0.1666 V, just under VREF/3, whose ideal residue swings about
+       +-VREF/3 in every step and moves 0.325 V in step 8 and 0.35 V in step 9

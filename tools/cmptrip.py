@@ -78,13 +78,6 @@ def trip(readings, max_bracket=MAX_BRACKET):
     return 0.5 * (below + above)
 
 
-def worst(distances):
-    """The distance of largest magnitude, with its sign."""
-    if not distances:
-        raise MeasureError("no distance to pick from")
-    return max(distances, key=abs)
-
-
 def trips(trials, plot):
     """{(comparator, common mode): trip in V} of every search the deck recorded. The deck's own decision
     must agree with the waveform's, and the level is the one the comparator saw, not the one asked for."""
@@ -104,16 +97,19 @@ def trips(trials, plot):
 
 
 def figures(found):
-    """offset_mv, trip_high_mv and trip_low_mv from the trips, in mV."""
+    """offset_mv and each comparator's trip distance at both ends of the common-mode window, in mV. The
+    two ends stay separate figures: with mismatch either end can be the worse one, and a worst-of-two
+    figure would be bimodal over the samples."""
     def distance(comparator, cm):
         key = (comparator, cm)
         if key not in found:
             raise MeasureError(f"no search of the {comparator} comparator at {cm} V common mode")
         return (found[key] - NOMINAL[comparator]) * 1e3
 
+    low, high = CM_ENDS
     return {"offset_mv": distance("upper", NOMINAL_CM),
-            "trip_high_mv": worst([distance("upper", cm) for cm in CM_ENDS]),
-            "trip_low_mv": worst([distance("lower", cm) for cm in CM_ENDS])}
+            "trip_high_cm_low_mv": distance("upper", low), "trip_high_cm_high_mv": distance("upper", high),
+            "trip_low_cm_low_mv": distance("lower", low), "trip_low_cm_high_mv": distance("lower", high)}
 
 
 def main(folder):

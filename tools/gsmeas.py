@@ -340,7 +340,7 @@ def residue_peak(residues):
 DECISION_CYCLES = (0,) + STEP_ENDS
 LATCH_WITHIN = 3e-9     # latch rise after its boundary edge, at most
 READ_AFTER = 6e-9       # the logic reads the comparators at the falling CLKF edge, about 7.5 ns after the latch
-CMP_SAVES = ("v(xdut.xcore.cip)", "v(xdut.xcore.cin)", "v(xdut.xcore.xcb.th3)", "v(xdut.xcore.xcb.th5)",
+CMP_SAVES = ("v(xdut.xcore.cip)", "v(xdut.xcore.cin)", "v(xdut.xcore.xcmp.th3)", "v(xdut.xcore.xcmp.th5)",
              "v(xdut.xcore.latch)", "v(xdut.xcore.fsel)", "v(cmph)", "v(cmpl)")
 
 
@@ -374,7 +374,7 @@ def conversion_decisions(plot, c0, vddd):
     comparator's output READ_AFTER later) and disagree (V)."""
     t = vector(plot, "time")
     signal = vector(plot, "v(xdut.xcore.cip)") - vector(plot, "v(xdut.xcore.cin)")
-    span = vector(plot, "v(xdut.xcore.xcb.th3)") - vector(plot, "v(xdut.xcore.xcb.th5)")
+    span = vector(plot, "v(xdut.xcore.xcmp.th3)") - vector(plot, "v(xdut.xcore.xcmp.th5)")
     fsel, cmph, cmpl = (vector(plot, name) for name in ("v(xdut.xcore.fsel)", "v(cmph)", "v(cmpl)"))
     latch = crossings(t, vector(plot, "v(xdut.xcore.latch)"), vddd / 2, "rise")
     edges = latch_edges(c0, crossings(t, vector(plot, "v(clkf)"), vddd / 2, "rise"), latch)

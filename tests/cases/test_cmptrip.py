@@ -68,14 +68,18 @@ def test_known_trips_and_figures(tmp_path):
         assert found[key] == pytest.approx(level, abs=0.15e-3)
     figures = cmptrip.figures(found)
     assert figures["offset_mv"] == pytest.approx(7.3, abs=0.15)
-    assert figures["trip_high_mv"] == pytest.approx(33.1, abs=0.15)
-    assert figures["trip_low_mv"] == pytest.approx(-35.2, abs=0.15)
+    assert figures["trip_high_cm_low_mv"] == pytest.approx(33.1, abs=0.15)
+    assert figures["trip_high_cm_high_mv"] == pytest.approx(-6.1, abs=0.15)
+    assert figures["trip_low_cm_low_mv"] == pytest.approx(-35.2, abs=0.15)
+    assert figures["trip_low_cm_high_mv"] == pytest.approx(3.8, abs=0.15)
 
 
 def test_lower_comparator_on_the_upper_threshold_is_found(tmp_path):
     trips = {**KNOWN, ("lower", 0.57): 0.126, ("lower", 0.63): 0.124}
     trials, plot = reading(tmp_path, trips)
-    assert cmptrip.figures(cmptrip.trips(trials, plot))["trip_low_mv"] == pytest.approx(251, abs=0.15)
+    figures = cmptrip.figures(cmptrip.trips(trials, plot))
+    assert figures["trip_low_cm_low_mv"] == pytest.approx(251, abs=0.15)
+    assert figures["trip_low_cm_high_mv"] == pytest.approx(249, abs=0.15)
 
 
 def test_swapped_outputs_fail(tmp_path):
@@ -124,15 +128,6 @@ def test_trip_is_midway_and_refuses_a_bad_bracket():
     with pytest.raises(MeasureError):
         cmptrip.trip([(0.10, False), (0.1300, False), (0.1312, True)])
     assert cmptrip.trip([(0.10, False), (0.1300, False), (0.1308, True)]) == pytest.approx(0.1304)
-
-
-def test_worst_keeps_sign_in_either_order():
-    assert cmptrip.worst([3.0, -5.0]) == -5.0
-    assert cmptrip.worst([-5.0, 3.0]) == -5.0
-    assert cmptrip.worst([-3.0, 5.0]) == 5.0
-    assert cmptrip.worst([5.0, -3.0]) == 5.0
-    with pytest.raises(MeasureError):
-        cmptrip.worst([])
 
 
 def test_missing_search_fails():

@@ -262,7 +262,7 @@ def decision_plot(signals, upper=None, lower=None, final=None, span=0.125, after
         cmpl[out] = vddd * (k < 9 and lower[k])
     fsel[(t >= latches[9] + 0.6e-9) & (t < edges[10] + 0.6e-9)] = vddd
     plot["v(xdut.xcore.cip)"], plot["v(xdut.xcore.cin)"] = 0.6 + signal / 2, 0.6 - signal / 2
-    plot["v(xdut.xcore.xcb.th3)"], plot["v(xdut.xcore.xcb.th5)"] = 0.6 + th / 2, 0.6 - th / 2
+    plot["v(xdut.xcore.xcmp.th3)"], plot["v(xdut.xcore.xcmp.th5)"] = 0.6 + th / 2, 0.6 - th / 2
     plot["v(cmph)"], plot["v(cmpl)"], plot["v(xdut.xcore.fsel)"] = cmph, cmpl, fsel
     diff = np.zeros_like(t)
     for k, value in enumerate(residues or []):

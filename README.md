@@ -20,8 +20,8 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
              |            | (drawn)    |      |                                   |
              |            +-----^------+      v                                   |
              |                  | IB  +-----------+ CMPH,CMPL +-----------+       |
-             |                  |     | gs_cmp x2 |---------->| gs_logic  |--> DOUT[9:0], DONE
-             +--(comparators)-->+     | +-VREF/4  |           | (rtl/)    |
+             |                  |     | gs_cmpbank|---------->| gs_logic  |--> DOUT[9:0], DONE
+             +--(comparators)-->+     | +-VREF/4,0|           | (rtl/)    |
                             gs_bias   +-----^-----+           +-----+-----+
    CLKS 2 MHz ------------------------------+ latch                 | next-state levels,
    CLKF 64 MHz ---------------------------+ |                       | boundary enables

@@ -23,8 +23,8 @@ are one synthesisable SystemVerilog module (rtl/gs_logic.sv). A real-number Syst
              |            | (drawn)    |      |                                   |
              |            +-----^------+      v                                   |
              |                  | IB  +-----------+ CMPH,CMPL +-----------+       |
-             |                  |     | gs_cmp x2 |---------->| gs_logic  |--> DOUT[9:0], DONE
-             +--(comparators)-->+     | +-VREF/4  |           | (rtl/)    |
+             |                  |     | gs_cmpbank|---------->| gs_logic  |--> DOUT[9:0], DONE
+             +--(comparators)-->+     | +-VREF/4,0|           | (rtl/)    |
                             gs_bias   +-----^-----+           +-----+-----+
    CLKS 2 MHz ------------------------------+ latch                 | next-state levels,
    CLKF 64 MHz ---------------------------+ |                       | boundary enables
@@ -37,8 +37,10 @@ are one synthesisable SystemVerilog module (rtl/gs_logic.sv). A real-number Syst
 
 Set A samples the input while set B is cleared. In step 1 set A amplifies and set B samples the residue;
 the sets then swap at every step. The two comparators (thresholds at +-VREF/4) give a 1.5-bit decision Dk
-in every step, and the residue follows V(k+1) = 2V(k) - Dk VREF. In step 9 the upper comparator's
-threshold moves to zero, which gives the final decision D10. The code is floor(N/2) with
+in every step, and the residue follows V(k+1) = 2V(k) - Dk VREF. A third comparator, whose two threshold
+gates sit on the ladder's mid tap, takes the final decision D10 on the sign of V10; it is clocked for D10
+only, and its output reaches the logic on CMPH for that cycle. No threshold node is switched, and the
+ladder taps carry 1 pF each. The code is floor(N/2) with
 N = sum Dk 2^(10-k) + D10 + 1024, which is exactly floor(512 (1 + Vd / 0.5 V)) while the residue stays
 within VREF, so +0.3 V gives 819 and -0.1 mV gives 511.
 

@@ -866,3 +866,43 @@ What still stands, and what does not:
   took the name XCB, which capacitor set B already had.
 - Fix: the bank brings out CMPHB and CMPLB, and its instance is XCMP. The same run then gave 51, 173,
   380 and 511 for the four negative levels.
+
+## Kickback moved the upper comparator's trip up (gs_cmpbank, gs_sample)
+- What: with all three comparators clocked at every boundary, the upper trip in the converter's drive
+  sat 13.3 mV above +VREF/4 at tt and a 0.6 V common mode (4u/8u input switches and 0.5 pF), and 23.7 mV
+  above it with 20u/40u switches and 0.15 pF (single-corner trip searches, one sample).
+- Cause: at the decision instant the kickback lowers the signal pair's common mode by about twice as much
+  as the taps' (three comparator gates on each input against two on each 1 pF tap), and the comparators
+  that decide strongly kick the inputs differentially.
+- Fix: the final-decision comparator is clocked for D10 only, and each comparator input carries 0.3 pF
+  behind its 20u/40u switch. The same search then gave +5.9 mV (4u/8u, 0.5 pF), +12.5 mV (0.15 pF) and
+  +7.1 mV (0.3 pF); over 30 samples the nominal trip is 3.6 mV above +VREF/4 on average (sigma 5.7 mV).
+
+## The comparator inputs lagged the residue at ss_cold (gs_core, gs_sample)
+- What: a 260 mV step at 0.6 V through the 4u/8u switch into 0.5 pF was not within 1 mV of the amplifier
+  output after 19 ns at ss_cold, and 19 mV short of its final value (scratch deck, 1.5 kohm and 1 pF
+  standing in for the amplifier).
+- Cause: both devices of the switch sit near their threshold at 0.6 V there.
+- Fix: 20u/40u switches (10u/20u with 0.2 pF reached 1 mV after 10.8 ns in the same deck, 20u/40u with
+  0.15 pF after 7.5 ns, both paced by the 1.5 ns source), with 0.3 pF for the kickback above. conv_sine at
+  ss_cold then gave 1 LSB.
+
+## The signal common mode moves both trips past the budget (gs_cmpbank)
+- What: over 30 samples at tt the upper trip at a 0.57 V signal common mode is 22.1 mV above +VREF/4 on
+  average and the lower one 26.9 mV below -VREF/4, so mean +- 3 sigma reaches 40.2 and -56.1 mV against
+  +-40 mV; at ss_cold one sample gives +41.7 mV before mismatch.
+- Cause: the threshold pair sits at the ladder's 0.6 V, and a signal pair 30 mV lower has more overdrive,
+  which scales both thresholds up (design review CB1).
+- Fix: not yet. A threshold pair that shares the signal's common mode, or an output common mode held
+  within about 10 mV at the latch instants. The rows stay on the pending list.
+
+## The trip search's first cuts (benches/cmp_offset.sp, tools/cmptrip.py)
+- What: the first post stopped at ss_cold with "search ended 0.508 mV wide", and the first deck ran its
+  third search on the lower comparator.
+- Cause: the 4u/8u input switches left about a fifth of a small step unsettled after 31 ns; and
+  `compose ... values 1 1 1 -1 -1` read "1 -1" as arithmetic.
+- Fix: the trip is taken at the levels the comparator saw, with a 1 mV bracket limit; the searches are
+  flagged with 0 and 1.
+- What: a worst-of-two-ends figure for each comparator came out bimodal over the samples (either end can
+  be the worse one), which doubled its sigma.
+- Fix: each end of the common-mode window is its own figure and row.
