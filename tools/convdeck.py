@@ -21,7 +21,7 @@ VVD vd 0 {vd}
 set num_threads=1
 set filetype=binary
 save {saves}
-option reltol={reltol}
+option reltol={reltol}{chgtol}
 set xtrtol=7
 tran {step} {stop} uic
 write {raw} {saves}
@@ -79,7 +79,7 @@ def signoff_inputs():
 
 
 def converter_deck(title, header, netlist, vd, saves, raw, stop, tf_lead="0", tf_per="15.625n", step="0.5n",
-                   clocks=None, reltol="1e-3"):
+                   clocks=None, reltol="1e-3", chgtol=None):
     """The converter in its bench surroundings. clocks, if given, is a (CLKS, CLKF) pair of rising-edge
     lists from clock_edges; otherwise both are the bench's periodic pulses."""
     if clocks is None:
@@ -89,6 +89,7 @@ def converter_deck(title, header, netlist, vd, saves, raw, stop, tf_lead="0", tf
         clks, clkf = pwl(clocks[0], CLKS_HIGH), pwl(clocks[1], PERIOD / 2)
     return CONVERTER.format(title=title, header=header, netlist=netlist, root=os.getcwd(), vd=vd, clks=clks,
                             clkf=clkf, saves=" ".join(saves), raw=raw, stop=stop, step=step, reltol=reltol,
+                            chgtol=f" chgtol={chgtol}" if chgtol else "",
                             tf_lead=tf_lead, tf_per=tf_per)
 
 

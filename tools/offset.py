@@ -91,8 +91,10 @@ def main():
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
     seed = os.environ.get("SIGNOFF_SEED", "none")
     raw_file = os.path.join(folder, "offset.raw")
+    # chgtol 1e-16: one mismatch sample stopped with 'timestep too small' 30 ns into the supply ramp
+    # at the default 1e-14
     deck = convdeck.converter_deck(f"conv_offset: {LEVEL * 1e3:+.3f} mV, mismatch seed {seed}", header, netlist,
-                                   LEVEL, SAVES, raw_file, "1.21u")
+                                   LEVEL, SAVES, raw_file, "1.21u", chgtol="1e-16")
     convdeck.run(deck, "offset", folder)
     raw, residue, code = read_conversion(gsmeas.read_raw(raw_file)[0], vddd)
     d = decisions(raw)

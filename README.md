@@ -35,39 +35,45 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
 ## Results
 
 Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-24,
-03:10 UTC, commit 37eb708, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
+07:43 UTC, commit 8af0e16, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
 and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is simulated from its drawn layout,
 extracted with capacitance only, in every bench that holds it; every other block is simulated from its
 schematic with estimated wire loads, so signoff's own table calls these rows "met on the schematic". sndr
 and sndr_fast come from the real-number model, with its parameters from block simulations made in the same
-bench at the same corner. Every MOS finger in these runs is 0.15 to 10 um wide and 0.13 to 10 um long, the
-range the kit's model is fitted for (`make modelrange`). The run ended
-with gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL, and exited 2: every missed row was on the pending
-list, but the planted nulling-resistor fault was not caught (below). That fault is now on the pending list
-too; the whole run was not repeated after that change, which touches the pending list alone.
+bench at the same corner. Every MOS finger is 0.15 to 10 um wide and 0.13 to 10 um long, the range the
+kit's model is fitted for (`make modelrange`). The run took 4916 s with other work beside it and ended with
+gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL: every missed row was on the pending list except conv_offset,
+where one of the ten mismatch samples stopped with 'timestep too small' 30 ns into the supply ramp. That
+bench's deck now runs with chgtol 1e-16; the ten samples were run again on their own after that change
+(`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`), but the whole run was not
+repeated.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
-| dc_levels: eight DC levels (<= 2 LSB) | 0 | 1 | 1 | 1 | met |
+| dc_levels: nine DC levels (<= 2 LSB) | 0 | 1 | 1 | 1 | met |
 | conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.455 ns, aperture 0.407 ns) | - | - | - | met |
-| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.233 | 0.278 | 0.002 | met |
+| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.246 | 0.270 | 0.002 | met |
 | amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.73 (worst of 68.16, 67.73, 71.10) | - | - | met |
 | amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met, on amp_ac's estimated load (below) |
 | amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 114.4 | 108.3 | 80.2 | 116.6 | met |
 | ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 77.6 | 80.8 | 64.7 | 71.2 | met (SIGNOFF PASS) |
-| startup (<= 10 us) | no figure: CM settles 11 mV above VCM | no figure: 25 mV above | no figure: 38 mV above | 0.178 | missed, pending |
-| cmp_offset: sigma over 30 samples (<= 15 mV) | 8.09 | - | - | - | met |
-| power (<= 1.8 mW), logic included | 0.640 (VDDA 0.475, VDDD 0.165 of which the logic alone on transistors 0.101) | - | - | - | met |
-| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.35 | 58.53 | 58.25 | 59.78 | met |
-| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.26 | 57.39 | 56.64 | 59.69 | stretch, missed at the slow corners, gates nothing |
-| model_agree: model against transistors, eight levels (<= 1 LSB) | 0 | 1 | 1 | 1 | met |
+| startup (<= 10 us) | no figure: CM settles above VCM | no figure | no figure | 0.178 | missed, pending |
+| cmp_offset: sigma over 30 samples (<= 15 mV) | 5.72 | - | - | - | met |
+| power (<= 1.8 mW), logic included | 0.644 (VDDA 0.477, VDDD 0.167) | - | - | - | met |
+| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.33 | 58.35 | 58.26 | 59.77 | met |
+| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.27 | 57.25 | 56.81 | 59.75 | stretch, missed at the slow corners, gates nothing |
+| model_agree: model against transistors, nine levels (<= 1 LSB) | 0 | 1 | 1 | 1 | met |
 | logic_tb: failures of the logic's bench around the model (0) | 0 | - | - | - | met |
 | logic_reset: unknown outputs (0) | 0 | - | - | - | met |
 | flow: violations (0), setup and hold slack (>= 0 ns) | 0; 0.501; 0.130 | - | - | - | met |
-| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.41 to +0.28 | - | - | - | met |
-| settle_step2 (project row, <= 1.96 mV) | 0.074 | 0.981 | 0.720 | 0.028 | met |
-| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 36.5 | 52.3 | 54.1 | 29.0 | missed at three corners, pending |
-| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.39 / 0.85 | 0.41 / 0.84 | 0.38 / 0.84 | 0.41 / 0.83 | met |
+| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.42 to +0.28 (the ten samples run again on their own with chgtol 1e-16; sample 2 stopped in the whole run) | - | - | - | met |
+| conv_ss_cold (project row): near-Nyquist sine, 8 conversions (<= 2 LSB) | - | - | 1 (fitted delay 2.321 ns, aperture 0.638 ns) | - | met |
+| cmp_trip_high_cm_low / cm_high (project rows): upper trip from +VREF/4 at 0.57 / 0.63 V, mean +- 3 sigma of 30 samples (within +-40 mV) | 4.1 to 40.2 / -28.3 to 4.5 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
+| cmp_trip_low_cm_low / cm_high (project rows): lower trip from -VREF/4 at 0.57 / 0.63 V | -56.1 to 2.3 / -18.0 to 33.0 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
+| cmp_disagree (project row): largest distance of a decision on the wrong side of its threshold (<= 40 mV) | 7.66 | 18.66 | 22.86 | 5.03 | met |
+| settle_step2 (project row, <= 1.96 mV) | 0.053 | 0.976 | 0.614 | 0.024 | met |
+| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 36.8 | 52.8 | 47.0 | 29.2 | missed at three corners, pending |
+| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.42 / 0.84 | 0.42 / 0.84 | 0.41 / 0.83 | met |
 | reset_diff (project row, <= 5 mV) | 0.01 | 0.06 | 0.13 | 0.00 | met |
 
 Figures are in the row's unit. amp_ac still loads the amplifier with an estimate of the comparator inputs
@@ -76,12 +82,14 @@ step-1 network, switch for switch, was built and run outside CI: where it found 
 phase margin was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold (72.7 at ss_hot with the earlier input
 gates), which is why the Miller capacitors are now 0.34 pF, but it lost its operating point at other corners
 and settings, so it is not the bench yet (pending row amp_ac_load, design failures). Planted faults, each a
-patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the amplifier layout's
-(nulling resistors 2 um long) by amp_pm, the drawn input pair's pattern by LVS, and the capacitor fault (one
-Cf unit missing) by sndr (33.2 to 34.0 dB where the design gives 58.2 to 59.8 dB). The
-nulling-resistor fault took amp_pm to 42.8 deg at ss_cold, but at ff_cold amp_ac lost the faulted
-amplifier's operating point and gave no value, so signoff did not count the fault as caught; it is on the
-pending list. A second circuit fault is not built yet. The datasheet is doc/datasheet.md.
+patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
+pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design gives
+58.3 to 59.8 dB), and the comparator bank's (the lower comparator's threshold gates swapped) by
+cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4). The amplifier layout's fault (nulling resistors
+2 um long) takes amp_pm below 55 deg at ss_cold, but at ff_cold amp_ac loses the faulted amplifier's
+operating point and gives no value, so signoff does not count it as caught; it is on the pending list. The
+comparators' trips at a 0.57 V signal common mode are on the pending list too (design review CB1).
+The datasheet is doc/datasheet.md.
 
 Crossings of the specification's ranges were run with `make crossings` on the earlier design (see the
 datasheet); they were not run again after the input gates, the bias start-up device and the Miller

@@ -80,8 +80,9 @@ A frame is 32 cycles (c0 to c31) of CLKF, 15.625 ns each, with T = 62.5 ns.
 
 ## Results
 
-The figures come from one whole sign-off run in a fresh clone (2026-12-24, 03:10 UTC, commit 37eb708,
-the run the README's table gives). Source: "extracted" means the drawn amplifier from its C-only
+The figures come from one whole sign-off run in a fresh clone (2026-12-24, 07:43 UTC, commit 8af0e16,
+the run the README's table gives; the converter offset's ten samples were run again on their own after
+one of them stopped in that run). Source: "extracted" means the drawn amplifier from its C-only
 extraction with every other block from its schematic and estimated wire loads; "model" means the
 real-number model with parameters from block simulations made in the same bench at the same corner.
 Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold
@@ -91,23 +92,26 @@ Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 |---|---|---|---|---|---|---|
 | resolution, conversion rate | 10 bit, 2 MS/s | 10 bit, 2 MS/s | | | | design |
 | latency (sampling edge to DOUT valid) | | 437.5 ns | | | | design |
-| eight DC levels, worst code error | <= 2 LSB | 0 | 1 | 1 | 1 | extracted |
+| nine DC levels, worst code error | <= 2 LSB | 0 | 1 | 1 | 1 | extracted |
 | near-Nyquist sine, 8 conversions, worst code error | <= 2 LSB | 0 | | | | extracted |
 | tracking delay, fitted over the sine | | 1.455 ns | | | | extracted |
 | aperture (CLKS edge to top-plate opening) | | 0.407 ns | | | | extracted |
-| step-1 residue error 55 ns after the step start | <= 1 mV | 0.008 | 0.233 | 0.278 | 0.002 | extracted |
-| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.074 | 0.981 | 0.720 | 0.028 | extracted |
+| step-1 residue error 55 ns after the step start | <= 1 mV | 0.008 | 0.246 | 0.270 | 0.002 | extracted |
+| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.053 | 0.976 | 0.614 | 0.024 | extracted |
 | amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.52 | 67.73 | 81.09 | 82.29 | extracted |
 | loop phase margin, MDAC configuration (estimated comparator load) | >= 55 deg | 77.6 | 80.8 | 64.7 | 71.2 | extracted |
 | common-mode loop phase margin | >= 45 deg | 114.4 | 108.3 | 80.2 | 116.6 | extracted |
 | start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.178 us | extracted |
-| output common mode at step ends, worst distance from VCM | <= 30 mV | 36.5 | 52.3 | 54.1 | 29.0 | extracted |
-| either output at step ends | 0.3 to 0.9 V | 0.39 to 0.85 | 0.41 to 0.84 | 0.38 to 0.84 | 0.41 to 0.83 | extracted |
-| comparator offset, sigma of 30 mismatch samples | <= 15 mV | 8.09 | | | | schematic |
-| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.41 to +0.28 | | | | extracted |
-| power, logic included | <= 1.8 mW | 0.640 | | | | extracted |
-| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.35 | 58.53 | 58.25 | 59.78 | model |
-| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.26 | 57.39 | 56.64 | 59.69 | model |
+| output common mode at step ends, worst distance from VCM | <= 30 mV | 36.8 | 52.8 | 47.0 | 29.2 | extracted |
+| either output at step ends | 0.3 to 0.9 V | 0.41 to 0.83 | 0.42 to 0.84 | 0.42 to 0.84 | 0.41 to 0.83 | extracted |
+| comparator offset, sigma of 30 mismatch samples | <= 15 mV | 5.72 | | | | schematic |
+| comparator trips at a 0.57 / 0.63 V signal common mode, mean +- 3 sigma of 30 samples | within +-40 mV | upper 4.1 to 40.2 / -28.3 to 4.5, lower -56.1 to 2.3 / -18.0 to 33.0 | | | | schematic |
+| largest distance of a comparator decision on the wrong side of its threshold | <= 40 mV | 7.66 | 18.66 | 22.86 | 5.03 | extracted |
+| near-Nyquist sine at ss_cold, 8 conversions, worst code error | <= 2 LSB | | | 1 | | extracted |
+| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.42 to +0.28 | | | | extracted |
+| power, logic included | <= 1.8 mW | 0.644 | | | | extracted |
+| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.33 | 58.35 | 58.26 | 59.77 | model |
+| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.27 | 57.25 | 56.81 | 59.75 | model |
 | model against transistors, eight levels | <= 1 LSB | 0 | 1 | 1 | 1 | model and extracted |
 | logic through the OpenROAD flow at 80 MHz: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.501 ns, 0.130 ns | | | | flow, slow and fast Liberty with 5% derate |
 

@@ -72,3 +72,13 @@ CPU-minutes. startup ran from about 12 minutes to the end of the spec check, fou
 its ss_cold and ff_cold cases took about 55 minutes each; the datasheet plots ran beside it for a few
 minutes at the lowest priority. amp_ac's tables and the model's block simulations made no visible
 difference.
+
+The whole fresh-clone run of 2026-12-24 06:19 UTC (commit ab6ecfb) took 5903 s (98.4 minutes) and 377
+CPU-minutes, with two to six single-threaded ngspice runs of other work beside it for most of its length
+(load average 11 to 17 on the 8 cores), so its time says little about CI alone. It ended with gs_ota
+SIGNOFF PASS and guistep SIGNOFF OPEN.
+
+The whole fresh-clone run of 2026-12-24 07:43 UTC (commit 8af0e16) took 4916 s (81.9 minutes) and 427
+CPU-minutes, with up to four single-threaded scratch runs beside it in its first 40 minutes. New in it: the
+comparator bench at about 52 s a sample (21 s before), conv_sine at ss_cold, conv_dc's ninth level and the
+comparator bank's fault (30 more samples of the comparator bench). startup again set the end.

@@ -906,3 +906,29 @@ What still stands, and what does not:
 - What: a worst-of-two-ends figure for each comparator came out bimodal over the samples (either end can
   be the worse one), which doubled its sigma.
 - Fix: each end of the common-mode window is its own figure and row.
+- Attempt toward the fix (scratch decks, not in the design): each comparator's signal gates take the
+  comparator inputs through a series capacitor, a floating battery charged to -VREF/8 on the P side and
+  +VREF/8 on the N side (the upper comparator; the lower one the reverse) while CIP and CIN are equal,
+  with both threshold gates on the mid tap. At the decision the gate pair then carries (CIP - CIN) -+
+  VREF/4 around a common mode that no longer matters, since the threshold pair has no difference.
+  - With the batteries' far plates switched between the mid tap and the inputs through 2u/4u gates, the
+    kickback moved the floating pair by about 55 mV at every latch (the far plates floated too); the
+    upper comparator then said "below" on +170 mV.
+  - With the far plates wired to CIP and CIN and 1 pF batteries, charged with CIP = CIN at 0.6 V, the
+    upper trip was +8.0 mV from +VREF/4 at 0.57, 0.6 and 0.63 V signal common mode (+7.8 mV at 0.63 V),
+    and the lower one -8.0 mV: the common-mode shift went from 36 mV across the window to 0.2 mV. With
+    0.3 pF batteries, +10.4 to +9.3 mV. The remaining +8 mV is the gates' share of the battery
+    (VREF/4 divided by about 0.94), the same at every common mode, so it can be trimmed in the taps.
+  - Still to do for the converter: charge the batteries in the second half of the final cycle (the
+    amplifier outputs shorted in reset, and CIP tied to CIN by a switch while the batteries charge), and
+    run the benches at every corner.
+
+## One conv_offset sample stopped in the supply ramp (tools/offset.py)
+- What: in the fresh-clone run of 2026-12-24 07:43 UTC, mismatch sample 2 of conv_offset stopped with
+  'timestep too small' at 30.2 ns, while the supplies ramped through 0.72 V; the other nine samples and
+  every other converter run finished.
+- Cause: not found; the comparator bank's new devices (the third comparator, its clock gate and the
+  wider input switches) changed the solver's path through the ramp, and the default charge tolerance of
+  1e-14 C let the step collapse there.
+- Fix: the conv_offset deck runs with chgtol 1e-16. The same sample then ran through the ramp, and the
+  ten samples ran again on their own (figures in the README).
