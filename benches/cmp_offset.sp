@@ -23,9 +23,9 @@ Con outn 0 1p
 XWOP outp 0 cparasitic c=25f
 XWON outn 0 cparasitic c=25f
 
-* comparator inputs as in gs_core: COUT switches, 0.3 pF and wire on each input
-XCOP outp cip cout coutb vdda 0 gs_sw wn=20u wp=40u
-XCON outn cin cout coutb vdda 0 gs_sw wn=20u wp=40u
+* comparator inputs as in gs_core: COUT switches held on, 0.3 pF and wire on each input
+XCOP outp cip vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCON outn cin vddd 0 vdda 0 gs_sw wn=20u wp=40u
 XCIP cip 0 cap_cmim w=14u l=14u
 XCIN cin 0 cap_cmim w=14u l=14u
 XWCP cip 0 cparasitic c=10f
@@ -46,17 +46,9 @@ Rlaz laz0 latchz 50
 XWLA latch 0 cparasitic c=15f
 * FSEL: high from the state clock after boundary 27 to the one after the next frame's boundary 0
 Vfs fsel 0 PWL(0 {vddd} 0.6n {vddd} 0.68n 0 422.475n 0 422.555n {vddd} 500n {vddd}) r=0 td=10n
-* CH, as gs_phase makes it: high in reset (here the first 8 ns, comparator inputs on the amplifier
-* outputs), then in each frame from the end of boundary 27's comparator pulse (plus the flop's delay) to
-* the CLKF fall half a cycle after boundary 27, with COUT open
-Vchr chr 0 PWL(0 {vddd} 8n {vddd} 8.08n 0)
-Vchf ch chr PWL(0 0 424.4n 0 424.48n {vddd} 429.8n {vddd} 429.88n 0 500n 0) r=0 td=10n
-Bchb chb 0 V = v(vddd) - v(ch)
-Vcob coutb 0 PWL(0 0 424.4n 0 424.48n {vddd} 429.8n {vddd} 429.88n 0 500n 0) r=0 td=10n
-Bco cout 0 V = v(vddd) - v(coutb)
 
 * device under test
-XCB vdda 0 refp refn cip cin latch latchz fsel ch chb cmph cmphb cmpl cmplb gs_cmpbank
+XCB vdda 0 refp refn cip cin latch latchz fsel cmph cmphb cmpl cmplb gs_cmpbank
 
 * output loads as in gs_core: DAC A's decode, DAC B's select muxes (idle) and wire
 XDA vddd 0 cmph cmpl 0 spa spab sza szab sna snab gs_dacsel

@@ -27,8 +27,8 @@ Rin in0 outn 1.5k
 Con outn 0 1p
 XWOP outp 0 cparasitic c=25f
 XWON outn 0 cparasitic c=25f
-XCOP outp cip cout coutb vdda 0 gs_sw wn=20u wp=40u
-XCON outn cin cout coutb vdda 0 gs_sw wn=20u wp=40u
+XCOP outp cip vddd 0 vdda 0 gs_sw wn=20u wp=40u
+XCON outn cin vddd 0 vdda 0 gs_sw wn=20u wp=40u
 XCIP cip 0 cap_cmim w=14u l=14u
 XCIN cin 0 cap_cmim w=14u l=14u
 XWCP cip 0 cparasitic c=10f
@@ -48,17 +48,9 @@ Rlat lat0 latch 50
 Blaz latchz 0 V = (time > 2.5e-6 && time < 4e-6) ? v(latch) : 0
 XWLA latch 0 cparasitic c=15f
 Vfs fsel 0 PWL(0 {vddd} 0.6n {vddd} 0.68n 0 422.475n 0 422.555n {vddd} 500n {vddd}) r=0 td=60n
-* CH, as gs_phase makes it: high in reset (here the first 58 ns, comparator inputs on the amplifier
-* outputs), then in each frame from the end of boundary 27's comparator pulse to the CLKF fall half a
-* cycle after boundary 27, with COUT open
-Vchr chr 0 PWL(0 {vddd} 58n {vddd} 58.08n 0)
-Vchf ch chr PWL(0 0 424.4n 0 424.48n {vddd} 429.8n {vddd} 429.88n 0 500n 0) r=0 td=60n
-Bchb chb 0 V = v(vddd) - v(ch)
-Vcob coutb 0 PWL(0 0 424.4n 0 424.48n {vddd} 429.8n {vddd} 429.88n 0 500n 0) r=0 td=60n
-Bco cout 0 V = v(vddd) - v(coutb)
 
 * the comparators, with the output loads of gs_core: DAC A's decode, DAC B's select muxes (idle), wire
-XCB vdda 0 refp refn cip cin latch latchz fsel ch chb cmph cmphb cmpl cmplb gs_cmpbank
+XCB vdda 0 refp refn cip cin latch latchz fsel cmph cmphb cmpl cmplb gs_cmpbank
 XDA vddd 0 cmph cmpl 0 spa spab sza szab sna snab gs_dacsel
 XNBH hb cmph cmplb 0 vddd 0 sg13g2_mux2_1
 XNBL lb cmpl cmphb 0 vddd 0 sg13g2_mux2_1

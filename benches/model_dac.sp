@@ -15,19 +15,16 @@ Vcm cm0 0 0.6
 Rcm cm0 vcm 1k
 
 * gs_cmpbank decides +0.3 V on the first clock edge at 20 ns while its set's AMP rises
-* on the same edge; its decode moves a Cs bottom plate of set A from VCM to REFP through the DAC switches.
-* Its batteries are charged first, for 10 ns with both inputs at 0.6 V (CH high, as in reset).
-Vd1 dip 0 pwl(0 0.6 12n 0.6 13n 0.75)
-Vd2 din 0 pwl(0 0.6 12n 0.6 13n 0.45)
-Vch ch 0 pwl(0 {vddd} 10n {vddd} 10.08n 0)
-Bchb chb 0 V = v(vddd) - v(ch)
+* on the same edge; its decode moves a Cs bottom plate of set A from VCM to REFP through the DAC switches
+Vd1 dip 0 0.75
+Vd2 din 0 0.45
 Vcd cdk0 0 pwl(0 0 20n 0 20.2n {vddd} 22.5n {vddd} 22.7n 0)
 Rcd cdk0 dclk 50
 Vam am0 0 pwl(0 0 20n 0 20.2n {vddd})
 Ram am0 amp 50
 Vab ab0 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
 Rab ab0 ampb 50
-XCD vdda 0 refp refn dip din dclk 0 0 ch chb dh dhb dl dlb gs_cmpbank
+XCD vdda 0 refp refn dip din dclk 0 0 dh dhb dl dlb gs_cmpbank
 XDD vddd 0 dh dl amp dsp dspb dsz dszb dsn dsnb gs_dacsel
 XCA tp tn bsp bfp bsn bfn 0 gs_caps
 Vtop tp 0 0.5

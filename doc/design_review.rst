@@ -248,11 +248,9 @@ the README's table of results.
        switched threshold (a third comparator whose threshold pair is one node).
      - conv_dc checks every decision against its threshold (row cmp_disagree) and prints the largest
        step-end residue as a fraction of VREF, at every corner
-     - fixed: no threshold node of gs_cmpbank is switched at a decision. The upper and lower comparators
-       take their thresholds as batteries in series with their signal gates, charged from the ladder's
-       taps in a window of the final cycle (see CB1), with both threshold gates on the held mid tap; a
-       third comparator on the mid tap, clocked for D10 only, takes the final decision. conv_dc at tt:
-       every decision within 3.04 mV of its threshold
+     - fixed: gs_cmpbank holds both comparators on the 1 pF taps, and a third comparator on the mid tap,
+       clocked for D10 only, takes the final decision; th3 - th5 stays within 124.8 to 125.3 mV at the
+       latch edges (conv_dc at tt and ss_cold)
    * - R10
      - cmp_offset and the model's comparator deck drive the threshold pins from 50 ohm sources, so they
        measure a comparator that the converter does not have (mean +2.95 mV, model cmp_hi_v +126.9 mV
@@ -309,8 +307,8 @@ the README's table of results.
      - medium
      - A second circuit fault aimed at a short bench.
      - signoff faults: cmpbank_low_taps_swapped fails cmp_trip_low_cm_high
-     - fixed: the lower comparator's battery switches take the upper comparator's taps in gs_cmpbank, so
-       it trips near +VREF/4
+     - fixed: the lower comparator's threshold gates swapped in gs_cmpbank; in a patched copy at tt its
+       trip reads about +250 mV from -VREF/4
    * - R17
      - The layout is a row placer with a channel router (layout/rows.tcl), with long parallel spines.
      - medium
@@ -360,13 +358,10 @@ the README's table of results.
      - high
      - Output common mode within about 10 mV at the latch instants of D2 to D9, or thresholds that share the
        signal's common mode; cmp_offset sweeps the signal common mode.
-     - cmp_offset over the common-mode window (rows cmp_trip_high_cm_low, cmp_trip_high_cm_high,
-       cmp_trip_low_cm_low, cmp_trip_low_cm_high)
-     - fixed: the thresholds share the signal's common mode. Each of the two comparators' signal gates
-       sits behind a 1 pF battery charged to a ladder tap while CIP = CIN (CH: in reset, and in the final
-       cycle with COUT open and the inputs shorted), and both threshold gates sit on the mid tap, so the
-       threshold pair carries no difference for the common mode to scale. The two ends of the window now
-       differ by less than 2 mV; every trip row met at every corner (figures in the README)
+     - cmp_offset over the common-mode window
+     - open (pending rows cmp_trip_high_cm_low and cmp_trip_low_cm_low): at 0.57 V the trips sit 22.1 and
+       -26.9 mV off on average at tt, so mean +- 3 sigma reaches 40.2 and -56.1 mV; at 0.63 V both rows are
+       met. The threshold pair does not follow the signal's common mode yet, and out_cm still misses
    * - CB2
      - Threshold capacitors switched to VCM every frame take 31 fC from each ladder tap, so over ten frames
        the threshold span at D1 falls to 113.8 mV.

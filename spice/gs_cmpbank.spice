@@ -1,8 +1,16 @@
-* gs_cmpbank: the converter's three comparators and their threshold ladder
-.subckt gs_cmpbank VDDA VSS REFP REFN CIP CIN LATCH LATCHZ FSEL CH CHB CMPH CMPHB CMPL CMPLB
-* ladder, 62.5 mV a segment
-* About 50 kohm a segment keeps the ladder's load on the 50 ohm reference sources to 0.025% of VREF;
-* 5 kohm segments showed as a 0.3% gain error.
+* gs_cmpbank: the converter's comparators with their threshold ladder.
+* CMPH: CIP-CIN above +VREF/4 (th3-th5); in the final decision, above zero.
+* CMPL: CIP-CIN above -VREF/4 (th5-th3).
+* Every threshold gate sits on a held node; none is switched. The final decision (D10) has its own
+* comparator with both threshold gates on the ladder's mid tap, so its threshold is zero whatever that
+* tap does. It is clocked by LATCHZ for D10 only, so its kickback never reaches the other decisions, and
+* FSEL hands its output to CMPH while the logic reads D10. CMPHB is the upper comparator's own complement,
+* for the step-2 DAC decode (no DAC acts on D10).
+.subckt gs_cmpbank VDDA VSS REFP REFN CIP CIN LATCH LATCHZ FSEL CMPH CMPHB CMPL CMPLB
+* threshold ladder REFP-REFN, eight equal rhigh segments of 62.5 mV: taps 0.6625 V (th3) and 0.5375 V (th5).
+* About 50 kohm a segment (35 squares of 1 um rhigh), 1.25 uA in all: the ladder's current through the
+* 50 ohm reference sources lowers VREF by 0.025% only (5 kohm rppd segments, 12.5 uA, took 0.25% off VREF
+* and showed as a 0.3% gain error of the converter).
 XL1 REFP th1 VSS rhigh w=1u l=35u b=0
 XL2 th1 th2 VSS rhigh w=1u l=35u b=0
 XL3 th2 th3 VSS rhigh w=1u l=35u b=0
@@ -11,51 +19,14 @@ XL5 th4 th5 VSS rhigh w=1u l=35u b=0
 XL6 th5 th6 VSS rhigh w=1u l=35u b=0
 XL7 th6 th7 VSS rhigh w=1u l=35u b=0
 XL8 th7 REFN VSS rhigh w=1u l=35u b=0
-
-* tap decoupling
-* Only 0.25 pF, so the taps (about 94 kohm, with 2 pF of batteries on th3 and th5 while CH is high)
-* settle within a reset after power-up; 1 pF held th4 near 0.1 V well into the supply ramp.
-XCT3 th3 VSS cap_cmim w=12.5u l=12.5u
-XCT4 th4 VSS cap_cmim w=12.5u l=12.5u
-XCT5 th5 VSS cap_cmim w=12.5u l=12.5u
-
-* threshold batteries
-* The upper and lower comparators see (CIP - CIN) -+ VREF/4 on their signal gates and zero on their
-* threshold gates (both on th4), so the trip no longer scales with the signal's common mode. We set the
-* gate plates to the taps while CH is high and CIP = CIN. 1 pF keeps the gate's share of a signal move
-* near 0.94, which leaves the trips about 8 to 10 mV outside +-VREF/4.
-XBHP ghp CIP cap_cmim w=25u l=25u
-XBHN ghn CIN cap_cmim w=25u l=25u
-XBLP glp CIP cap_cmim w=25u l=25u
-XBLN gln CIN cap_cmim w=25u l=25u
-
-* battery charge switches
-* Small on purpose: once running they only move the change since the last window, and the full charge
-* is made in reset. Their injection stays near 0.1 mV on 1 pF.
-XSHP ghp th5 CH CHB VDDA VSS gs_sw wn=1u wp=2u
-XSHN ghn th3 CH CHB VDDA VSS gs_sw wn=1u wp=2u
-XSLP glp th3 CH CHB VDDA VSS gs_sw wn=1u wp=2u
-XSLN gln th5 CH CHB VDDA VSS gs_sw wn=1u wp=2u
-
-* wire estimate on the floating gates
-XWHP ghp VSS cparasitic c=10f
-XWHN ghn VSS cparasitic c=10f
-XWLP glp VSS cparasitic c=10f
-XWLN gln VSS cparasitic c=10f
-
-* input short while CH is high
-* 20u/40u like the input switches; at tt CIP - CIN is 0.01 mV when CH falls.
-XSCI CIP CIN CH CHB VDDA VSS gs_sw wn=20u wp=40u
-
-* upper comparator
-XCMPH VDDA VSS ghp ghn th4 th4 LATCH cmph_l CMPHB gs_cmp
-
-* lower comparator
-XCMPL VDDA VSS glp gln th4 th4 LATCH CMPL CMPLB gs_cmp
-
-* final decision (D10)
-* Threshold at zero on th4 and no battery; clocked for D10 only, so its kickback stays out of the
-* other decisions. FSEL hands its output to CMPH while the logic reads D10.
+* tap decoupling, 1 pF: two comparators' kickback moves a tap by a few mV, and the taps (about
+* 90 kohm Thevenin) recover within a frame
+XCT3 th3 VSS cap_cmim w=25u l=25u
+XCT5 th5 VSS cap_cmim w=25u l=25u
+XCMPH VDDA VSS CIP CIN th3 th5 LATCH cmph_l CMPHB gs_cmp
+XCMPL VDDA VSS CIP CIN th5 th3 LATCH CMPL CMPLB gs_cmp
+* final-decision comparator: both threshold gates on th4 (0.6 V, the signal's common mode); its own
+* offset reaches the converter's input divided by 512
 XCMPZ VDDA VSS CIP CIN th4 th4 LATCHZ cmpz cmpzb gs_cmp
 XMUX CMPH cmph_l cmpz FSEL VDDA VSS sg13g2_mux2_1
 .ends gs_cmpbank

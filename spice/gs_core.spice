@@ -91,15 +91,14 @@ XRI2 inn vcmi rstg rstgb VDDA VSS gs_sw wn=4u wp=8u
 * follow the residue with about 1 ns (4u/8u and 0.5 pF lagged it by about 13 ns there)
 XCOP outp cip cout coutb VDDA VSS gs_sw wn=20u wp=40u
 XCON outn cin cout coutb VDDA VSS gs_sw wn=20u wp=40u
-* comparators with their threshold ladder; FSEL gives CMPH the final-decision comparator for D10, CH
-* charges the comparators' threshold batteries
-XCMP VDDA VSS REFP REFN cip cin latch latchz fsel ch chb CMPH cmphb CMPL cmplb gs_cmpbank
+* comparators with their threshold ladder; FSEL gives CMPH the final-decision comparator for D10
+XCMP VDDA VSS REFP REFN cip cin latch latchz fsel CMPH cmphb CMPL cmplb gs_cmpbank
 
 * ---------------- phase generator
 XPH VDDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + obs obsb obx obxb fb fbb clb clbb dneg szr szrb
 + tcma tcmab tcmb tcmbb ampa ampab ampb ampbb sina sinab fo fob rstg rstgb cvin cvinb cout coutb
-+ fsel latch latchz ch chb cmck cmckb cmrst cmrstb gs_phase
++ fsel latch latchz cmck cmckb cmrst cmrstb gs_phase
 
 * ---------------- estimated wire loads (kit cparasitic) on the long nets, until drawn
 XWOP outp VSS cparasitic c=25f

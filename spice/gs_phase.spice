@@ -27,18 +27,13 @@
 *   SZR   amplifier inputs cleared to VCMI inside every blank (d2 to dwa, so it is off before either set
 *         reconnects at dw)
 *   RSTG  amplifier reset (outputs shorted together, inputs to VCMI)
-*   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output. While RST_N is low
-*         COUT holds them on the shorted amplifier outputs instead of VIN, so the comparators' batteries
-*         charge near the output common mode; CVIN closes after CH has opened at the release
+*   CVIN  comparator inputs to VIN; COUT: comparator inputs to the amplifier output
 *   FSEL  CMPH from the final-decision comparator: the step after step 9 (FIN one boundary back), so it
 *         holds through the logic's read of D10
 * The comparator input muxes are never blanked: they change only at the end of the
 * comparator clock pulse (dl), so the comparators evaluate with driven inputs (with floating
 * inputs, kickback of up to 150 mV flipped decisions), and the next comparison sees settled nodes.
 *   LATCH comparator clock; LATCHZ: the final-decision comparator's clock, in the final decision only
-*   CH    comparator batteries charged and comparator inputs shorted together: in the final cycle from
-*         the end of D10's comparator pulse to the CLKF fall (COUT open), and
-*         while RST_N is low (COUT closed on the shorted amplifier outputs)
 *   CMCK  CMFB refresh: P2 at every step boundary, and CLKF high while the amplifier is in reset (RST_N
 *         low included), so the common mode is regulated before the first step
 *   CMRST CMFB precharge to the nominal charge for 60 to 125 ns from the start of a reset (RST_N
@@ -46,7 +41,7 @@
 .subckt gs_phase VDD VSS CLKS CLKF RST_N ENF ENS NAMPA NAMPB NSIN NARST NFIN
 + OBS OBSB OBX OBXB FB FBB CLB CLBB DNEG SZR SZRB
 + TCMA TCMAB TCMB TCMBB AMPA AMPAB AMPB AMPBB SINA SINAB FO FOB RSTG RSTGB CVIN CVINB COUT COUTB
-+ FSEL LATCH LATCHZ CH CHB CMCK CMCKB CMRST CMRSTB
++ FSEL LATCH LATCHZ CMCK CMCKB CMRST CMRSTB
 
 * ---- boundary edge: a single AOI gate so the CLKS edge passes with one stage to BCLKB
 XBG bclkb CLKS ENS CLKF ENF VDD VSS sg13g2_a22oi_1
@@ -126,17 +121,9 @@ XGCL gcl sinb p2i VDD VSS sg13g2_nor2_1
 * amplifier inputs cleared in every blank: every step, step 1 included, starts from the same charge on
 * the input pair's gate capacitance, so its share of the offset is the same in every step and cancels
 XGSZ gsz d2b dwa VDD VSS sg13g2_nor2_1
-* comparator muxes: COUT = (!SIN & !SIN_d & !(FSEL & !FIN_d)) | !RST_N: off as soon as sampling starts,
-* on once the c0 decision is taken, off again in the final cycle once D10's comparator pulse has ended
-* (the comparator inputs are then shorted while the batteries charge, whatever is left of the last
-* residue on the amplifier outputs), and on in reset. CVIN = SIN_d & RST_N, delayed by one cell so that
-* at the release it closes after COUT and CH have opened.
-XCW cwn fsel findb VDD VSS sg13g2_nand2_1
-XGCO1 gco1 sin sind VDD VSS sg13g2_nor2_1
-XGCO2 gco2 gco1 cwn VDD VSS sg13g2_nand2_1
-XGCO gco gco2 RST_N VDD VSS sg13g2_nand2_1
-XGCV1 gcv sind RST_N VDD VSS sg13g2_nand2_1
-XGCV2 gcvd gcv VDD VSS sg13g2_dlygate4sd1_1
+* comparator muxes: COUT = !SIN & !SIN_d (off as soon as sampling starts, on once the c0 decision is
+* taken), CVIN = SIN_d
+XGCO gco sin sind VDD VSS sg13g2_nor2_1
 
 * drivers: NAME through two inverters, NAMEB through one, so the pair is skewed by one stage only.
 * inv_8 where the load is the input switches or many MDAC switches (tens of um of gate), inv_4 elsewhere.
@@ -174,20 +161,9 @@ XRSB RSTGB grs VDD VSS sg13g2_inv_2
 XRS RSTG RSTGB VDD VSS sg13g2_inv_4
 XCOB COUTB gco VDD VSS sg13g2_inv_4
 XCO COUT COUTB VDD VSS sg13g2_inv_4
-XCVB CVINB gcvd VDD VSS sg13g2_buf_4
+XCVB CVINB sind VDD VSS sg13g2_inv_4
 XCV CVIN CVINB VDD VSS sg13g2_inv_4
 XFS FSEL fselb VDD VSS sg13g2_inv_1
-* CH = (FSEL & !FIN_d & CLKF & !FSEL_m) | !RST_N: four 1u/2u switches and the 20u/40u input short, so
-* inv_4 drivers. FSEL_m is FSEL taken on the CLKF fall: without it CH pulsed for about 0.8 ns at the next
-* boundary, where CLKF rises before FSEL falls, while the comparators evaluated and kicked the battery
-* plates (a 1.2 mV battery error at tt). At the release CH falls after three stages and CHB rises after
-* four, COUT falls after four and CVIN rises after about seven (break before make).
-XCKFI clkfn CLKF VDD VSS sg13g2_inv_1
-XQFM fselm fselmb clkfn fsel RST_N VDD VSS sg13g2_dfrbp_1
-XCH1 cha fsel findb CLKF fselmb VDD VSS sg13g2_nand4_1
-XCH2 chbi cha RST_N VDD VSS sg13g2_and2_1
-XCH3 CH chbi VDD VSS sg13g2_inv_4
-XCH4 CHB CH VDD VSS sg13g2_inv_4
 
 * ---- CMFB refresh: CMCK = P2 | (CLKF & ARST)
 * Inside a conversion the CMFB is refreshed at the step boundaries only: a refresh inside a step moves

@@ -84,10 +84,11 @@ gates), which is why the Miller capacitors are now 0.34 pF, but it lost its oper
 and settings, so it is not the bench yet (pending row amp_ac_load, design failures). Planted faults, each a
 patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
 pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design gives
-58.3 to 59.8 dB), and the comparator bank's (the lower comparator's battery switches on the upper comparator's
-taps) by cmp_trip_low_cm_high. The amplifier layout's fault (nulling resistors
+58.3 to 59.8 dB), and the comparator bank's (the lower comparator's threshold gates swapped) by
+cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4). The amplifier layout's fault (nulling resistors
 2 um long) takes amp_pm below 55 deg at ss_cold, but at ff_cold amp_ac loses the faulted amplifier's
-operating point and gives no value, so signoff does not count it as caught; it is on the pending list.
+operating point and gives no value, so signoff does not count it as caught; it is on the pending list. The
+comparators' trips at a 0.57 V signal common mode are on the pending list too (design review CB1).
 The datasheet is doc/datasheet.md.
 
 Crossings of the specification's ranges were run with `make crossings` on the earlier design (see the

@@ -37,15 +37,10 @@ are one synthesisable SystemVerilog module (rtl/gs_logic.sv). A real-number Syst
 
 Set A samples the input while set B is cleared. In step 1 set A amplifies and set B samples the residue;
 the sets then swap at every step. The two comparators (thresholds at +-VREF/4) give a 1.5-bit decision Dk
-in every step, and the residue follows V(k+1) = 2V(k) - Dk VREF. Both comparators take their thresholds as
-floating batteries: a 1 pF capacitor from each comparator input to its signal gate, whose gate plate is
-set to a ladder tap (0.5375 or 0.6625 V) while the comparator inputs are shorted together, in reset and
-in the final cycle. Their threshold gates both sit on the ladder's mid tap, so a decision compares
-(CIP - CIN) -+ VREF/4 with zero around the signal's own common mode, and an output common mode off VCM
-does not move the trips. A third comparator, whose two threshold gates sit on the mid tap and whose
-signal gates sit on the inputs directly, takes the final decision D10 on the sign of V10; it is clocked
-for D10 only, and its output reaches the logic on CMPH for that cycle. No threshold node is switched at
-a decision, and the ladder taps carry 0.25 pF each. The code is floor(N/2) with
+in every step, and the residue follows V(k+1) = 2V(k) - Dk VREF. A third comparator, whose two threshold
+gates sit on the ladder's mid tap, takes the final decision D10 on the sign of V10; it is clocked for D10
+only, and its output reaches the logic on CMPH for that cycle. No threshold node is switched, and the
+ladder taps carry 1 pF each. The code is floor(N/2) with
 N = sum Dk 2^(10-k) + D10 + 1024, which is exactly floor(512 (1 + Vd / 0.5 V)) while the residue stays
 within VREF, so +0.3 V gives 819 and -0.1 mV gives 511.
 

@@ -893,15 +893,8 @@ What still stands, and what does not:
   +-40 mV; at ss_cold one sample gives +41.7 mV before mismatch.
 - Cause: the threshold pair sits at the ladder's 0.6 V, and a signal pair 30 mV lower has more overdrive,
   which scales both thresholds up (design review CB1).
-- Fix: the upper and lower comparators take their thresholds as floating batteries in series with their
-  signal gates (1 pF from each comparator input to its gate, the gate plate set to th5 or th3 while CH is
-  high), and both threshold gates sit on the mid tap. gs_phase raises CH in reset and in the final cycle
-  from the end of D10's comparator pulse to the CLKF fall; COUT is open then and a 20u/40u switch shorts
-  CIP to CIN, so the batteries charge with equal far plates whatever is left of the last residue. Over 30
-  samples at 0.57 V mean +- 3 sigma is now -11.7..32.8 (upper) and -26.8..10.1 mV (lower) at tt, and
-  within -33.2..33.6 mV at every corner and both ends of the window (cmp_offset, `signoff sim` at each
-  corner with 0.25 pF taps); the two ends of the window differ by less than 2 mV. The comparator's
-  sigma rose from 5.7 to 7.1 mV at tt (the limit is 15 mV).
+- Fix: not yet. A threshold pair that shares the signal's common mode, or an output common mode held
+  within about 10 mV at the latch instants. The rows stay on the pending list.
 
 ## The trip search's first cuts (benches/cmp_offset.sp, tools/cmptrip.py)
 - What: the first post stopped at ss_cold with "search ended 0.508 mV wide", and the first deck ran its
@@ -926,26 +919,25 @@ What still stands, and what does not:
     and the lower one -8.0 mV: the common-mode shift went from 36 mV across the window to 0.2 mV. With
     0.3 pF batteries, +10.4 to +9.3 mV. The remaining +8 mV is the gates' share of the battery
     (VREF/4 divided by about 0.94), the same at every common mode, so it can be trimmed in the taps.
-  - Built as above, with the charge window in the final cycle and in reset (next entries).
-
-## The ladder taps' decoupling held th4 near 0 V through the supply ramp (gs_cmpbank)
-- What: with the batteries first built, conv_dc at tt stopped with 'timestep too small' 34 ns into its
-  supply ramp, after singular-matrix warnings at the final-decision comparator's node oa.
-- Cause: the first cut put 1 pF on each of th3, th4 and th5. The taps have about 94 kohm Thevenin, and
-  with the batteries on th3 and th5 while CH is high they took about 0.3 us to settle: th4 was 0.1 V at
-  34 ns, so the comparators' threshold gates sat far below their working point, and the taps would still
-  have been about 20% short when reset ends in the converter benches.
-- Fix: 0.25 pF a tap (the taps give the batteries only the change since the last window once running).
-  The same deck then ran through the ramp with no warning and conv_dc at tt gave 1 LSB, decisions within
-  3.04 mV of their thresholds.
-
-## CH pulsed again at the boundary after the final cycle (gs_phase)
-- What: in conv_dc at tt the batteries read -121.7 mV against -122.9 mV between the taps just after
-  boundary 28, and -124.0 mV after the final cycle's window (scratch run with the batteries' plates saved).
-- Cause: CH = FSEL & !FIN_d & CLKF, and at boundary 28 CLKF rises about 0.6 ns before FSEL falls, so CH
-  pulsed for about 0.8 ns while the comparators evaluated and kicked the battery plates and the taps.
-- Fix: CH also takes !FSEL_m, FSEL taken on the CLKF fall. The same run then showed one window a frame
-  and the batteries within 0.1 mV of the taps (-124.0 and -124.15 mV).
+  - Built in the converter on branch batteries (not in the design): 1 pF batteries with 1u/2u charge
+    switches, both threshold gates on th4, 0.25 pF on th3, th4 and th5, and a 20u/40u switch shorting
+    CIP to CIN while CH is high. gs_phase raises CH in reset (COUT on the shorted amplifier outputs, CVIN
+    open) and in the final cycle from the end of D10's comparator pulse to the CLKF fall, with COUT open.
+    cmp_offset (30 samples, `signoff sim` at each corner) then met all four trip rows at every corner:
+    mean +- 3 sigma -11.7..32.8 mV (upper) and -26.8..10.1 mV (lower) at tt and 0.57 V, and within
+    -33.2..33.6 mV at every corner; the two ends of the common-mode window differ by less than 2 mV, and
+    the comparator's sigma is 7.1 mV at tt. conv_dc at tt gave 1 LSB with every decision within 3.04 mV
+    of its threshold, and the batteries stayed within 0.1 mV of the taps (scratch run with their plates
+    saved). Three faults were met and mended on the way: 1 pF on the taps held th4 near 0.1 V 34 ns into
+    the supply ramp and the deck stopped on a singular matrix (0.25 pF fixed it); CH pulsed for 0.8 ns at
+    the next boundary, where CLKF rises before FSEL falls (CH now also takes FSEL taken on the CLKF fall);
+    and COUT left open until the next boundary made the comparator inputs nodes of capacitors alone.
+  - Why it is not in the design: the fresh-clone run of 2026-12-24 12:14 UTC (commit 7ba2f8f, 4138 s)
+    stopped with 'timestep too small' in conv_dc and settle at ss_hot and in conv_sine at ss_cold, each
+    about 0.5 to 1.4 ns after the CLKF fall that ends the charge window. With COUT closing again at the
+    window's end, conv_dc and settle at ss_hot still stopped there (1.18023 and 2.06224 us); with chgtol
+    1e-16 the settle deck at ss_hot ran through. The cause in the circuit is not found, and the whole run
+    with that tolerance was not made, so the design keeps its threshold pair on the taps.
 
 ## One conv_offset sample stopped in the supply ramp (tools/offset.py)
 - What: in the fresh-clone run of 2026-12-24 07:43 UTC, mismatch sample 2 of conv_offset stopped with
