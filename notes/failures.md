@@ -928,10 +928,11 @@ What still stands, and what does not:
     -33.2..33.6 mV at every corner; the two ends of the common-mode window differ by less than 2 mV, and
     the comparator's sigma is 7.1 mV at tt. conv_dc at tt gave 1 LSB with every decision within 3.04 mV
     of its threshold, and the batteries stayed within 0.1 mV of the taps (scratch run with their plates
-    saved). Three faults were met and mended on the way: 1 pF on the taps held th4 near 0.1 V 34 ns into
-    the supply ramp and the deck stopped on a singular matrix (0.25 pF fixed it); CH pulsed for 0.8 ns at
-    the next boundary, where CLKF rises before FSEL falls (CH now also takes FSEL taken on the CLKF fall);
-    and COUT left open until the next boundary made the comparator inputs nodes of capacitors alone.
+    saved). Two faults were met and mended on the way: 1 pF on the taps held th4 near 0.1 V 34 ns into
+    the supply ramp and the deck stopped on a singular matrix (0.25 pF fixed it), and CH pulsed for
+    0.8 ns at the next boundary, where CLKF rises before FSEL falls (CH now also takes FSEL taken on the
+    CLKF fall). COUT was also made to close again when the window ends, so the comparator inputs are
+    never nodes of capacitors alone; that did not cure the stops below.
   - Why it is not in the design: the fresh-clone run of 2026-12-24 12:14 UTC (commit 7ba2f8f, 4138 s)
     stopped with 'timestep too small' in conv_dc and settle at ss_hot and in conv_sine at ss_cold, each
     about 0.5 to 1.4 ns after the CLKF fall that ends the charge window. With COUT closing again at the
