@@ -45,8 +45,9 @@ kit's model is fitted for (`make modelrange`). The run took 4916 s with other wo
 gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL: every missed row was on the pending list except conv_offset,
 where one of the ten mismatch samples stopped with 'timestep too small' 30 ns into the supply ramp. That
 bench's deck now runs with chgtol 1e-16; the ten samples were run again on their own after that change
-(`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`). The landing check's `.ci/run` of
-that commit (c9f56f4) passed in 4792 s; its figures were not read here, so the table keeps the 07:43 run's.
+(`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`). The landing checks' `.ci/run`
+of that design (commits c9f56f4 and 954dcd2) passed in 4792 and 5158 s; their figures were not read here,
+so the table keeps the 07:43 run's.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|

@@ -82,3 +82,8 @@ The whole fresh-clone run of 2026-12-24 07:43 UTC (commit 8af0e16) took 4916 s (
 CPU-minutes, with up to four single-threaded scratch runs beside it in its first 40 minutes. New in it: the
 comparator bench at about 52 s a sample (21 s before), conv_sine at ss_cold, conv_dc's ninth level and the
 comparator bank's fault (30 more samples of the comparator bench). startup again set the end.
+
+A whole fresh-clone run of 2026-12-24 16:50 UTC, with the comparator batteries and chgtol 1e-16 on every
+converter deck, was stopped after 63 minutes: its converter decks ran about 3.5 times as long as before
+(conv_dc's first deck 1950 to 2090 s a corner, conv_sine at tt 3713 s), so startup's last two corners
+began only 62 minutes in and the run would have passed 120 minutes. That tolerance is not used.

@@ -936,9 +936,15 @@ What still stands, and what does not:
   - Why it is not in the design: the fresh-clone run of 2026-12-24 12:14 UTC (commit 7ba2f8f, 4138 s)
     stopped with 'timestep too small' in conv_dc and settle at ss_hot and in conv_sine at ss_cold, each
     about 0.5 to 1.4 ns after the CLKF fall that ends the charge window. With COUT closing again at the
-    window's end, conv_dc and settle at ss_hot still stopped there (1.18023 and 2.06224 us); with chgtol
-    1e-16 the settle deck at ss_hot ran through. The cause in the circuit is not found, and the whole run
-    with that tolerance was not made, so the design keeps its threshold pair on the taps.
+    window's end, conv_dc and settle at ss_hot still stopped there (1.18023 and 2.06224 us). With chgtol
+    1e-16 on every converter deck the stopped cases ran through, but the decks took about 3.5 times as
+    long (a whole fresh-clone run of 2026-12-24 16:50 UTC: conv_dc's first deck 1950 to 2090 s a corner
+    against about 550 s, conv_sine at tt 3713 s against 973 s), which put the whole run past 120 minutes,
+    so it was stopped after an hour. rshunt 1e12 stopped at the same instant, and chgtol 1e-15 ran through
+    at about twice the run time. Trapezoidal integration in the converter decks ran every stopped case
+    through at the usual run time (conv_dc at ss_hot 511 s of CPU with codes 51, 174, 380 and 511, settle
+    at ss_hot 530 s, conv_sine at ss_cold 955 s with every code on its ideal), but no whole run has been
+    made with it, so the design keeps its threshold pair on the taps for now.
 
 ## One conv_offset sample stopped in the supply ramp (tools/offset.py)
 - What: in the fresh-clone run of 2026-12-24 07:43 UTC, mismatch sample 2 of conv_offset stopped with
