@@ -943,8 +943,10 @@ What still stands, and what does not:
     so it was stopped after an hour. rshunt 1e12 stopped at the same instant, and chgtol 1e-15 ran through
     at about twice the run time. Trapezoidal integration in the converter decks ran every stopped case
     through at the usual run time (conv_dc at ss_hot 511 s of CPU with codes 51, 174, 380 and 511, settle
-    at ss_hot 530 s, conv_sine at ss_cold 955 s with every code on its ideal), but no whole run has been
-    made with it, so the design keeps its threshold pair on the taps for now.
+    at ss_hot 530 s, conv_sine at ss_cold 955 s with every code on its ideal), but run at every corner
+    it stopped elsewhere (settle at tt and ss_cold, conv_dc at ss_cold and its second deck at ss_hot),
+    most stops between 1.166 and 1.198 us, around the first conversion's final cycle. The cause is not
+    found, so the design keeps its threshold pair on the taps for now.
 
 ## One conv_offset sample stopped in the supply ramp (tools/offset.py)
 - What: in the fresh-clone run of 2026-12-24 07:43 UTC, mismatch sample 2 of conv_offset stopped with
