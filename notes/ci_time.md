@@ -85,5 +85,6 @@ comparator bank's fault (30 more samples of the comparator bench). startup again
 
 A whole fresh-clone run of 2026-12-24 16:50 UTC, with the comparator batteries and chgtol 1e-16 on every
 converter deck, was stopped after 63 minutes: its converter decks ran about 3.5 times as long as before
-(conv_dc's first deck 1950 to 2090 s a corner, conv_sine at tt 3713 s), so startup's last two corners
-began only 62 minutes in and the run would have passed 120 minutes. That tolerance is not used.
+(conv_dc's first deck 1950 to 2090 s a corner, conv_sine at tt 3713 s), so startup's third corner
+began only 62 minutes in and its fourth had not begun; at about 45 minutes a startup corner and 11 minutes
+for the fault check, the run was heading past 120 minutes. That tolerance is not used.
