@@ -67,13 +67,14 @@ def pwl(rises, high, level="{vddd}"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def signoff_inputs():
-    """The run folder, header and netlist that the sign-off gives a command bench."""
+def signoff_inputs(logic=True):
+    """The run folder, header and netlist that the sign-off gives a command bench; logic: the bench
+    co-simulates gs_logic, which must be built."""
     folder = os.environ.get("SIGNOFF_DIR")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise MeasureError("$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be set")
-    if not os.path.exists(os.path.join(os.getcwd(), "build/logic/gs_logic.vvp")):
+    if logic and not os.path.exists(os.path.join(os.getcwd(), "build/logic/gs_logic.vvp")):
         raise MeasureError("build/logic/gs_logic.vvp is not built (make logic)")
     return folder, header, netlist
 
