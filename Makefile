@@ -96,9 +96,10 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/blocks.py
 .PHONY: layout
 
 # Each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml),
-# once, outside CI: amp_ac for the amplifier and its bias, the model bench's block simulations for the
-# amplifier, comparators, input gates and capacitors, and conv_dc for the whole converter.
-CROSSINGS := x_ss_cold_bcs,x_ff_hot_low,x_tt_wcs,x_tt_bcs
+# once, outside CI: amp_ac for the amplifier and its bias, mdac_loop for its loop on the converter's own
+# network, the model bench's block simulations for the amplifier, comparators, input gates and
+# capacitors, and conv_dc for the whole converter.
+CROSSINGS := x_ss_cold_bcs,x_ff_hot_low,x_tt_wcs,x_tt_bcs,x_ff_hot_high,x_tt_hot_high,x_ff_cold_wcs
 
 crossings: logic deps layout
-	$(SIGNOFF) sim benches/crossings.toml amp_ac model conv_dc --corner $(CROSSINGS) --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml amp_ac mdac_loop model conv_dc --corner $(CROSSINGS) --out build/signoff/crossings

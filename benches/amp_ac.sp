@@ -40,32 +40,17 @@ Xkpd outp_d kp_d hi lo vdda 0 gs_sw wn=1u wp=2u
 Xknd outn_d kn_d hi lo vdda 0 gs_sw wn=1u wp=2u
 Ckpd kp_d 0 30f
 Cknd kn_d 0 30f
-* DC bias of the floating nodes at their transient values through 1 Tohm bench resistors. Gate
-* leakage through 1 Tohm would move a node by volts, so each resistor is driven by a servo that holds
-* its node at the target (the source follows the node, so the resistor carries only the servo's
-* filtered DC; the 1 F filters make every servo invisible above a microhertz):
-* top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
-* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
-Bsdd sd1_d 0 V = 1e3*(v(outp_d)-v(outn_d)-vodt)
-Rsdd sd1_d sd_d 1e6
-Csdd sd_d 0 1
-Bscd sc1_d 0 V = 1e6*(v(vcmi_d)-0.5*(v(tp_d)+v(tn_d)))
-Rscd sc1_d sc_d 1e6
-Cscd sc_d 0 1
-Btpd etp_d 0 V = v(tp_d)+v(sc_d)+v(sd_d)
-Btnd etn_d 0 V = v(tn_d)+v(sc_d)-v(sd_d)
-Rtpd etp_d tp_d 1e12
-Rtnd etn_d tn_d 1e12
-Bs2d s21_d 0 V = 1e6*(v(xotad.bp)+0.5*(v(outp_d)+v(outn_d))-v(vcm)-v(xotad.vcm2))
-Rs2d s21_d s2_d 1e6
-Cs2d s2_d 0 1
-Bc2d ec2_d 0 V = v(xotad.vcm2)+v(s2_d)
-Rc2d ec2_d xotad.vcm2 1e12
-Bs1d s11_d 0 V = 1e6*(v(xotad.xcore.vbn)+0.5*(v(xotad.xcore.o1p)+v(xotad.xcore.o1n))-v(xotad.xcore.vo1r)-v(xotad.vcm1))
-Rs1d s11_d s1_d 1e6
-Cs1d s1_d 0 1
-Bc1d ec1_d 0 V = v(xotad.vcm1)+v(s1_d)
-Rc1d ec1_d xotad.vcm1 1e12
+* DC bias of the floating nodes through 10 Mohm from controlled sources, each corner below 20 kHz: the
+* top plates at VCMI plus the capacitive divider's share (0.45) of the output's distance from vodt, taken
+* behind the break; the CMFB control nodes at their switched-capacitor steady state.
+Btpd etp_d 0 V = v(vcmi_d) + 0.45*(v(fp_d) - v(fn_d) - vodt)/2
+Btnd etn_d 0 V = v(vcmi_d) - 0.45*(v(fp_d) - v(fn_d) - vodt)/2
+Rtpd etp_d tp_d 10Meg
+Rtnd etn_d tn_d 10Meg
+Bc2d ec2_d 0 V = v(xotad.bp) + 0.5*(v(outp_d) + v(outn_d)) - v(vcm)
+Rc2d ec2_d xotad.vcm2 10Meg
+Bc1d ec1_d 0 V = v(xotad.xcore.vbn) + 0.5*(v(xotad.xcore.o1p) + v(xotad.xcore.o1n)) - v(xotad.xcore.vo1r)
+Rc1d ec1_d xotad.vcm1 10Meg
 
 * Copy 2: the common-mode loop, output at 0 V differential.
 XBIAS vdda 0 ib gs_bias
@@ -97,33 +82,16 @@ Xkp outp kp hi lo vdda 0 gs_sw wn=1u wp=2u
 Xkn outn kn hi lo vdda 0 gs_sw wn=1u wp=2u
 Ckp kp 0 30f
 Ckn kn 0 30f
-* DC bias of the floating nodes at their transient values through 1 Tohm bench resistors. Gate
-* leakage through 1 Tohm would move a node by volts, so each resistor is driven by a servo that holds
-* its node at the target (the source follows the node, so the resistor carries only the servo's
-* filtered DC; the 1 F filters make every servo invisible above a microhertz):
-* top plates: common mode at VCMI, differential = the input offset that holds the output at vodt;
-* CMFB control nodes: their reference plus the sensed common-mode error (switched-capacitor steady state).
-Bsd sd1 0 V = 1e3*(v(outp)-v(outn))
-Rsd sd1 sd 1e6
-Csd sd 0 1
-Bsc sc1 0 V = 1e6*(v(vcmi)-0.5*(v(tp)+v(tn)))
-Rsc sc1 sc 1e6
-Csc sc 0 1
-Btp etp 0 V = v(tp)+v(sc)+v(sd)
-Btn etn 0 V = v(tn)+v(sc)-v(sd)
-Rtp etp tp 1e12
-Rtn etn tn 1e12
-Bs2 s21 0 V = 1e6*(v(bp)+0.5*(v(outp)+v(outn))-v(vcm)-v(vcm2))
-Rs2 s21 s2 1e6
-Cs2 s2 0 1
-Bc2 ec2 0 V = v(vcm2)+v(s2)
-Rc2 ec2 vcm2 1e12
-Bs1 s11 0 V = 1e6*(v(xcore.vbn)+0.5*(v(xcore.o1p)+v(xcore.o1n))-v(xcore.vo1r)-v(vcm1))
-Rs1 s11 s1 1e6
-Cs1 s1 0 1
-Bc1 ec1 0 V = v(vcm1)+v(s1)
-Rc1 ec1 vcm1 1e12
-* Initial guess for the operating point (a guess only; the servos set the values).
+* DC bias as in copy 1; CMFB2's steady state from the sense side of the break.
+Btp etp 0 V = v(vcmi) + 0.45*(v(outp) - v(outn))/2
+Btn etn 0 V = v(vcmi) - 0.45*(v(outp) - v(outn))/2
+Rtp etp tp 10Meg
+Rtn etn tn 10Meg
+Bc2 ec2 0 V = v(bp) + 0.5*(v(sp) + v(sn)) - v(vcm)
+Rc2 ec2 vcm2 10Meg
+Bc1 ec1 0 V = v(xcore.vbn) + 0.5*(v(xcore.o1p) + v(xcore.o1n)) - v(xcore.vo1r)
+Rc1 ec1 vcm1 10Meg
+* Initial guess for the operating point (a guess only; the controlled sources set the values).
 .nodeset v(outp_d)={0.6+vodt/2} v(outn_d)={0.6-vodt/2} v(outp)=0.6 v(outn)=0.6 v(tp_d)=0.5 v(tn_d)=0.5 v(tp)=0.5 v(tn)=0.5
 .control
 set num_threads=1
@@ -133,17 +101,19 @@ set wr_vecnames
 * Open-loop gain A = -Vod/Vid with the output held at +0.5, -0.5 and 0 V differential, and the
 * differential loop gain T = -Vod/Vfd (Vfpd/Vfnd inject +-1); then the common-mode loop gain
 * T = -Vocm/Vscm (Vcp/Vcn inject +1 each). tools/loopgain.py takes the figures from the tables.
-* A run writes its table only if the operating point holds the servos' targets (output at vodt,
-* input common mode at VCMI) and the output common mode within 50 mV of VCM: where Newton fails,
-* ngspice falls back on a transient operating point that can land far off.
+* A run writes its table only with the output within 5 mV of vodt, the input common mode within 10 mV of
+* VCMI and the output common mode within 50 mV of VCM: where Newton fails, ngspice falls back on a
+* transient operating point that can land far off.
 foreach vt 0.5 -0.5 0
   alterparam vodt = $vt
   reset
   op
-  let off = abs(v(outp_d)-v(outn_d)-$vt) + abs(0.5*(v(tp_d)+v(tn_d))-v(vcmi_d))
+  let off = abs(v(outp_d)-v(outn_d)-$vt)
+  let inoff = abs(0.5*(v(tp_d)+v(tn_d))-v(vcmi_d))
   let drift = abs(0.5*(v(outp_d)+v(outn_d))-v(vcm))
+  echo "amp_ac: vod = $vt V: output $&off V off, input common mode $&inoff V off"
   set good = 0
-  if off < 1e-3 & drift < 0.05
+  if off < 5e-3 & inoff < 1e-2 & drift < 0.05
     set good = 1
   end
   alter vfpd acmag = 1
@@ -163,10 +133,12 @@ end
 
 reset
 op
-let off = abs(v(outp)-v(outn)) + abs(0.5*(v(tp)+v(tn))-v(vcmi))
+let off = abs(v(outp)-v(outn))
+let inoff = abs(0.5*(v(tp)+v(tn))-v(vcmi))
 let drift = abs(0.5*(v(outp)+v(outn))-v(vcm))
+echo "amp_ac: common-mode loop: output $&off V off, input common mode $&inoff V off"
 set good = 0
-if off < 1e-3 & drift < 0.05
+if off < 5e-3 & inoff < 1e-2 & drift < 0.05
   set good = 1
 end
 alter vfpd acmag = 0

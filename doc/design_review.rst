@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn (findings DR1 to DR11), the f
 on its simulations (R1 to R8), a second reading of the plan added SR1 and SR2, and the plan's changes
 for them were read once more (CR1 to CR4). A later change to the output CMFB, a tracking reference for
 its refresh, was read the same way (CRM1 to CRM6); the change was then taken out, so those rows record
-why. The built converter, with its amplifier extracted, was reviewed on its waveforms (R9 to R22), and
+why. The built converter, with its amplifier extracted, was reviewed on its waveforms (R9 to R22, and R23 on its loop's own network), and
 the plan's answer to that was read once more (CB1 to CB5). Each finding has a failing case, a severity, the fix or the
 reason for none, and the row, bench or test that covers it. Severity is high where a specification row
 fails or the converter gives wrong codes, medium where a margin or a cost is lost, low where only a
@@ -293,8 +293,9 @@ the README's table of results.
        switches: the phase margin at ss_cold was 56.8 deg with the real comparator branch.
      - high
      - amp_ac's load is the converter's network, switch for switch, in the step-1 state.
-     - amp_pm and ota_pm at every corner
-     - open (pending row amp_ac_load): a deck with the full network ran at some corners only (pm_deg 59.7 at ss_cold, 60.0 at ff_cold) and lost its operating point at others; the Miller capacitors went from 0.27 to 0.34 pF for it
+     - project row mdac_pm (bench mdac_loop, steps 1 and 2); amp_pm and ota_pm
+     - partly (pending row amp_ac_load): mdac_loop reads the differential loop on gs_core's own network, met
+       at every corner (R23); amp_ac's gain and common-mode rows still use the estimate
    * - R15
      - amp_ac took the common-mode phase margin from an unwrapped phase: 465 deg on a CMFB rework, which
        the row would take as met.
@@ -335,7 +336,8 @@ the README's table of results.
      - high
      - Mend both and run the crossings again.
      - make crossings
-     - open
+     - partly: the phase margin there is 65.0 deg on the converter's own network (R23), and the
+       common-mode loop has 121.8 deg; the open-loop gain at ff, 85 C is still 55.8 to 60.2 dB
    * - R21
      - `make convert` in a fresh clone stops at once: it built the logic but not the amplifier's layout.
      - medium
@@ -351,6 +353,13 @@ the README's table of results.
      - gs_sw takes its finger counts from its widths; the amplifier's wide devices are 6.5u fingers, drawn
        the same; the start-up device is two 10u devices in series. Every bench was run again.
      - `make modelrange` (tools/modelrange.py) in `make test`, on the schematics, the bench decks and the extraction; tests/cases/test_modelrange.py
+     - fixed
+   * - R23
+     - On gs_core's own network the phase margin was 50.5 deg at ff_cold, 50.8 deg at ss_cold with
+       the feedback switches in their dead zone.
+     - high
+     - Stage 2 wider, 0.39 pF and 28 squares, 16u/32u feedback switches.
+     - project row mdac_pm
      - fixed
    * - CB1
      - A 30 mV common-mode error at the latch moves both comparator trips by about 27 mV at ss_cold; with
@@ -383,8 +392,8 @@ the README's table of results.
      - Budget the branch; shrink its capacitor once the thresholds are held, or isolate it.
      - amp_ac (the comparator branch is part of its load) and settle at ss_cold
      - partly: the branch is 20u/40u and 0.3 pF a side behind the comparators' own input (0.5 pF before);
-       settle runs on it at every corner, but amp_ac still carries the old estimate (pending row
-       amp_ac_load)
+       settle and mdac_loop run on it at every corner, but amp_ac still carries the old estimate (pending
+       row amp_ac_load)
    * - CB5
      - The eight DC levels move at most 0.30 V in step 9, while 10% of inputs move more than 0.35 V there.
      - medium

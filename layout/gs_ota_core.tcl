@@ -26,11 +26,11 @@ set pair [lmap u {A B B A A B B A} { set $u }]
 # Every unit keeps the schematic's finger width (w/ng): a narrower finger shifts its threshold, so
 # the single-finger loads XMLP and XMLN stay whole, side by side.
 
-# Stage 2 sources (four units of two 6.5u fingers a side) and drivers (three 6u fingers a side), interdigitated
-set P2P [dev XMP2P [pch 6.5 0.5 2] OUTP VCM2 VDDA]
-set P2N [dev XMP2N [pch 6.5 0.5 2] OUTN VCM2 VDDA]
-set N2P [dev XMN2P [nch 6 0.3 1] OUTP O1P VSS]
-set N2N [dev XMN2N [nch 6 0.3 1] OUTN O1N VSS]
+# Stage 2 sources (four units of two 8.125u fingers a side) and drivers (three 7.5u fingers a side), interdigitated
+set P2P [dev XMP2P [pch 8.125 0.5 2] OUTP VCM2 VDDA]
+set P2N [dev XMP2N [pch 8.125 0.5 2] OUTN VCM2 VDDA]
+set N2P [dev XMN2P [nch 7.5 0.3 1] OUTP O1P VSS]
+set N2N [dev XMN2N [nch 7.5 0.3 1] OUTN O1N VSS]
 
 # Rows top to bottom: bias passives, bias PMOS, stage PMOS, stage NMOS, Miller and CMFB1
 # capacitors, CMFB1 switches, bias NMOS. The stage-1 outputs stay between the stage rows and the
@@ -56,28 +56,28 @@ set rows [list \
         [dev XMRC [pch 6.7 0.3 1] VBN VCP RD] \
         [dev DUMMY [pch 5 0.5 1] VDDA VDDA VDDA]]] \
     [list n VDDA [concat \
-        [list [dev DUMMY [pch 6.5 0.5 2] VDDA VDDA VDDA] $P2P $P2N $P2N $P2P] \
+        [list [dev DUMMY [pch 8.125 0.5 2] VDDA VDDA VDDA] $P2P $P2N $P2N $P2P] \
         [list [dev XMCPP [pch 8 0.3 1] O1N VCP DN] [dev XMCPN [pch 8 0.3 1] O1P VCP DP]] \
         [list [dev XMT [pch 6 0.5 2] TAIL BP VDDA] [dev DUMMY [pch 8 0.5 1] VDDA VDDA VDDA]] \
         $pair \
         [list [dev DUMMY [pch 8 0.5 1] VDDA VDDA VDDA] [dev XMT [pch 6 0.5 2] TAIL BP VDDA]] \
         [list [dev XMCPN [pch 8 0.3 1] O1P VCP DP] [dev XMCPP [pch 8 0.3 1] O1N VCP DN]] \
-        [list $P2P $P2N $P2N $P2P [dev DUMMY [pch 6.5 0.5 2] VDDA VDDA VDDA]]]] \
+        [list $P2P $P2N $P2N $P2P [dev DUMMY [pch 8.125 0.5 2] VDDA VDDA VDDA]]]] \
     [list p VSS [concat \
-        [list [dev DUMMY [nch 6 0.3 1] VSS VSS VSS] $N2P $N2N $N2P] \
+        [list [dev DUMMY [nch 7.5 0.3 1] VSS VSS VSS] $N2P $N2N $N2P] \
         [list [dev XMCNP [nch 4 0.3 1] O1N VCN SN] [dev XMCNN [nch 4 0.3 1] O1P VCN SP]] \
         [list [dev XMLP [nch 6 1.5 1] SN VCM1 VSS] [dev XMLN [nch 6 1.5 1] SP VCM1 VSS]] \
         [list [dev XMCNN [nch 4 0.3 1] O1P VCN SP] [dev XMCNP [nch 4 0.3 1] O1N VCN SN]] \
-        [list $N2N $N2P $N2N [dev DUMMY [nch 6 0.3 1] VSS VSS VSS]]]] \
+        [list $N2N $N2P $N2N [dev DUMMY [nch 7.5 0.3 1] VSS VSS VSS]]]] \
     [list p VSS [list \
-        [cap XCCP 15 ZP OUTP] \
-        [res XRZP 1 20 O1P ZP] \
+        [cap XCCP 16 ZP OUTP] \
+        [res XRZP 1 28 O1P ZP] \
         [cap XCC1P 10.4 X1P VCM1] \
         [cap XCS1P 10.4 A1P B1P] \
         [cap XCS1N 10.4 A1N B1N] \
         [cap XCC1N 10.4 X1N VCM1] \
-        [res XRZN 1 20 O1N ZN] \
-        [cap XCCN 15 ZN OUTN]]] \
+        [res XRZN 1 28 O1N ZN] \
+        [cap XCCN 16 ZN OUTN]]] \
     [list n VDDA [lmap s $switches { swp {*}$s }]] \
     [list p VSS [lmap s $switches { swn {*}$s }]] \
     [list p VSS [list \

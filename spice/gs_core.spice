@@ -25,9 +25,11 @@ XSA VINP VINN tap tan bsap bfap bsan bfan vcmi cip cin sina sinab tcma tcmab cvi
 * top plates to the amplifier inputs while amplifying: inside the loop, so a low 8u/16u on-resistance
 XIAP tap inp ampa ampab VDDA VSS gs_sw wn=8u wp=16u
 XIAN tan inn ampa ampab VDDA VSS gs_sw wn=8u wp=16u
-* feedback capacitor to the output (amplifying, and sampling the residue)
-XFAP bfap outp fo fob VDDA VSS gs_sw wn=8u wp=16u
-XFAN bfan outn fo fob VDDA VSS gs_sw wn=8u wp=16u
+* feedback capacitor to the output (amplifying, and sampling the residue). 16u/32u: inside the loop, and
+* near a 0.6 V output at ss_cold an 8u/16u gate put a pole near 60 MHz in the feedback path, which took the
+* loop's phase margin from 68 to 51 deg there
+XFAP bfap outp fo fob VDDA VSS gs_sw wn=16u wp=32u
+XFAN bfan outn fo fob VDDA VSS gs_sw wn=16u wp=32u
 * Cs to the output while set A samples the residue (set B amplifies), always straight
 XOAP bsap outp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
 XOAN bsan outn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
@@ -46,8 +48,9 @@ XTBN tbn vcmi tcmb tcmbb VDDA VSS gs_sw wn=8u wp=16u
 XTBS tbp tbn tcmb tcmbb VDDA VSS gs_sw wn=4u wp=8u
 XIBP tbp inp ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
 XIBN tbn inn ampb ampbb VDDA VSS gs_sw wn=8u wp=16u
-XFBP bfbp outp fb fbb VDDA VSS gs_sw wn=8u wp=16u
-XFBN bfbn outn fb fbb VDDA VSS gs_sw wn=8u wp=16u
+* feedback capacitor to the output, 16u/32u as set A's
+XFBP bfbp outp fb fbb VDDA VSS gs_sw wn=16u wp=32u
+XFBN bfbn outn fb fbb VDDA VSS gs_sw wn=16u wp=32u
 XOBP bsbp outp obs obsb VDDA VSS gs_sw wn=8u wp=16u
 XOBN bsbn outn obs obsb VDDA VSS gs_sw wn=8u wp=16u
 * step 1 only: both capacitors of set B take the output crossed, the same size as the straight switches

@@ -66,22 +66,22 @@ XMLP SN VCM1 VSS VSS sg13_lv_nmos w=6u l=1.5u ng=1
 XMLN SP VCM1 VSS VSS sg13_lv_nmos w=6u l=1.5u ng=1
 
 * ---------------- stage 2 ----------------
-* NMOS drivers about 120 uA each at typical (6.6 uA/um at L = 0.3u): gm2 about 1.6 mS puts the
-* output pole well beyond the loop crossover with 1.7 pF. Their current follows O1 (set by CMFB1).
-XMN2P OUTP O1P VSS VSS sg13_lv_nmos w=18u l=0.3u ng=3
-XMN2N OUTN O1N VSS VSS sg13_lv_nmos w=18u l=0.3u ng=3
-* PMOS sources, gate = CMFB2 control (nominal BP). 52u: at VCM2 = BP they carry what the drivers
-* sink at O1 = VO1R, so the CMFB2 reference error (output common mode minus VCM) stays within
-* -7..+3 mV over the four corners (nominal devices).
-XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=8
-XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=8
-* Miller capacitors 0.34 pF (15 um square) with 5.2 kohm rppd nulling resistors (20 squares): on the
-* converter's whole step-1 load the drawn amplifier crosses over at 56 MHz with 59.8 deg at ff_cold, its
-* worst corner (0.27 pF gave 54.0 deg there). MINUS (Metal5) on the output.
-XRZP O1P ZP VSS rppd w=1u l=20u b=0
-XCCP ZP OUTP cap_cmim w=15u l=15u
-XRZN O1N ZN VSS rppd w=1u l=20u b=0
-XCCN ZN OUTN cap_cmim w=15u l=15u
+* NMOS drivers about 150 uA each at typical (6.6 uA/um at L = 0.3u): gm2 about 2 mS puts the output
+* pole well beyond the loop crossover with the converter's load of about 1.8 pF. Their current follows O1
+* (set by CMFB1).
+XMN2P OUTP O1P VSS VSS sg13_lv_nmos w=22.5u l=0.3u ng=3
+XMN2N OUTN O1N VSS VSS sg13_lv_nmos w=22.5u l=0.3u ng=3
+* PMOS sources, gate = CMFB2 control (nominal BP). 65u, in the drivers' ratio: at VCM2 = BP they carry
+* about what the drivers sink at O1 = VO1R. The CMFB2 reference error (output common mode minus VCM) is
+* -13 to -3 mV over the four corners, extracted, in mdac_loop's operating point.
+XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=65u l=0.5u ng=8
+XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=65u l=0.5u ng=8
+* Miller capacitors 0.39 pF (16 um square) with 7.3 kohm rppd nulling resistors (28 squares), whose zero
+* sits below the output pole. MINUS (Metal5) on the output.
+XRZP O1P ZP VSS rppd w=1u l=28u b=0
+XCCP ZP OUTP cap_cmim w=16u l=16u
+XRZN O1N ZN VSS rppd w=1u l=28u b=0
+XCCN ZN OUTN cap_cmim w=16u l=16u
 
 * ---------------- CMFB1: stage-1 output common mode ----------------
 * Same structure as CMFB2: CC1 from the sense plate X1P/X1N to VCM1, CS1 refreshed to (VO1R, VBN).

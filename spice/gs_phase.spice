@@ -126,7 +126,8 @@ XGSZ gsz d2b dwa VDD VSS sg13g2_nor2_1
 XGCO gco sin sind VDD VSS sg13g2_nor2_1
 
 * drivers: NAME through two inverters, NAMEB through one, so the pair is skewed by one stage only.
-* inv_8 where the load is the input switches or many MDAC switches (tens of um of gate), inv_4 elsewhere.
+* inv_8 where the load is the input switches or many MDAC switches (tens of um of gate), inv_4 elsewhere;
+* the 16u/32u feedback switches get twice the drive of the other MDAC switches.
 XTAB1 TCMAB gta VDD VSS sg13g2_inv_4
 XTA TCMA TCMAB VDD VSS sg13g2_inv_8
 XTBB1 TCMBB gtb VDD VSS sg13g2_inv_4
@@ -144,14 +145,14 @@ XSIB2 SINAB gsi VDD VSS sg13g2_inv_16
 XSIP gsib gsi VDD VSS sg13g2_inv_8
 XSI1 SINA gsib VDD VSS sg13g2_inv_16
 XSI2 SINA gsib VDD VSS sg13g2_inv_16
-XFOB FOB gfo VDD VSS sg13g2_inv_4
-XFO FO FOB VDD VSS sg13g2_inv_8
+XFOB FOB gfo VDD VSS sg13g2_inv_8
+XFO FO FOB VDD VSS sg13g2_inv_16
 XOSB OBSB gos VDD VSS sg13g2_inv_2
 XOS OBS OBSB VDD VSS sg13g2_inv_4
 XOXB OBXB gox VDD VSS sg13g2_inv_4
 XOX OBX OBXB VDD VSS sg13g2_inv_8
-XBFB FBB gfb VDD VSS sg13g2_inv_2
-XBF FB FBB VDD VSS sg13g2_inv_4
+XBFB FBB gfb VDD VSS sg13g2_inv_4
+XBF FB FBB VDD VSS sg13g2_inv_8
 XCLB CLBB gcl VDD VSS sg13g2_inv_1
 XCL CLB CLBB VDD VSS sg13g2_inv_2
 XDNG DNEG x2 VDD VSS sg13g2_buf_1

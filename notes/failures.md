@@ -957,3 +957,34 @@ What still stands, and what does not:
   1e-14 C let the step collapse there.
 - Fix: the conv_offset deck runs with chgtol 1e-16. The same sample then ran through the ramp, and the
   ten samples ran again on their own (figures in the README).
+
+## The MDAC loop's phase margin missed 55 deg on the converter's own network (gs_ota_core, gs_core, gs_phase)
+- What: mdac_loop (gs_core and guistep read from their files with gs_phase removed, the switch nets held at
+  the DC levels of step 1 and step 2, the loop broken at the amplifier's inputs and read from a voltage and
+  a current injection) gave 50.47 to 51.06 deg at ff_cold and 50.79 deg at ss_cold in step 1 at 0 V output
+  (`signoff sim signoff/guistep.toml mdac_loop`, 0.34 pF and 20 squares). At the crossings: 49.74 deg at ff,
+  1.32 V, 85 C, 51.94 at tt, 1.32 V, 85 C, 52.79 at ff, 1.32 V, -40 C with wcs passives and 43.65 at ss,
+  1.08 V, -40 C with bcs passives. amp_ac read 71.2 and 64.7 deg at ff_cold and ss_cold on its estimated
+  load from a voltage injection alone.
+- Causes: the Miller compensation was too light for the real load at fast transistors and 1.32 V, where
+  the loop crosses over at 57 MHz. At ss_cold with the outputs at 0.6 V the 8u/16u feedback switches sit in
+  their mid-rail dead zone and put a pole near 60 MHz into the feedback path (40u/80u there gave 68.0 deg,
+  scratch copy). The comparator branch costs 3.5 deg in that case.
+- Attempts, on scratch copies of the extracted netlist unless built:
+  - 0.44 pF alone: 57.8 deg at ff_cold, the crossover 6% lower there and 12% at ss_cold. 30 squares alone:
+    52.2 deg; 14 squares: 47.7 deg.
+  - Built: 0.44 pF, 28 squares and 16u/32u feedback switches gave 58.6 deg at ff_cold, but settle at
+    ss_hot read 0.585 mV and settle_step2 2.13 mV against 1.96. With 0.34 pF and the wider switches alone
+    they were 0.252 and 1.007 mV, with 0.44 pF and the old switches 0.561 and 2.054 mV, so the larger
+    capacitor slows step 2's 1 V move at the slow corner's bias.
+- Fix: stage 2 a quarter wider at the same current density (drivers 22.5u, sources 65u, about 150 uA a
+  side at tt), which raises its pole without moving the gain, then 0.39 pF with 28 squares, and 16u/32u
+  feedback switches with twice the drive in gs_phase. mdac_loop then gave 60.39 deg at ff_cold, 68.46 at tt,
+  72.43 at ss_cold and 78.66 at ss_hot, and 59.81 to 69.31 deg at the seven crossings. settle: 0.335 and
+  0.100 mV at ss_hot and ss_cold, step 2 1.152 and 0.347 mV. With the nulling resistors drawn 2 um long,
+  mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
+- amp_ac then lost its operating point at ss_cold (vod 0 and the common-mode loop): its servos through
+  1 Tohm from sources that followed their nodes. They now drive the top plates and the CMFB control nodes
+  through 10 Mohm from their targets, as mdac_loop does, and every corner and crossing converges. Its
+  open-loop gain at +-0.5 V at ss_hot is now 69.0 dB, flat from 10 Hz to 1 kHz; the old deck read 67.7 dB
+  at 10 Hz, where leakage on its floating nodes still acted, and 69.0 dB at 1 kHz.
