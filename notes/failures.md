@@ -977,12 +977,32 @@ What still stands, and what does not:
     ss_hot read 0.585 mV and settle_step2 2.13 mV against 1.96. With 0.34 pF and the wider switches alone
     they were 0.252 and 1.007 mV, with 0.44 pF and the old switches 0.561 and 2.054 mV, so the larger
     capacitor slows step 2's 1 V move at the slow corner's bias.
-- Fix: stage 2 a quarter wider at the same current density (drivers 22.5u, sources 65u, about 150 uA a
-  side at tt), which raises its pole without moving the gain, then 0.39 pF with 28 squares, and 16u/32u
-  feedback switches with twice the drive in gs_phase. mdac_loop then gave 60.39 deg at ff_cold, 68.46 at tt,
-  72.43 at ss_cold and 78.66 at ss_hot, and 59.81 to 69.31 deg at the seven crossings. settle: 0.335 and
-  0.100 mV at ss_hot and ss_cold, step 2 1.152 and 0.347 mV. With the nulling resistors drawn 2 um long,
-  mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
+  - Built: stage 2 a quarter wider in the drivers' ratio (drivers 22.5u, sources 65u, about 150 uA a side
+    at tt), which raises its pole without moving the gain, with 0.39 pF, 28 squares and the 16u/32u
+    feedback switches (twice the drive in gs_phase). mdac_loop gave 60.39 deg at ff_cold, 68.46 at tt,
+    72.43 at ss_cold and 78.66 at ss_hot, and 59.81 to 69.31 deg at the seven crossings; settle 0.335 and
+    0.100 mV at ss_hot and ss_cold, step 2 1.152 and 0.347 mV. The fresh-clone run of 2026-12-25 06:30 UTC
+    (commit dc969fd, 4021 s) ended in SIGNOFF OPEN, but startup's common mode at ff_cold settled 8.5 mV
+    below VCM, out of the 5 mV window where it had been met: the output common mode of mdac_loop's
+    operating point sat about 7 mV lower at every corner than before, so the wider devices do not carry
+    the same current per um. out_cm read 27.2, 43.7, 41.8 and 21.6 mV and startup 1.2, 14.4 and 28.0 mV
+    above VCM at tt, ss_hot and ss_cold in that run.
+  - Built: the stage-2 sources at 70.8u (8.85u fingers), which put the CMFB2 reference error back at
+    -1.2, +4.9, -5.1 and -6.1 mV at tt, ss_hot, ss_cold and ff_cold (-1.4, +4.2, -3.4 and -5.7 mV
+    before). A whole run (stopped after 40 minutes) read out_cm 42.0, 56.7 and 49.3 mV at tt, ss_hot and
+    ss_cold, over a tenth worse than the 36.8, 52.8 and 47.0 mV before (the boundary refreshes add their
+    creep to a common mode that now starts higher), and conv_dc at ff_cold stopped with 'timestep too
+    small' 29.8 ns into its supply ramp.
+- Fix: the stage-2 sources at 68.8u (8.6u fingers), between the two, which leaves the CMFB2 reference
+  error at -3.7, +2.2, -6.9 and -8.4 mV at tt, ss_hot, ss_cold and ff_cold (mdac_loop's operating point).
+  mdac_pm 60.40 deg at ff_cold. A 1 us supply ramp alone (scratch deck) settled the common mode 8.1, 21.5
+  and 32.7 mV above VCM at tt, ss_hot and ss_cold and 2.05 mV below at ff_cold, inside the window at
+  0.163 us; conv_dc read out_cm 37.03, 46.74 and 29.64 mV at tt, ss_cold and ff_cold. At ss_hot conv_dc's
+  first deck stopped with 'timestep too small' at 2.680 us, 0.5 ns after DONE rose in its last
+  conversion, at the same instant with itl4 100, a larger gmin, Gear integration or without KLU. chgtol
+  1e-16 ran for over 30 minutes against 12, xtrtol 1 ran it through in 20 minutes with the codes 51, 174,
+  381 and 511, as did a d_cosim delay of 90 ps. conv_dc now runs its decks at xtrtol 1. With the nulling
+  resistors drawn 2 um long, mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
 - amp_ac then lost its operating point at ss_cold (vod 0 and the common-mode loop): its servos through
   1 Tohm from sources that followed their nodes. They now drive the top plates and the CMFB control nodes
   through 10 Mohm from their targets, as mdac_loop does, and every corner and crossing converges. Its
