@@ -26,9 +26,9 @@ set pair [lmap u {A B B A A B B A} { set $u }]
 # Every unit keeps the schematic's finger width (w/ng): a narrower finger shifts its threshold, so
 # the single-finger loads XMLP and XMLN stay whole, side by side.
 
-# Stage 2 sources (four units of two 8.6u fingers a side) and drivers (three 7.5u fingers a side), interdigitated
-set P2P [dev XMP2P [pch 8.6 0.5 2] OUTP VCM2 VDDA]
-set P2N [dev XMP2N [pch 8.6 0.5 2] OUTN VCM2 VDDA]
+# Stage 2 sources (four units of two 8.5u fingers a side) and drivers (three 7.5u fingers a side), interdigitated
+set P2P [dev XMP2P [pch 8.5 0.5 2] OUTP VCM2 VDDA]
+set P2N [dev XMP2N [pch 8.5 0.5 2] OUTN VCM2 VDDA]
 set N2P [dev XMN2P [nch 7.5 0.3 1] OUTP O1P VSS]
 set N2N [dev XMN2N [nch 7.5 0.3 1] OUTN O1N VSS]
 
@@ -56,13 +56,13 @@ set rows [list \
         [dev XMRC [pch 6.7 0.3 1] VBN VCP RD] \
         [dev DUMMY [pch 5 0.5 1] VDDA VDDA VDDA]]] \
     [list n VDDA [concat \
-        [list [dev DUMMY [pch 8.6 0.5 2] VDDA VDDA VDDA] $P2P $P2N $P2N $P2P] \
+        [list [dev DUMMY [pch 8.5 0.5 2] VDDA VDDA VDDA] $P2P $P2N $P2N $P2P] \
         [list [dev XMCPP [pch 8 0.3 1] O1N VCP DN] [dev XMCPN [pch 8 0.3 1] O1P VCP DP]] \
         [list [dev XMT [pch 6 0.5 2] TAIL BP VDDA] [dev DUMMY [pch 8 0.5 1] VDDA VDDA VDDA]] \
         $pair \
         [list [dev DUMMY [pch 8 0.5 1] VDDA VDDA VDDA] [dev XMT [pch 6 0.5 2] TAIL BP VDDA]] \
         [list [dev XMCPN [pch 8 0.3 1] O1P VCP DP] [dev XMCPP [pch 8 0.3 1] O1N VCP DN]] \
-        [list $P2P $P2N $P2N $P2P [dev DUMMY [pch 8.6 0.5 2] VDDA VDDA VDDA]]]] \
+        [list $P2P $P2N $P2N $P2P [dev DUMMY [pch 8.5 0.5 2] VDDA VDDA VDDA]]]] \
     [list p VSS [concat \
         [list [dev DUMMY [nch 7.5 0.3 1] VSS VSS VSS] $N2P $N2N $N2P] \
         [list [dev XMCNP [nch 4 0.3 1] O1N VCN SN] [dev XMCNN [nch 4 0.3 1] O1P VCN SP]] \

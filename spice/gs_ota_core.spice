@@ -71,11 +71,11 @@ XMLN SP VCM1 VSS VSS sg13_lv_nmos w=6u l=1.5u ng=1
 * (set by CMFB1).
 XMN2P OUTP O1P VSS VSS sg13_lv_nmos w=22.5u l=0.3u ng=3
 XMN2N OUTN O1N VSS VSS sg13_lv_nmos w=22.5u l=0.3u ng=3
-* PMOS sources, gate = CMFB2 control (nominal BP). 68.8u: at VCM2 = BP they carry about what the drivers
+* PMOS sources, gate = CMFB2 control (nominal BP). 68u: at VCM2 = BP they carry about what the drivers
 * sink at O1 = VO1R. The CMFB2 reference error (output common mode minus VCM) sets both the start-up common
 * mode and the step-end one, which the boundary refreshes creep upwards, so it is left a few mV low.
-XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=68.8u l=0.5u ng=8
-XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=68.8u l=0.5u ng=8
+XMP2P OUTP VCM2 VDDA VDDA sg13_lv_pmos w=68u l=0.5u ng=8
+XMP2N OUTN VCM2 VDDA VDDA sg13_lv_pmos w=68u l=0.5u ng=8
 * Miller capacitors 0.39 pF (16 um square) with 7.3 kohm rppd nulling resistors (28 squares), whose zero
 * sits below the output pole. MINUS (Metal5) on the output.
 XRZP O1P ZP VSS rppd w=1u l=28u b=0

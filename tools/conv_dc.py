@@ -105,7 +105,7 @@ def main():
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
 
     # xtrtol 1: at xtrtol 7 the first run stopped with 'timestep too small' at ss_hot, 0.5 ns after DONE
-    # rose in its last conversion, with reltol, gmin and Gear changing nothing
+    # rose in its last conversion, at the same instant with itl4, gmin, Gear or no KLU
     # transistors: two runs of four and five levels, each from the same short reset, one after the other,
     # since signoff already runs a bench on every core
     for half, levels in enumerate(HALVES):

@@ -993,15 +993,19 @@ What still stands, and what does not:
     ss_cold, over a tenth worse than the 36.8, 52.8 and 47.0 mV before (the boundary refreshes add their
     creep to a common mode that now starts higher), and conv_dc at ff_cold stopped with 'timestep too
     small' 29.8 ns into its supply ramp.
-- Fix: the stage-2 sources at 68.8u (8.6u fingers), between the two, which leaves the CMFB2 reference
-  error at -3.7, +2.2, -6.9 and -8.4 mV at tt, ss_hot, ss_cold and ff_cold (mdac_loop's operating point).
-  mdac_pm 60.40 deg at ff_cold. A 1 us supply ramp alone (scratch deck) settled the common mode 8.1, 21.5
-  and 32.7 mV above VCM at tt, ss_hot and ss_cold and 2.05 mV below at ff_cold, inside the window at
-  0.163 us; conv_dc read out_cm 37.03, 46.74 and 29.64 mV at tt, ss_cold and ff_cold. At ss_hot conv_dc's
-  first deck stopped with 'timestep too small' at 2.680 us, 0.5 ns after DONE rose in its last
-  conversion, at the same instant with itl4 100, a larger gmin, Gear integration or without KLU. chgtol
-  1e-16 ran for over 30 minutes against 12, xtrtol 1 ran it through in 20 minutes with the codes 51, 174,
-  381 and 511, as did a d_cosim delay of 90 ps. conv_dc now runs its decks at xtrtol 1. With the nulling
+  - Built: the stage-2 sources at 68.8u (8.6u fingers), between the two, which left the CMFB2 reference
+    error at -3.7, +2.2, -6.9 and -8.4 mV at tt, ss_hot, ss_cold and ff_cold (mdac_loop's operating
+    point); mdac_pm 60.40 deg at ff_cold. At ss_hot conv_dc's first deck stopped with 'timestep too
+    small' at 2.680 us, 0.5 ns after DONE rose in its last conversion, at the same instant with itl4 100,
+    a larger gmin, Gear integration or without KLU. chgtol 1e-16 ran for over 30 minutes against 12;
+    xtrtol 1 and a d_cosim delay of 90 ps ran it through (codes 51, 174, 381 and 511). With conv_dc at
+    xtrtol 1 the fresh-clone run of 2026-12-25 09:31 UTC (commit f4fa723) read out_cm 38.03, 53.00, 46.91
+    and 30.18 mV, out of its 30 mV at ff_cold where it had held; each of its conv_dc decks took about 30
+    minutes, two and a half times as long. That run was stopped in its planted faults after 150 minutes,
+    with other runs beside it for its last half hour.
+- Fix: the stage-2 sources at 68u (8.5u fingers): the reference error is -4.7, +1.1, -7.6 and -9.3 mV at
+  tt, ss_hot, ss_cold and ff_cold, and mdac_pm 60.41 deg at ff_cold. At xtrtol 7 conv_dc's first deck
+  at ss_hot stopped at the same 2.680 us, so conv_dc runs its decks at xtrtol 1. With the nulling
   resistors drawn 2 um long, mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
 - amp_ac then lost its operating point at ss_cold (vod 0 and the common-mode loop): its servos through
   1 Tohm from sources that followed their nodes. They now drive the top plates and the CMFB control nodes
