@@ -336,8 +336,8 @@ the README's table of results.
      - high
      - Mend both and run the crossings again.
      - make crossings
-     - partly: the phase margin there is 65.0 deg on the converter's own network (R23), and the
-       common-mode loop has 121.8 deg; the open-loop gain at ff, 85 C is still 55.8 to 60.2 dB
+     - partly: the phase margin there is 65.4 deg on the converter's own network (R23), and the
+       common-mode loop has 122.1 deg; the open-loop gain at ff, 85 C is still 55.7 to 60.2 dB
    * - R21
      - `make convert` in a fresh clone stops at once: it built the logic but not the amplifier's layout.
      - medium

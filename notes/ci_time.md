@@ -88,3 +88,11 @@ converter deck, was stopped after 63 minutes: its converter decks ran about 3.5 
 (conv_dc's first deck 1950 to 2090 s a corner, conv_sine at tt 3713 s), so startup's third corner
 began only 62 minutes in and its fourth had not begun; at about 45 minutes a startup corner and 11 minutes
 for the fault check, the run was heading past 120 minutes. That tolerance is not used.
+
+The whole fresh-clone run of 2026-12-25 06:30 UTC (commit dc969fd, stage 2 widened) took 4021 s (67.0
+minutes) and ended with gs_ota SIGNOFF PASS and guistep SIGNOFF OPEN.
+
+A whole fresh-clone run of 2026-12-25 09:31 UTC (commit f4fa723), with conv_dc's decks at xtrtol 1, was
+stopped after 150 minutes in its planted faults. Its conv_dc decks took 29 to 34 minutes each, two a corner
+one after the other, so the four startup corners began only 18 to 33 minutes in; the benches after them
+(power 41 minutes, conv_offset, conv_sine at ss_cold) then ran beside scratch runs for the last half hour.
