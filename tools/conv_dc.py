@@ -104,8 +104,9 @@ def main():
     folder, header, netlist = convdeck.signoff_inputs()
     vddd = gsmeas._env_float("SIGNOFF_VDDD")
 
-    # logic output delay 90 ps: at 100 ps the first run stopped with 'timestep too small' at ss_hot, 0.5 ns
-    # after DONE rose in its last conversion, at the same instant with itl4, gmin, Gear or no KLU
+    # xtrtol 3: at 7 the first run stopped with 'timestep too small' at ss_hot, 0.5 ns after DONE rose in
+    # its last conversion, at the same instant with itl4, gmin, Gear or no KLU (and 10 ns later with the
+    # logic's output delay at 90 ps); xtrtol 1 also runs it through but takes twice as long
     # transistors: two runs of four and five levels, each from the same short reset, one after the other,
     # since signoff already runs a bench on every core
     for half, levels in enumerate(HALVES):
@@ -113,7 +114,7 @@ def main():
         stop = convdeck.FIRST_C0 + (len(levels) - 1) * FRAME + LAST_READ
         deck = convdeck.converter_deck(f"conv_dc: levels {', '.join(map(str, levels))} from reset", header,
                                        netlist, levels_pwl(levels), SAVES, os.path.join(folder, name + ".raw"),
-                                       f"{stop:.6e}", tf_lead=f"{LEAD_NS}n", logic_delay="90p")
+                                       f"{stop:.6e}", tf_lead=f"{LEAD_NS}n", xtrtol=3)
         convdeck.run(deck, name, folder)
 
     plots, codes = [], []

@@ -12,7 +12,7 @@ CONVERTER = """* {title}
 .option klu
 acosim [d_cmpl d_cmph d_rst_n d_clks d_clkf] [d_n_fin d_n_arst d_n_sin d_n_ampb d_n_ampa d_ens d_enf d_done
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] gs_logic_cosim
-.model gs_logic_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/logic/gs_logic.vvp"] delay={logic_delay}
+.model gs_logic_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/logic/gs_logic.vvp"] delay=100p
 .param tf_lead={tf_lead} tf_per={tf_per}
 VCS clks_s 0 {clks}
 VCF clkf_s 0 {clkf}
@@ -22,7 +22,7 @@ set num_threads=1
 set filetype=binary
 save {saves}
 option reltol={reltol}{chgtol}
-set xtrtol=7
+set xtrtol={xtrtol}
 tran {step} {stop} uic
 write {raw} {saves}
 .endc
@@ -80,10 +80,10 @@ def signoff_inputs(logic=True):
 
 
 def converter_deck(title, header, netlist, vd, saves, raw, stop, tf_lead="0", tf_per="15.625n", step="0.5n",
-                   clocks=None, reltol="1e-3", chgtol=None, logic_delay="100p"):
+                   clocks=None, reltol="1e-3", chgtol=None, xtrtol=7):
     """The converter in its bench surroundings. clocks, if given, is a (CLKS, CLKF) pair of rising-edge
-    lists from clock_edges; otherwise both are the bench's periodic pulses. logic_delay is the co-simulated
-    logic's output delay after its input event."""
+    lists from clock_edges; otherwise both are the bench's periodic pulses. xtrtol scales the truncation
+    error that a time step may leave (ngspice's default 7; smaller takes shorter steps)."""
     if clocks is None:
         clks = "pulse(0 {vddd} 0.25u 0.2n 0.2n 249.8n 500n)"
         clkf = "pulse(0 {vddd} {tf_per - tf_lead} 0.2n 0.2n {tf_per/2 - 0.2n} {tf_per})"
@@ -91,7 +91,7 @@ def converter_deck(title, header, netlist, vd, saves, raw, stop, tf_lead="0", tf
         clks, clkf = pwl(clocks[0], CLKS_HIGH), pwl(clocks[1], PERIOD / 2)
     return CONVERTER.format(title=title, header=header, netlist=netlist, root=os.getcwd(), vd=vd, clks=clks,
                             clkf=clkf, saves=" ".join(saves), raw=raw, stop=stop, step=step, reltol=reltol,
-                            chgtol=f" chgtol={chgtol}" if chgtol else "", logic_delay=logic_delay,
+                            chgtol=f" chgtol={chgtol}" if chgtol else "", xtrtol=xtrtol,
                             tf_lead=tf_lead, tf_per=tf_per)
 
 

@@ -34,65 +34,68 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-25,
-11:53 UTC, the tree of commit 74bb8c5, 8 cores), read from the files signoff writes
-(build/signoff/guistep/spec/values.csv and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is
-simulated from its drawn layout, extracted with capacitance only, in every bench that holds it; every other
-block is simulated from its schematic with estimated wire loads, so signoff's own table calls these rows
-"met on the schematic". sndr and sndr_fast come from the real-number model, with its parameters from block
-simulations made in the same bench at the same corner. Every MOS finger is 0.15 to 10 um wide and 0.13 to
-10 um long, the range the kit's model is fitted for (`make modelrange`). The run took {{CI_S}} s and ended
-with gs_ota SIGNOFF PASS and guistep {{VERDICT}}.
+Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-24,
+07:43 UTC, commit 8af0e16, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
+and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is simulated from its drawn layout,
+extracted with capacitance only, in every bench that holds it; every other block is simulated from its
+schematic with estimated wire loads, so signoff's own table calls these rows "met on the schematic". sndr
+and sndr_fast come from the real-number model, with its parameters from block simulations made in the same
+bench at the same corner. Every MOS finger is 0.15 to 10 um wide and 0.13 to 10 um long, the range the
+kit's model is fitted for (`make modelrange`). The run took 4916 s with other work beside it and ended with
+gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL: every missed row was on the pending list except conv_offset,
+where one of the ten mismatch samples stopped with 'timestep too small' 30 ns into the supply ramp. That
+bench's deck now runs with chgtol 1e-16; the ten samples were run again on their own after that change
+(`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`). The landing checks' `.ci/run`
+of that design (commits c9f56f4 and 954dcd2) passed in 4792 and 5158 s; their figures were not read here,
+so the table keeps the 07:43 run's.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
-| dc_levels: nine DC levels (<= 2 LSB) | {{dc}} | met |
-| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | {{conv_tt}} | - | - | - | met |
-| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | {{settle}} | met |
-| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | {{amp_gain}} | - | - | met |
-| amp_pm: loop phase margin on amp_ac's estimated load, voltage injection (>= 55 deg) | {{amp_pm}} | met on the estimated load, which reads high (mdac_pm below) |
-| mdac_pm (project row): loop phase margin on gs_core's own step-1 and step-2 networks, voltage and current injection (>= 55 deg) | {{mdac_pm}} | met |
-| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | {{amp_cm_pm}} | met |
-| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | {{ota_pm}} | met (SIGNOFF PASS) |
-| startup (<= 10 us) | {{startup}} | {{startup_status}} |
-| cmp_offset: sigma over 30 samples (<= 15 mV) | {{cmp_offset}} | - | - | - | met |
-| power (<= 1.8 mW), logic included | {{power}} | - | - | - | met |
-| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | {{sndr}} | met |
-| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | {{sndr_fast}} | {{sndr_fast_status}} |
-| model_agree: model against transistors, nine levels (<= 1 LSB) | {{agree}} | met |
-| logic_tb: failures of the logic's bench around the model (0) | {{logic_tb}} | - | - | - | met |
-| logic_reset: unknown outputs (0) | {{logic_reset}} | - | - | - | met |
-| flow: violations (0), setup and hold slack (>= 0 ns) | {{flow}} | - | - | - | met |
-| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | {{conv_offset}} | - | - | - | met |
-| conv_ss_cold (project row): near-Nyquist sine, 8 conversions (<= 2 LSB) | - | - | {{conv_ss_cold}} | - | met |
-| cmp_trip_high_cm_low / cm_high (project rows): upper trip from +VREF/4 at 0.57 / 0.63 V, mean +- 3 sigma of 30 samples (within +-40 mV) | {{trip_high}} | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
-| cmp_trip_low_cm_low / cm_high (project rows): lower trip from -VREF/4 at 0.57 / 0.63 V | {{trip_low}} | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
-| cmp_disagree (project row): largest distance of a decision on the wrong side of its threshold (<= 40 mV) | {{cmp_disagree}} | met |
-| settle_step2 (project row, <= 1.96 mV) | {{settle_step2}} | met |
-| out_cm (project row): CM at step ends (<= 30 mV from VCM) | {{out_cm}} | {{out_cm_status}} |
-| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | {{out_lh}} | met |
-| reset_diff (project row, <= 5 mV) | {{reset}} | met |
+| dc_levels: nine DC levels (<= 2 LSB) | 0 | 1 | 1 | 1 | met |
+| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.455 ns, aperture 0.407 ns) | - | - | - | met |
+| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.246 | 0.270 | 0.002 | met |
+| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.73 (worst of 68.16, 67.73, 71.10) | - | - | met |
+| amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met, on amp_ac's estimated load (below) |
+| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 114.4 | 108.3 | 80.2 | 116.6 | met |
+| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 77.6 | 80.8 | 64.7 | 71.2 | met (SIGNOFF PASS) |
+| startup (<= 10 us) | no figure: CM settles above VCM | no figure | no figure | 0.178 | missed, pending |
+| cmp_offset: sigma over 30 samples (<= 15 mV) | 5.72 | - | - | - | met |
+| power (<= 1.8 mW), logic included | 0.644 (VDDA 0.477, VDDD 0.167) | - | - | - | met |
+| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.33 | 58.35 | 58.26 | 59.77 | met |
+| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.27 | 57.25 | 56.81 | 59.75 | stretch, missed at the slow corners, gates nothing |
+| model_agree: model against transistors, nine levels (<= 1 LSB) | 0 | 1 | 1 | 1 | met |
+| logic_tb: failures of the logic's bench around the model (0) | 0 | - | - | - | met |
+| logic_reset: unknown outputs (0) | 0 | - | - | - | met |
+| flow: violations (0), setup and hold slack (>= 0 ns) | 0; 0.501; 0.130 | - | - | - | met |
+| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.42 to +0.28 (the ten samples run again on their own with chgtol 1e-16; sample 2 stopped in the whole run) | - | - | - | met |
+| conv_ss_cold (project row): near-Nyquist sine, 8 conversions (<= 2 LSB) | - | - | 1 (fitted delay 2.321 ns, aperture 0.638 ns) | - | met |
+| cmp_trip_high_cm_low / cm_high (project rows): upper trip from +VREF/4 at 0.57 / 0.63 V, mean +- 3 sigma of 30 samples (within +-40 mV) | 4.1 to 40.2 / -28.3 to 4.5 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
+| cmp_trip_low_cm_low / cm_high (project rows): lower trip from -VREF/4 at 0.57 / 0.63 V | -56.1 to 2.3 / -18.0 to 33.0 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
+| cmp_disagree (project row): largest distance of a decision on the wrong side of its threshold (<= 40 mV) | 7.66 | 18.66 | 22.86 | 5.03 | met |
+| settle_step2 (project row, <= 1.96 mV) | 0.053 | 0.976 | 0.614 | 0.024 | met |
+| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 36.8 | 52.8 | 47.0 | 29.2 | missed at three corners, pending |
+| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.42 / 0.84 | 0.42 / 0.84 | 0.41 / 0.83 | met |
+| reset_diff (project row, <= 5 mV) | 0.01 | 0.06 | 0.13 | 0.00 | met |
 
-Figures are in the row's unit. amp_ac loads the amplifier with an estimate of the comparator inputs (2 x
-15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches, and reads the loop gain from a voltage
-injection alone between the outputs and the feedback switches. Near the 50 to 70 MHz crossover the feedback
-path's impedance is not large against the amplifier's output impedance, so that reading is high: amp_pm
-reads {{amp_pm_ff}} deg at ff_cold where the converter's own network gives {{mdac_pm_ff}}. mdac_loop reads the
-loop on gs_core's own step-1 and step-2 networks, switch for switch, broken at the amplifier's inputs and
-read from a voltage and a current injection, at 0 and +-0.5 V output; its row mdac_pm is the one that
-judges the margin. The open-loop gain and the common-mode loop are still read on amp_ac's estimate
-(pending row amp_ac_load). Planted faults, each a patch applied to a copy: the logic's (DOUT without reset)
-is caught by logic_reset, the drawn input pair's pattern by LVS, the amplifier layout's (nulling resistors
-2 um long) by mdac_pm ({{fault_pm}} deg at ff_cold), the capacitor fault (one Cf unit missing) by sndr, and
-the comparator bank's (the lower comparator's threshold gates swapped) by cmp_trip_low_cm_high. The
-comparators' trips at a 0.57 V signal common mode are on the pending list (design review CB1). The
-datasheet is doc/datasheet.md.
+Figures are in the row's unit. amp_ac still loads the amplifier with an estimate of the comparator inputs
+(2 x 15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches. A deck with the converter's own
+step-1 network, switch for switch, was built and run outside CI: where it found its operating point the
+phase margin was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold (72.7 at ss_hot with the earlier input
+gates), which is why the Miller capacitors are now 0.34 pF, but it lost its operating point at other corners
+and settings, so it is not the bench yet (pending row amp_ac_load, design failures). Planted faults, each a
+patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
+pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design gives
+58.3 to 59.8 dB), and the comparator bank's (the lower comparator's threshold gates swapped) by
+cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4). The amplifier layout's fault (nulling resistors
+2 um long) takes amp_pm below 55 deg at ss_cold, but at ff_cold amp_ac loses the faulted amplifier's
+operating point and gives no value, so signoff does not count it as caught; it is on the pending list. The
+comparators' trips at a 0.57 V signal common mode are on the pending list too (design review CB1).
+The datasheet is doc/datasheet.md.
 
-The crossings of the specification's ranges were run outside CI: amp_ac and mdac_loop on this design, one
-crossing at a time (`signoff sim benches/crossings.toml amp_ac mdac_loop --corner C`, 2026-12-25), the
-model bench and conv_dc on an earlier design (see the datasheet). The phase margin on the converter's own
-network holds at every crossing (lowest 59.8 deg at ff, 1.32 V, 85 C); the open-loop gain misses 66 dB at
-ff, 85 C (55.7 to 60.2 dB) and at tt, 1.32 V, 85 C (65.6 dB). Both are on the pending list (crossings).
+Crossings of the specification's ranges were run with `make crossings` on the earlier design (see the
+datasheet); they were not run again after the input gates, the bias start-up device and the Miller
+capacitors changed. Of the crossings' faults, the phase margin at ss, 1.08 V, -40 C with bcs passives
+(51.5 deg then) and the common-mode loop at ff, 1.08 V, 85 C are on the pending list.
 
 ![Residue of one conversion at tt](doc/residue_tt.png)
 
@@ -134,14 +137,15 @@ Records too long for CI run on the model or outside CI: `make model-sweep` (SNDR
 (the datasheet's plots, needs matplotlib) and `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges). The datasheet is doc/datasheet.md.
 
-CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-25 11:53 UTC): {{CI_S}} s
-({{CI_MIN}} minutes), {{CPU_MIN}} CPU-minutes ({{CPU_U}} s user and {{CPU_S}} s system, as the run printed).
-{{CI_PATH}} The 30-minute aim is not met. Startup's four corners take about 50 minutes each, nearly all of
-it in the two 100 us ramps with the 64 MHz CMFB clock; refreshing the CMFB on one CLKF cycle in four while
-RST_N is low cut that to about 11 minutes a corner, but the converter runs then stopped with 'timestep too
-small' at some corners, so it is not in the design (notes/failures.md). conv_dc's decks take the co-simulated logic's output
-delay as 90 ps (100 ps in the other converter decks): at 100 ps its first deck stops with 'timestep too
-small' at ss_hot, and xtrtol 1, which runs it through, takes 20 minutes against 12 for that deck. notes/ci_time.md lists each lever and what it gave.
+CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-24 03:10 UTC, commit 37eb708): 4633 s
+(77.2 minutes), 420 CPU-minutes (25081 s user and 120 s system, as the run printed), of which startup's four
+corners ran from about 12 to 78 minutes.
+The datasheet plots were made beside it for a few minutes near its end at the lowest priority. The 30-minute
+aim is not met. The startup bench is the critical path: its four corners run side by side for about 45
+minutes each, nearly all of it in the two 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on
+one CLKF cycle in four while RST_N is low cut that to about 11 minutes a corner, but the converter runs then
+stopped with 'timestep too small' at some corners, so it is not in the design (notes/failures.md).
+notes/ci_time.md lists each lever and what it gave.
 
 ## Layout of the repository
 

@@ -1005,9 +1005,11 @@ What still stands, and what does not:
     with other runs beside it for its last half hour.
 - Fix: the stage-2 sources at 68u (8.5u fingers): the reference error is -4.7, +1.1, -7.6 and -9.3 mV at
   tt, ss_hot, ss_cold and ff_cold, and mdac_pm 60.41 deg at ff_cold. conv_dc's first deck at ss_hot
-  stopped at the same 2.680 us at xtrtol 7. At xtrtol 1 the whole run would pass 120 minutes, so conv_dc's
-  decks run with the co-simulated logic's output delay at 90 ps instead of 100, with which that deck ran
-  through on 68.8u at the usual run time. With the nulling
+  stopped at the same 2.680 us at xtrtol 7. With the co-simulated logic's output delay at 90 ps instead
+  of 100 it stopped 10 ns later (fresh-clone run of 2026-12-25 12:06 UTC, commit 14ed839, stopped after
+  45 minutes); at xtrtol 3 it ran through with the codes 51, 174, 381 and 511 in 22 minutes beside nine
+  other runs, and conv_dc's decks now run at xtrtol 3 (xtrtol 1 takes about twice the time of 7, which
+  puts a whole run past 120 minutes). With the nulling
   resistors drawn 2 um long, mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
 - amp_ac then lost its operating point at ss_cold (vod 0 and the common-mode loop): its servos through
   1 Tohm from sources that followed their nodes. They now drive the top plates and the CMFB control nodes
