@@ -47,7 +47,10 @@ where one of the ten mismatch samples stopped with 'timestep too small' 30 ns in
 bench's deck now runs with chgtol 1e-16; the ten samples were run again on their own after that change
 (`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`). The landing checks' `.ci/run`
 of that design (commits c9f56f4 and 954dcd2) passed in 4792 and 5158 s; their figures were not read here,
-so the table keeps the 07:43 run's.
+so the table keeps the 07:43 run's. The design has changed since that run: stage 2 is a quarter wider
+(68u sources), the Miller capacitors are 0.39 pF with 28-square nulling resistors and the feedback switches
+16u/32u (design failures). A whole run of today's design has not finished yet; what single runs of it gave
+is under the table.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
@@ -55,7 +58,7 @@ so the table keeps the 07:43 run's.
 | conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.455 ns, aperture 0.407 ns) | - | - | - | met |
 | settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.246 | 0.270 | 0.002 | met |
 | amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.73 (worst of 68.16, 67.73, 71.10) | - | - | met |
-| amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met, on amp_ac's estimated load (below) |
+| amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met on amp_ac's estimated load, which reads high; the converter's own network is judged by mdac_pm (below) |
 | amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 114.4 | 108.3 | 80.2 | 116.6 | met |
 | ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 77.6 | 80.8 | 64.7 | 71.2 | met (SIGNOFF PASS) |
 | startup (<= 10 us) | no figure: CM settles above VCM | no figure | no figure | 0.178 | missed, pending |
@@ -77,25 +80,28 @@ so the table keeps the 07:43 run's.
 | out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.42 / 0.84 | 0.42 / 0.84 | 0.41 / 0.83 | met |
 | reset_diff (project row, <= 5 mV) | 0.01 | 0.06 | 0.13 | 0.00 | met |
 
-Figures are in the row's unit. amp_ac still loads the amplifier with an estimate of the comparator inputs
-(2 x 15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches. A deck with the converter's own
-step-1 network, switch for switch, was built and run outside CI: where it found its operating point the
-phase margin was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold (72.7 at ss_hot with the earlier input
-gates), which is why the Miller capacitors are now 0.34 pF, but it lost its operating point at other corners
-and settings, so it is not the bench yet (pending row amp_ac_load, design failures). Planted faults, each a
-patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
-pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design gives
-58.3 to 59.8 dB), and the comparator bank's (the lower comparator's threshold gates swapped) by
-cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4). The amplifier layout's fault (nulling resistors
-2 um long) takes amp_pm below 55 deg at ss_cold, but at ff_cold amp_ac loses the faulted amplifier's
-operating point and gives no value, so signoff does not count it as caught; it is on the pending list. The
-comparators' trips at a 0.57 V signal common mode are on the pending list too (design review CB1).
-The datasheet is doc/datasheet.md.
+Figures are in the row's unit. amp_ac loads the amplifier with an estimate of the comparator inputs (2 x
+15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches, and reads the loop gain from a voltage
+injection alone. Near the 50 to 70 MHz crossover the feedback path's impedance is not large against the
+amplifier's output impedance, so that reading is high. The project's row mdac_pm (bench mdac_loop) reads
+the loop on gs_core's own step-1 and step-2 networks, switch for switch, broken at the amplifier's inputs
+and read from a voltage and a current injection at 0 and +-0.5 V output. On today's design it gives 68.47,
+78.72, 72.90 and 60.41 deg at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/guistep.toml mdac_loop`,
+2026-12-25, extracted amplifier); on the design of the table it missed 55 deg at ff_cold. The open-loop
+gain and the common-mode loop are still read on the estimate (pending row amp_ac_load). Planted faults,
+each a patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input
+pair's pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design
+gives 58.3 to 59.8 dB), the comparator bank's (the lower comparator's threshold gates swapped) by
+cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4), and the amplifier layout's (nulling resistors 2
+um long) by mdac_pm (47.0 deg at ff_cold, on the design with 65u stage-2 sources). The comparators' trips
+at a 0.57 V signal common mode are on the pending list (design review CB1). The datasheet is
+doc/datasheet.md.
 
-Crossings of the specification's ranges were run with `make crossings` on the earlier design (see the
-datasheet); they were not run again after the input gates, the bias start-up device and the Miller
-capacitors changed. Of the crossings' faults, the phase margin at ss, 1.08 V, -40 C with bcs passives
-(51.5 deg then) and the common-mode loop at ff, 1.08 V, 85 C are on the pending list.
+amp_ac and mdac_loop were run at the seven crossings of the specification's ranges on today's design
+(`signoff sim benches/crossings.toml amp_ac mdac_loop`, see the datasheet): the phase margin on the
+converter's own network holds at every crossing (lowest 59.8 deg at ff, 1.32 V, 85 C), and the open-loop
+gain misses 66 dB at ff, 85 C (55.7 to 60.2 dB) and at tt, 1.32 V, 85 C (65.6 dB), on the pending list
+(crossings). The model bench and conv_dc were run at the crossings on an earlier design only.
 
 ![Residue of one conversion at tt](doc/residue_tt.png)
 
@@ -145,7 +151,8 @@ aim is not met. The startup bench is the critical path: its four corners run sid
 minutes each, nearly all of it in the two 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on
 one CLKF cycle in four while RST_N is low cut that to about 11 minutes a corner, but the converter runs then
 stopped with 'timestep too small' at some corners, so it is not in the design (notes/failures.md).
-notes/ci_time.md lists each lever and what it gave.
+conv_dc's decks run at xtrtol 3, since at 7 its first deck stops at ss_hot; that takes about 1.4 times
+as long (design failures). notes/ci_time.md lists each lever and what it gave.
 
 ## Layout of the repository
 

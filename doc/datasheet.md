@@ -86,7 +86,9 @@ one of them stopped in that run). Source: "extracted" means the drawn amplifier 
 extraction with every other block from its schematic and estimated wire loads; "model" means the
 real-number model with parameters from block simulations made in the same bench at the same corner.
 Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold
-(1.32 V, -40 C, bcs).
+(1.32 V, -40 C, bcs). The design has changed since that run (stage 2 a quarter wider with 68u sources,
+0.39 pF Miller capacitors with 28-square nulling resistors, 16u/32u feedback switches); a whole run of
+today's design has not finished yet, and the table keeps that run's figures.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -99,7 +101,7 @@ Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 | step-1 residue error 55 ns after the step start | <= 1 mV | 0.008 | 0.246 | 0.270 | 0.002 | extracted |
 | step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.053 | 0.976 | 0.614 | 0.024 | extracted |
 | amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.52 | 67.73 | 81.09 | 82.29 | extracted |
-| loop phase margin, MDAC configuration (estimated comparator load) | >= 55 deg | 77.6 | 80.8 | 64.7 | 71.2 | extracted |
+| loop phase margin, MDAC configuration (estimated comparator load, reads high) | >= 55 deg | 77.6 | 80.8 | 64.7 | 71.2 | extracted |
 | common-mode loop phase margin | >= 45 deg | 114.4 | 108.3 | 80.2 | 116.6 | extracted |
 | start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.178 us | extracted |
 | output common mode at step ends, worst distance from VCM | <= 30 mV | 36.8 | 52.8 | 47.0 | 29.2 | extracted |
@@ -119,8 +121,11 @@ Two rows are missed. At start-up the output common mode settles 11, 25 and 38 mV
 and ss_cold, outside the 5 mV window, while the bias settles (9.88 uA at tt, 6.07 uA at ss_cold). The output common mode moves up to 54 mV from VCM inside a conversion. It comes from the
 switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage and has
 no gain of its own (the reasons and the attempts are in the project's failure notes). The loop phase margin
-is simulated with an estimate of the comparator load; with the converter's own step-1 network, run outside
-CI where it found its operating point, it was 65.4 deg at tt, 59.7 at ss_cold and 60.0 at ff_cold.
+in the table was read on an estimate of the comparator load from a voltage injection alone, which reads
+high. On the converter's own step-1 and step-2 networks, read from a voltage and a current injection at the
+amplifier's inputs (mdac_loop), the design of the table missed 55 deg at ff_cold; today's design gives
+68.47, 78.72, 72.90 and 60.41 deg at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/guistep.toml
+mdac_loop`, 2026-12-25, extracted amplifier).
 
 ## Power
 
