@@ -1009,7 +1009,10 @@ What still stands, and what does not:
   of 100 it stopped 10 ns later (fresh-clone run of 2026-12-25 12:06 UTC, commit 14ed839, stopped after
   45 minutes); at xtrtol 3 it ran through with the codes 51, 174, 381 and 511 in 22 minutes beside nine
   other runs, and conv_dc's decks now run at xtrtol 3 (xtrtol 1 takes about twice the time of 7, which
-  puts a whole run past 120 minutes). With the nulling
+  puts a whole run past 120 minutes). In the fresh-clone run of 2026-12-25 12:50 UTC (commit 0a0dce6) both
+  decks ran through at every corner: out_cm 35.78, 51.10, 45.70 and 28.49 mV at tt, ss_hot, ss_cold and
+  ff_cold, codes within 1 LSB, settle 0.334 mV and settle_step2 1.171 mV at ss_hot, amp_gain 69.04 dB at
+  ss_hot. With the nulling
   resistors drawn 2 um long, mdac_pm reads 47.0 deg at ff_cold, so the layout fault now aims at that row.
 - amp_ac then lost its operating point at ss_cold (vod 0 and the common-mode loop): its servos through
   1 Tohm from sources that followed their nodes. They now drive the top plates and the CMFB control nodes
