@@ -82,7 +82,7 @@ is under the table.
 
 Figures are in the row's unit. amp_ac loads the amplifier with an estimate of the comparator inputs (2 x
 15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches, and reads the loop gain from a voltage
-injection alone. Near the 50 to 70 MHz crossover the feedback path's impedance is not large against the
+injection alone. Near the 40 to 70 MHz crossover the feedback path's impedance is not large against the
 amplifier's output impedance, so that reading is high. The project's row mdac_pm (bench mdac_loop) reads
 the loop on gs_core's own step-1 and step-2 networks, switch for switch, broken at the amplifier's inputs
 and read from a voltage and a current injection at 0 and +-0.5 V output. On today's design it gives 68.47,
