@@ -96,3 +96,17 @@ A whole fresh-clone run of 2026-12-25 09:31 UTC (commit f4fa723), with conv_dc's
 stopped after 150 minutes in its planted faults. Its conv_dc decks took 29 to 34 minutes each, two a corner
 one after the other, so the four startup corners began only 18 to 33 minutes in; the benches after them
 (power 41 minutes, conv_offset, conv_sine at ss_cold) then ran beside scratch runs for the last half hour.
+
+The whole fresh-clone run of 2026-12-25 19:34 UTC (commit 4c7c657: 68u stage-2 sources, conv_dc at xtrtol
+3) took 4803 s (80.1 minutes) and 511 CPU-minutes with nothing beside it; CI's own run of the same commit
+took 6919 s. From the process list, read once a minute from 12 minutes on: startup about 180 CPU-minutes
+(four processes of about 44 minutes), conv_dc about 90, conv_offset about 70 (ten samples of about 7
+minutes), conv_sine about 40 (tt 14 and ss_cold 15 minutes), settle about 30, power about 25 and the
+comparator bench 26 in the spec check and 26 again in its fault. All eight cores were busy until about 55
+minutes. conv_sine at ss_cold started then, last in the queue, and ran alone for its last 6 minutes; the
+spec check ended at 4109 s. The faults took 659 s after it, the comparator bank's fault running its 30
+samples about two at a time.
+
+| lever | before | after | how it was checked |
+|---|---|---|---|
+| conv_ss_cold's row ahead of conv_offset's in signoff/guistep.toml, so its single 15-minute run starts with the offset's samples and not after them | conv_sine at ss_cold started 55 minutes in and set the spec check's end | see the next run | the process list of the next whole run |
