@@ -141,7 +141,7 @@ the README's table of results.
      - medium
      - Closes with R1.
      - startup
-     - open: startup met at ff_cold only (0.178 us); the CM settles 11 to 38 mV above VCM elsewhere
+     - open: startup met at ff_cold only (0.147 us); the CM settles 6.7 to 31.7 mV above VCM elsewhere
    * - R5
      - The bootstrapped switch puts 1.42 to 1.58 V across 1.2 V devices, and the specification asks for
        CMOS transmission gates.
@@ -157,7 +157,8 @@ the README's table of results.
        (notes/ci_time.md).
      - CI time and CPU time of a whole fresh-clone run, in the README
      - open: 140 minutes to 51.4 minutes (305 CPU-minutes) with the model, flow and capacitor fault added;
-       77.2 minutes (420 CPU-minutes) in the last run; startup sets the end of the run
+       80.1 minutes (511 CPU-minutes) in the run of 2026-12-25 19:34 UTC, all eight cores busy for most of
+       it; startup's four runs of about 44 minutes are over a third of the CPU time
    * - R7
      - The review table was not where the specification names it and had no severity.
      - low

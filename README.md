@@ -34,68 +34,59 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-24,
-07:43 UTC, commit 8af0e16, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
+Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-25,
+19:34 UTC, commit 4c7c657, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
 and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is simulated from its drawn layout,
 extracted with capacitance only, in every bench that holds it; every other block is simulated from its
 schematic with estimated wire loads, so signoff's own table calls these rows "met on the schematic". sndr
 and sndr_fast come from the real-number model, with its parameters from block simulations made in the same
 bench at the same corner. Every MOS finger is 0.15 to 10 um wide and 0.13 to 10 um long, the range the
-kit's model is fitted for (`make modelrange`). The run took 4916 s with other work beside it and ended with
-gs_ota SIGNOFF PASS and guistep SIGNOFF FAIL: every missed row was on the pending list except conv_offset,
-where one of the ten mismatch samples stopped with 'timestep too small' 30 ns into the supply ramp. That
-bench's deck now runs with chgtol 1e-16; the ten samples were run again on their own after that change
-(`signoff sim signoff/guistep.toml conv_offset --corner tt --samples 10`). The landing checks' `.ci/run`
-of that design (commits c9f56f4 and 954dcd2) passed in 4792 and 5158 s; their figures were not read here,
-so the table keeps the 07:43 run's. The design has changed since that run: stage 2 is a quarter wider
-(68u sources), the Miller capacitors are 0.39 pF with 28-square nulling resistors and the feedback switches
-16u/32u (design failures). A whole run of today's design has not finished yet; what single runs of it gave
-is under the table.
+kit's model is fitted for (`make modelrange`). The run took 4803 s and ended with gs_ota SIGNOFF PASS and
+guistep SIGNOFF OPEN: every missed row is on the pending list (signoff/pending), and each of the four
+planted faults was caught.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
 | dc_levels: nine DC levels (<= 2 LSB) | 0 | 1 | 1 | 1 | met |
-| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.455 ns, aperture 0.407 ns) | - | - | - | met |
-| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.008 | 0.246 | 0.270 | 0.002 | met |
-| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 67.73 (worst of 68.16, 67.73, 71.10) | - | - | met |
-| amp_pm: MDAC loop phase margin (>= 55 deg) | 77.6 | 80.8 | 64.7 | 71.2 | met on amp_ac's estimated load, which reads high; the converter's own network is judged by mdac_pm (below) |
-| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 114.4 | 108.3 | 80.2 | 116.6 | met |
-| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 77.6 | 80.8 | 64.7 | 71.2 | met (SIGNOFF PASS) |
-| startup (<= 10 us) | no figure: CM settles above VCM | no figure | no figure | 0.178 | missed, pending |
+| conv_tt: near-Nyquist sine, 8 conversions (<= 2 LSB) | 0 (fitted tracking delay 1.456 ns, aperture 0.410 ns) | - | - | - | met |
+| settle: step-1 residue at 55 ns, after the opposite full scale (<= 1 mV) | 0.005 | 0.334 | 0.102 | 0.001 | met |
+| amp_gain: open-loop A0 at 0 and +-0.5 V (>= 66 dB) | - | 69.04 (worst of 69.04, 69.04, 71.14) | - | - | met |
+| amp_pm: MDAC loop phase margin (>= 55 deg) | 92.0 | 94.5 | 75.0 | 83.5 | met on amp_ac's estimated load, which reads high; the converter's own network is judged by mdac_pm (below) |
+| amp_cm_pm: common-mode loop phase margin (>= 45 deg) | 119.7 | 113.5 | 84.2 | 121.7 | met |
+| ota_pm: the drawn amplifier alone (>= 55 deg), DRC 0, LVS match | 92.0 | 94.5 | 75.0 | 83.5 | met (SIGNOFF PASS) |
+| startup (<= 10 us) | no figure: CM settles 6.7 mV above VCM | no figure: 20.1 mV above | no figure: 31.7 mV above | 0.147 | missed, pending |
 | cmp_offset: sigma over 30 samples (<= 15 mV) | 5.72 | - | - | - | met |
-| power (<= 1.8 mW), logic included | 0.644 (VDDA 0.477, VDDD 0.167) | - | - | - | met |
-| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.33 | 58.35 | 58.26 | 59.77 | met |
-| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.27 | 57.25 | 56.81 | 59.75 | stretch, missed at the slow corners, gates nothing |
+| power (<= 1.8 mW), logic included | 0.747 (VDDA 0.576, VDDD 0.171) | - | - | - | met |
+| sndr: model, 995.6 kHz at 2 MS/s (>= 56 dB) | 59.17 | 57.96 | 57.49 | 59.54 | met |
+| sndr_fast: model, 2.5 MS/s, 80 MHz (>= 58 dB, stretch) | 59.14 | 56.39 | 57.47 | 59.60 | stretch, missed at the slow corners, gates nothing |
 | model_agree: model against transistors, nine levels (<= 1 LSB) | 0 | 1 | 1 | 1 | met |
 | logic_tb: failures of the logic's bench around the model (0) | 0 | - | - | - | met |
 | logic_reset: unknown outputs (0) | 0 | - | - | - | met |
 | flow: violations (0), setup and hold slack (>= 0 ns) | 0; 0.501; 0.130 | - | - | - | met |
-| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.42 to +0.28 (the ten samples run again on their own with chgtol 1e-16; sample 2 stopped in the whole run) | - | - | - | met |
-| conv_ss_cold (project row): near-Nyquist sine, 8 conversions (<= 2 LSB) | - | - | 1 (fitted delay 2.321 ns, aperture 0.638 ns) | - | met |
+| conv_offset (project row): mean +- 3 sigma of 10 samples (within +-2 LSB) | -0.36 to +0.30 | - | - | - | met |
+| conv_ss_cold (project row): near-Nyquist sine, 8 conversions (<= 2 LSB) | - | - | 1 (fitted delay 2.367 ns, aperture 0.638 ns) | - | met |
 | cmp_trip_high_cm_low / cm_high (project rows): upper trip from +VREF/4 at 0.57 / 0.63 V, mean +- 3 sigma of 30 samples (within +-40 mV) | 4.1 to 40.2 / -28.3 to 4.5 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
 | cmp_trip_low_cm_low / cm_high (project rows): lower trip from -VREF/4 at 0.57 / 0.63 V | -56.1 to 2.3 / -18.0 to 33.0 | - | - | - | missed at 0.57 V, pending; met at 0.63 V |
-| cmp_disagree (project row): largest distance of a decision on the wrong side of its threshold (<= 40 mV) | 7.66 | 18.66 | 22.86 | 5.03 | met |
-| settle_step2 (project row, <= 1.96 mV) | 0.053 | 0.976 | 0.614 | 0.024 | met |
-| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 36.8 | 52.8 | 47.0 | 29.2 | missed at three corners, pending |
-| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.42 / 0.84 | 0.42 / 0.84 | 0.41 / 0.83 | met |
-| reset_diff (project row, <= 5 mV) | 0.01 | 0.06 | 0.13 | 0.00 | met |
+| cmp_disagree (project row): largest distance of a decision on the wrong side of its threshold (<= 40 mV) | 7.52 | 11.69 | 9.97 | 2.92 | met |
+| mdac_pm (project row): loop phase margin on the converter's own step-1 and step-2 networks, worst of 0 and +-0.5 V output (>= 55 deg) | 68.47 | 78.72 | 72.90 | 60.41 | met |
+| settle_step2 (project row, <= 1.96 mV) | 0.021 | 1.171 | 0.341 | 0.013 | met |
+| out_cm (project row): CM at step ends (<= 30 mV from VCM) | 35.78 | 51.10 | 45.70 | 28.49 | missed at three corners, pending |
+| out_low / out_high (project rows, 0.3 to 0.9 V at step ends) | 0.41 / 0.83 | 0.42 / 0.84 | 0.41 / 0.84 | 0.41 / 0.83 | met |
+| reset_diff (project row, <= 5 mV) | 0.02 | 0.07 | 0.16 | 0.00 | met |
 
 Figures are in the row's unit. amp_ac loads the amplifier with an estimate of the comparator inputs (2 x
 15 fF behind a 1u/2u gate) and 4u/8u feedback and set-B switches, and reads the loop gain from a voltage
 injection alone. Near the 40 to 70 MHz crossover the feedback path's impedance is not large against the
 amplifier's output impedance, so that reading is high. The project's row mdac_pm (bench mdac_loop) reads
 the loop on gs_core's own step-1 and step-2 networks, switch for switch, broken at the amplifier's inputs
-and read from a voltage and a current injection at 0 and +-0.5 V output. On today's design it gives 68.47,
-78.72, 72.90 and 60.41 deg at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/guistep.toml mdac_loop`,
-2026-12-25, extracted amplifier); on the design of the table it missed 55 deg at ff_cold. The open-loop
-gain and the common-mode loop are still read on the estimate (pending row amp_ac_load). Planted faults,
-each a patch applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input
-pair's pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.1 dB where the design
-gives 58.3 to 59.8 dB), the comparator bank's (the lower comparator's threshold gates swapped) by
-cmp_trip_low_cm_high (its trip about +230 mV from -VREF/4), and the amplifier layout's (nulling resistors 2
-um long) by mdac_pm (47.0 deg at ff_cold, on the design with 65u stage-2 sources). The comparators' trips
-at a 0.57 V signal common mode are on the pending list (design review CB1). The datasheet is
-doc/datasheet.md.
+and read from a voltage and a current injection at 0 and +-0.5 V output. The open-loop gain and the
+common-mode loop are still read on the estimate (pending row amp_ac_load). Planted faults, each a patch
+applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
+pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.9 dB where the design gives
+57.5 to 59.5 dB), the comparator bank's (the lower comparator's threshold gates swapped) by
+cmp_trip_low_cm_high (its trip 217 to 263 mV from -VREF/4), and the amplifier layout's (nulling resistors 2
+um long) by mdac_pm (47.0 deg at ff_cold). The comparators' trips at a 0.57 V signal common mode are on the
+pending list (design review CB1). The datasheet is doc/datasheet.md.
 
 amp_ac and mdac_loop were run at the seven crossings of the specification's ranges on today's design
 (`signoff sim benches/crossings.toml amp_ac mdac_loop`, see the datasheet): the phase margin on the
@@ -113,7 +104,7 @@ the comparator thresholds, the grey lines the step boundaries.
 ![Model spectrum at ss_cold](doc/model_spectrum.png)
 
 doc/model_spectrum.png: the model's spectrum at ss_cold with the parameters of the model bench in the run
-above; made by `make plots`. SNDR 58.25 dB, HD3 -69.6 dBc: with fingered 120u/240u input gates the tracking
+above; made by `make plots`. SNDR 57.49 dB, HD3 -71.4 dBc: with fingered 120u/240u input gates the tracking
 delay no longer limits SNDR, noise does.
 
 ![Layout of the amplifier](doc/gs_ota_layout.png)
@@ -143,16 +134,19 @@ Records too long for CI run on the model or outside CI: `make model-sweep` (SNDR
 (the datasheet's plots, needs matplotlib) and `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges). The datasheet is doc/datasheet.md.
 
-CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-24 03:10 UTC, commit 37eb708): 4633 s
-(77.2 minutes), 420 CPU-minutes (25081 s user and 120 s system, as the run printed), of which startup's four
-corners ran from about 12 to 78 minutes.
-The datasheet plots were made beside it for a few minutes near its end at the lowest priority. The 30-minute
-aim is not met. The startup bench is the critical path: its four corners run side by side for about 45
-minutes each, nearly all of it in the two 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on
-one CLKF cycle in four while RST_N is low cut that to about 11 minutes a corner, but the converter runs then
-stopped with 'timestep too small' at some corners, so it is not in the design (notes/failures.md).
-conv_dc's decks run at xtrtol 3, since at 7 its first deck stops at ss_hot; that takes about 1.4 times
-as long (design failures). notes/ci_time.md lists each lever and what it gave.
+CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-25 19:34 UTC, commit 4c7c657): 4803 s
+(80.1 minutes), 511 CPU-minutes (30495 s user and 148 s system, as the run printed); CI's own run of the
+same commit took 6919 s. The spec check took 4109 s and the planted faults 659 s after it, most of that the
+comparator bank's fault, whose 30 samples of the comparator bench ran about two at a time. All eight cores
+were busy for the spec check's first 55 minutes. The four startup corners, one ngspice process of about 44
+minutes each, ran from about 10 to 63 minutes, and conv_sine at ss_cold, one 15-minute process started last
+because signoff starts the runs in the order of the rows, set the spec check's end; its row now comes
+before conv_offset's ten samples. The 30-minute aim is not met. Nearly all of startup's time is its two
+100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on one CLKF cycle in four while RST_N is low
+cut that to about 11 minutes a corner, but the converter runs then stopped with 'timestep too small' at
+some corners, so it is not in the design (notes/failures.md). conv_dc's decks run at xtrtol 3, since at 7
+its first deck stops at ss_hot; that takes about 1.4 times as long (design failures). notes/ci_time.md lists
+each lever and what it gave.
 
 ## Layout of the repository
 

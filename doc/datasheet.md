@@ -80,15 +80,12 @@ A frame is 32 cycles (c0 to c31) of CLKF, 15.625 ns each, with T = 62.5 ns.
 
 ## Results
 
-The figures come from one whole sign-off run in a fresh clone (2026-12-24, 07:43 UTC, commit 8af0e16,
-the run the README's table gives; the converter offset's ten samples were run again on their own after
-one of them stopped in that run). Source: "extracted" means the drawn amplifier from its C-only
+The figures come from one whole sign-off run in a fresh clone (2026-12-25, 19:34 UTC, commit 4c7c657,
+the run the README's table gives). Source: "extracted" means the drawn amplifier from its C-only
 extraction with every other block from its schematic and estimated wire loads; "model" means the
 real-number model with parameters from block simulations made in the same bench at the same corner.
 Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold
-(1.32 V, -40 C, bcs). The design has changed since that run (stage 2 a quarter wider with 68u sources,
-0.39 pF Miller capacitors with 28-square nulling resistors, 16u/32u feedback switches); a whole run of
-today's design has not finished yet, and the table keeps that run's figures.
+(1.32 V, -40 C, bcs).
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -96,61 +93,66 @@ today's design has not finished yet, and the table keeps that run's figures.
 | latency (sampling edge to DOUT valid) | | 437.5 ns | | | | design |
 | nine DC levels, worst code error | <= 2 LSB | 0 | 1 | 1 | 1 | extracted |
 | near-Nyquist sine, 8 conversions, worst code error | <= 2 LSB | 0 | | | | extracted |
-| tracking delay, fitted over the sine | | 1.455 ns | | | | extracted |
-| aperture (CLKS edge to top-plate opening) | | 0.407 ns | | | | extracted |
-| step-1 residue error 55 ns after the step start | <= 1 mV | 0.008 | 0.246 | 0.270 | 0.002 | extracted |
-| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.053 | 0.976 | 0.614 | 0.024 | extracted |
-| amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.52 | 67.73 | 81.09 | 82.29 | extracted |
-| loop phase margin, MDAC configuration (estimated comparator load, reads high) | >= 55 deg | 77.6 | 80.8 | 64.7 | 71.2 | extracted |
-| common-mode loop phase margin | >= 45 deg | 114.4 | 108.3 | 80.2 | 116.6 | extracted |
-| start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.178 us | extracted |
-| output common mode at step ends, worst distance from VCM | <= 30 mV | 36.8 | 52.8 | 47.0 | 29.2 | extracted |
-| either output at step ends | 0.3 to 0.9 V | 0.41 to 0.83 | 0.42 to 0.84 | 0.42 to 0.84 | 0.41 to 0.83 | extracted |
+| tracking delay, fitted over the sine | | 1.456 ns | | | | extracted |
+| aperture (CLKS edge to top-plate opening) | | 0.410 ns | | | | extracted |
+| step-1 residue error 55 ns after the step start | <= 1 mV | 0.005 | 0.334 | 0.102 | 0.001 | extracted |
+| step-2 residue error 55 ns after the step start | <= 1.96 mV | 0.021 | 1.171 | 0.341 | 0.013 | extracted |
+| amplifier open-loop gain, worst of 0 and +-0.5 V output | >= 66 dB (ss_hot) | 77.55 | 69.04 | 81.18 | 82.28 | extracted |
+| loop phase margin, MDAC configuration (estimated comparator load, reads high) | >= 55 deg | 92.0 | 94.5 | 75.0 | 83.5 | extracted |
+| loop phase margin on the converter's own step-1 and step-2 networks, worst of 0 and +-0.5 V output | >= 55 deg | 68.47 | 78.72 | 72.90 | 60.41 | extracted |
+| common-mode loop phase margin | >= 45 deg | 119.7 | 113.5 | 84.2 | 121.7 | extracted |
+| start-up time from the supply at 90% | <= 10 us | missed | missed | missed | 0.147 us | extracted |
+| output common mode at step ends, worst distance from VCM | <= 30 mV | 35.78 | 51.10 | 45.70 | 28.49 | extracted |
+| either output at step ends | 0.3 to 0.9 V | 0.41 to 0.83 | 0.42 to 0.84 | 0.41 to 0.84 | 0.41 to 0.83 | extracted |
 | comparator offset, sigma of 30 mismatch samples | <= 15 mV | 5.72 | | | | schematic |
 | comparator trips at a 0.57 / 0.63 V signal common mode, mean +- 3 sigma of 30 samples | within +-40 mV | upper 4.1 to 40.2 / -28.3 to 4.5, lower -56.1 to 2.3 / -18.0 to 33.0 | | | | schematic |
-| largest distance of a comparator decision on the wrong side of its threshold | <= 40 mV | 7.66 | 18.66 | 22.86 | 5.03 | extracted |
+| largest distance of a comparator decision on the wrong side of its threshold | <= 40 mV | 7.52 | 11.69 | 9.97 | 2.92 | extracted |
 | near-Nyquist sine at ss_cold, 8 conversions, worst code error | <= 2 LSB | | | 1 | | extracted |
-| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.42 to +0.28 | | | | extracted |
-| power, logic included | <= 1.8 mW | 0.644 | | | | extracted |
-| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.33 | 58.35 | 58.26 | 59.77 | model |
-| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.27 | 57.25 | 56.81 | 59.75 | model |
-| model against transistors, eight levels | <= 1 LSB | 0 | 1 | 1 | 1 | model and extracted |
+| converter offset, mean +- 3 sigma of 10 mismatch samples | within +-2 LSB | -0.36 to +0.30 | | | | extracted |
+| power, logic included | <= 1.8 mW | 0.747 | | | | extracted |
+| SNDR, 995.6 kHz at 0.49 V peak, 2 MS/s | >= 56 dB | 59.17 | 57.96 | 57.49 | 59.54 | model |
+| SNDR at 2.5 MS/s, 80 MHz step clock (stretch) | >= 58 dB | 59.14 | 56.39 | 57.47 | 59.60 | model |
+| model against transistors, nine levels | <= 1 LSB | 0 | 1 | 1 | 1 | model and extracted |
 | logic through the OpenROAD flow at 80 MHz: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.501 ns, 0.130 ns | | | | flow, slow and fast Liberty with 5% derate |
 
-Two rows are missed. At start-up the output common mode settles 11, 25 and 38 mV above VCM at tt, ss_hot
-and ss_cold, outside the 5 mV window, while the bias settles (9.88 uA at tt, 6.07 uA at ss_cold). The output common mode moves up to 54 mV from VCM inside a conversion. It comes from the
+Two rows are missed. At start-up the output common mode settles 6.7, 20.1 and 31.7 mV above VCM at tt, ss_hot
+and ss_cold, outside the 5 mV window, while the bias settles (9.88 uA at tt, 6.07 uA at ss_cold). At the
+step ends the output common mode is up to 51.1 mV from VCM (ss_hot). It comes from the
 switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage and has
-no gain of its own (the reasons and the attempts are in the project's failure notes). The loop phase margin
-in the table was read on an estimate of the comparator load from a voltage injection alone, which reads
-high. On the converter's own step-1 and step-2 networks, read from a voltage and a current injection at the
-amplifier's inputs (mdac_loop), the design of the table missed 55 deg at ff_cold; today's design gives
-68.47, 78.72, 72.90 and 60.41 deg at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/guistep.toml
-mdac_loop`, 2026-12-25, extracted amplifier).
+no gain of its own (the reasons and the attempts are in the project's failure notes). The first loop phase
+margin in the table is read on an estimate of the comparator load from a voltage injection alone, which
+reads high. The second is read on the converter's own step-1 and step-2 networks, switch for switch, from a
+voltage and a current injection at the amplifier's inputs (bench mdac_loop); it is the one that judges the
+loop.
 
 ## Power
 
-Power was simulated at tt, 1.2 V and 2 MS/s over two conversions, with the co-simulated logic for the
-converter and the synthesised gs_logic alone on kit-cell transistors for the logic's share.
+Power was simulated at tt, 1.2 V and 2 MS/s over two conversions (+0.3 V and -0.1 V), with the
+co-simulated logic for the converter and the synthesised gs_logic alone on kit-cell transistors for the
+logic's share (bench power in the fresh-clone run of 2026-12-25, 19:34 UTC, commit 4c7c657, the run of
+the Results section).
 
 | supply | what it feeds | power |
 |---|---|---|
-| VDDA | amplifier with its CMFB and bias generators, gs_bias, comparators | 0.475 mW |
-| VDDD (converter) | gs_phase, the switch drivers and gs_dacsel | 0.061 mW |
-| VDDD (logic) | gs_logic, synthesised to kit cells | 0.101 mW |
-| total | | 0.637 mW |
+| VDDA | amplifier with its CMFB and bias generators, gs_bias, comparators | 0.576 mW |
+| VDDD (converter) | gs_phase, the switch drivers and gs_dacsel | 0.069 mW |
+| VDDD (logic) | gs_logic, synthesised to kit cells | 0.102 mW |
+| total | | 0.747 mW |
 
 The split by block inside VDDA was not simulated separately. The plan's budget for it is 0.42 mW for the
-amplifier, 0.04 mW for gs_bias and 0.05 mW for the comparators.
+amplifier, 0.04 mW for gs_bias and 0.05 mW for the comparators, 0.51 mW in all, against the 0.576 mW
+simulated; the amplifier's stage 2 was made a quarter wider for the loop's phase margin after those
+budgets were set.
 
 ## Noise and distortion
 
 The noise figures are an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the model adds noise as Gaussian samples: the input kT/C of set A at each sampling edge, the
 residue kT/C of each step, and the amplifier's noise, integrated from .noise of the amplifier in the step-1
-MDAC state at the corner and applied once per step. At tt the amplifier contributes 394 uV rms at a step's
-output (464, 540 and 357 uV at ss_hot, ss_cold and ff_cold), about 200 uV referred to the input after step
-1's gain of 2; with 282 uV of quantization and 91 uV of input kT/C that gives about 59 dB for a 0.49 V peak
-sine, which the model's 59.27 dB at tt matches. Left out: flicker-noise correlation from step to step, the
+MDAC state at the corner and applied once per step. At tt the amplifier contributes 404 uV rms at a step's
+output (482, 591 and 361 uV at ss_hot, ss_cold and ff_cold), about 202 uV referred to the input after step
+1's gain of 2; with 282 uV of quantization and 91 uV of input kT/C that gives about 59.7 dB for a 0.49 V
+peak sine, against the model's 59.17 dB at tt, which has the later steps' noise and the distortion too. Left out: flicker-noise correlation from step to step, the
 noise of the references, VCM and supplies, comparator noise (the redundancy absorbs it in every decision but
 D10) and clock jitter at the sampling edge.
 
@@ -158,9 +160,9 @@ Distortion comes from the input gates, whose resistance depends on the level. Th
 transmission gates of 120u/240u in 10 um fingers with their wells on the rails. Over 0.35 to 0.85 V a side,
 behind the 500 ohm source, their tracking delay spreads by 0.34 ns at ss_cold and 0.13 ns at tt (scratch
 deck of the sampling network). The model bench's tracking simulation fits the delay as t0 + t2 vd^2. From
-the model's spectrum at 995.6 kHz at ss_cold, THD is -69.3 dBc (HD3 -69.6 dBc, HD2 -88.1 dBc), so noise
-sets the SNDR there. SNDR stays flat with input frequency: 58.5 dB at 3.4 kHz and 58.2 dB at 1 MHz at
-ss_cold, 59.3 to 59.5 dB at tt (`make plots`, the model bench's parameters of the run above). Earlier
+the model's spectrum at 995.6 kHz at ss_cold, THD is -71.1 dBc (HD3 -71.4 dBc, HD2 -90.7 dBc), so noise
+sets the SNDR there. SNDR stays flat with input frequency: 57.7 dB at 3.4 kHz and 57.6 dB at 1 MHz at
+ss_cold, 59.0 to 59.3 dB at tt (`make plots`, the model bench's parameters of the run above). Earlier
 figures of a 43 dB SNDR at ss_cold came from one-finger gates far outside the range where the kit's MOS
 model holds.
 
@@ -195,9 +197,9 @@ which is 4 + 36 + 1 = 41 cycles (640.6 ns, 1.56 MS/s) against 32 cycles (500 ns,
 converts 1.28 times as fast (the paper's four-period example gives 1.54 times for ten 1-bit steps, where
 our sampling phase and final cycle are counted too). This figure is the schedule's cycle count. A
 uniform-clock variant of the converter was not built or simulated; what the runs show is that the
-shortened steps settle: dc_levels converts the eight levels within 1 LSB at every corner with the
-schedule above, and settle reads step 1's residue within 0.197 mV of its final value 55 ns after
-the step start at the worst corner.
+schedule converts: dc_levels converts the nine levels within 1 LSB at every corner with the schedule
+above, and settle reads step 1's residue within 0.334 mV and step 2's within 1.171 mV of their final values
+55 ns after the step start at the worst corner (ss_hot).
 
 ## Crossings
 
