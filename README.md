@@ -84,11 +84,11 @@ common-mode loop are still read on the estimate (pending row amp_ac_load). Plant
 applied to a copy: the logic's (DOUT without reset) is caught by logic_reset, the drawn input pair's
 pattern by LVS, the capacitor fault (one Cf unit missing) by sndr (33.3 to 34.9 dB where the design gives
 57.5 to 59.5 dB), the comparator bank's (the lower comparator's threshold gates swapped) by
-cmp_trip_low_cm_high (its trip 217 to 263 mV from -VREF/4), and the amplifier layout's (nulling resistors 2
+cmp_trip_low_cm_high (its trip's mean +- 3 sigma 217 to 263 mV from -VREF/4), and the amplifier layout's (nulling resistors 2
 um long) by mdac_pm (47.0 deg at ff_cold). The comparators' trips at a 0.57 V signal common mode are on the
 pending list (design review CB1). The datasheet is doc/datasheet.md.
 
-amp_ac and mdac_loop were run at the seven crossings of the specification's ranges on today's design
+amp_ac and mdac_loop were run at the seven crossings of the specification's ranges on the design of the table
 (`signoff sim benches/crossings.toml amp_ac mdac_loop`, see the datasheet): the phase margin on the
 converter's own network holds at every crossing (lowest 59.8 deg at ff, 1.32 V, 85 C), and the open-loop
 gain misses 66 dB at ff, 85 C (55.7 to 60.2 dB) and at tt, 1.32 V, 85 C (65.6 dB), on the pending list

@@ -115,11 +115,14 @@ Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 | model against transistors, nine levels | <= 1 LSB | 0 | 1 | 1 | 1 | model and extracted |
 | logic through the OpenROAD flow at 80 MHz: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.501 ns, 0.130 ns | | | | flow, slow and fast Liberty with 5% derate |
 
-Two rows are missed. At start-up the output common mode settles 6.7, 20.1 and 31.7 mV above VCM at tt, ss_hot
+Three rows are missed. At start-up the output common mode settles 6.7, 20.1 and 31.7 mV above VCM at tt, ss_hot
 and ss_cold, outside the 5 mV window, while the bias settles (9.88 uA at tt, 6.07 uA at ss_cold). At the
-step ends the output common mode is up to 51.1 mV from VCM (ss_hot). It comes from the
+step ends the output common mode is up to 51.1 mV from VCM (ss_hot). Both come from the
 switched-capacitor CMFB, which holds the output common mode as a level shift of its control voltage and has
-no gain of its own (the reasons and the attempts are in the project's failure notes). The first loop phase
+no gain of its own (the reasons and the attempts are in the project's failure notes). At a 0.57 V signal
+common mode the comparators' trips miss their +-40 mV (upper mean + 3 sigma 40.2 mV, lower mean - 3 sigma
+-56.1 mV): the threshold pair sits at the ladder's 0.6 V while the signal's common mode is 30 mV lower
+(design review, finding CB1). The first loop phase
 margin in the table is read on an estimate of the comparator load from a voltage injection alone, which
 reads high. The second is read on the converter's own step-1 and step-2 networks, switch for switch, from a
 voltage and a current injection at the amplifier's inputs (bench mdac_loop); it is the one that judges the
@@ -204,7 +207,7 @@ above, and settle reads step 1's residue within 0.334 mV and step 2's within 1.1
 ## Crossings
 
 Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges
-(`make crossings`, benches/crossings.toml). On today's design amp_ac and mdac_loop were run on 2026-12-25,
+(`make crossings`, benches/crossings.toml). On the design of the Results section amp_ac and mdac_loop were run on 2026-12-25,
 one crossing at a time (`signoff sim benches/crossings.toml amp_ac mdac_loop --corner C`), with the
 amplifier from its C-only extraction. The model bench (whose block simulations cover the amplifier,
 comparators, input gates and capacitors) and conv_dc (nine DC levels on transistors, and the model on the
