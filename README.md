@@ -43,7 +43,8 @@ and sndr_fast come from the real-number model, with its parameters from block si
 bench at the same corner. Every MOS finger is 0.15 to 10 um wide and 0.13 to 10 um long, the range the
 kit's model is fitted for (`make modelrange`). The run took 4803 s and ended with gs_ota SIGNOFF PASS and
 guistep SIGNOFF OPEN: every missed row is on the pending list (signoff/pending), and each of the four
-planted faults was caught.
+planted faults was caught. A second whole run in a fresh clone, of commit a244e04 (2026-12-25, 21:13 UTC,
+with the project's rows reordered), gave every figure of values.csv the same to the last digit.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
@@ -139,9 +140,12 @@ CI time of the whole `.ci/run` above (fresh clone, 8 cores, 2026-12-25 19:34 UTC
 same commit took 6919 s. The spec check took 4109 s and the planted faults 659 s after it, most of that the
 comparator bank's fault, whose 30 samples of the comparator bench ran about two at a time. All eight cores
 were busy for the spec check's first 55 minutes. The four startup corners, one ngspice process of about 44
-minutes each, ran from about 10 to 63 minutes, and conv_sine at ss_cold, one 15-minute process started last
-because signoff starts the runs in the order of the rows, set the spec check's end; its row now comes
-before conv_offset's ten samples. The 30-minute aim is not met. Nearly all of startup's time is its two
+minutes each, ran from about 10 to 63 minutes, and conv_sine at ss_cold, one 15-minute process started 55
+minutes in because signoff starts the runs in the order of the rows, set the spec check's end. With its
+row ahead of conv_offset's, the second run (commit a244e04) started it 38 minutes in, but still took 4839 s
+(32681 s of CPU time): its spec check ended only 26 s sooner, with startup's last corners and conv_offset's
+last samples, and its faults took 714 s. The run is bound by CPU time, so only a shorter bench shortens it.
+The 30-minute aim is not met. Nearly all of startup's time is its two
 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on one CLKF cycle in four while RST_N is low
 cut that to about 11 minutes a corner, but the converter runs then stopped with 'timestep too small' at
 some corners, so it is not in the design (notes/failures.md). conv_dc's decks run at xtrtol 3, since at 7

@@ -109,4 +109,4 @@ samples about two at a time.
 
 | lever | before | after | how it was checked |
 |---|---|---|---|
-| conv_ss_cold's row ahead of conv_offset's in signoff/guistep.toml, so its single 15-minute run starts with the offset's samples and not after them | conv_sine at ss_cold started 55 minutes in and set the spec check's end | see the next run | the process list of the next whole run |
+| conv_ss_cold's row ahead of conv_offset's in signoff/guistep.toml, so its single 15-minute run starts with the offset's samples and not after them | conv_sine at ss_cold started 55 minutes in and set the spec check's end; whole run 4803 s, spec check 4109 s | started 38 minutes in; whole run 4839 s, spec check 4083 s, faults 714 s (659 before) | the whole fresh-clone run of 2026-12-25 21:13 UTC (commit a244e04), nothing beside it, every figure the same to the last digit; startup's last corners and conv_offset's last samples now end the spec check, so the run is bound by CPU time |
