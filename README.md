@@ -34,8 +34,8 @@ reversed once, when set B takes step 1's output, so the amplifier's offset cance
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone with nothing beside it (2026-12-25,
-19:34 UTC, commit 4c7c657, 8 cores), read from the files signoff writes (build/signoff/guistep/spec/values.csv
+Every figure below comes from one whole `.ci/run` in a fresh clone (2026-12-25, 19:34 UTC, commit 4c7c657,
+8 cores; nothing beside it but two low-priority scratch simulations in its last five minutes), read from the files signoff writes (build/signoff/guistep/spec/values.csv
 and the benches' logs). The amplifier (gs_ota_core, gs_ota_cmfb) is simulated from its drawn layout,
 extracted with capacitance only, in every bench that holds it; every other block is simulated from its
 schematic with estimated wire loads, so signoff's own table calls these rows "met on the schematic". sndr

@@ -98,7 +98,8 @@ one after the other, so the four startup corners began only 18 to 33 minutes in;
 (power 41 minutes, conv_offset, conv_sine at ss_cold) then ran beside scratch runs for the last half hour.
 
 The whole fresh-clone run of 2026-12-25 19:34 UTC (commit 4c7c657: 68u stage-2 sources, conv_dc at xtrtol
-3) took 4803 s (80.1 minutes) and 511 CPU-minutes with nothing beside it; CI's own run of the same commit
+3) took 4803 s (80.1 minutes) and 511 CPU-minutes, with nothing beside it but two scratch simulations at
+the lowest priority in its last five minutes; CI's own run of the same commit
 took 6919 s. From the process list, read once a minute from 12 minutes on: startup about 180 CPU-minutes
 (four processes of about 44 minutes), conv_dc about 90, conv_offset about 70 (ten samples of about 7
 minutes), conv_sine about 40 (tt 14 and ss_cold 15 minutes), settle about 30, power about 25 and the
