@@ -338,7 +338,7 @@ the README's table of results.
      - Mend both and run the crossings again.
      - make crossings
      - partly: the phase margin there is 65.4 deg on the converter's own network (R23), and the
-       common-mode loop has 122.1 deg; the open-loop gain at ff, 85 C is still 55.7 to 60.2 dB
+       common-mode loop has 122.1 deg; the open-loop gain fails at ff, 85 C and at ss, 85 C, bcs
    * - R21
      - `make convert` in a fresh clone stops at once: it built the logic but not the amplifier's layout.
      - medium

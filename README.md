@@ -92,8 +92,9 @@ pending list (design review CB1). The datasheet is doc/datasheet.md.
 amp_ac and mdac_loop were run at the seven crossings of the specification's ranges on the design of the table
 (`signoff sim benches/crossings.toml amp_ac mdac_loop`, see the datasheet): the phase margin on the
 converter's own network holds at every crossing (lowest 59.8 deg at ff, 1.32 V, 85 C), and the open-loop
-gain misses 66 dB at ff, 85 C (55.7 to 60.2 dB) and at tt, 1.32 V, 85 C (65.6 dB), on the pending list
-(crossings). The model bench and conv_dc were run at the crossings on an earlier design only.
+gain misses 66 dB at ff, 85 C (55.7 to 60.2 dB), at tt, 1.32 V, 85 C (65.6 dB), and also at ss, 1.08 V,
+85 C with bcs passives, a crossing not in the seven, on the pending list (crossings). The model bench and
+conv_dc were run at the crossings on an earlier design only.
 
 ![Residue of one conversion at tt](doc/residue_tt.png)
 

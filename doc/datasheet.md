@@ -226,13 +226,13 @@ bias start-up device, compensation and stage 2 changed; those two columns were n
 
 The phase margin on the converter's own network holds at every crossing, lowest at ff, 1.32 V and 85 C
 (59.8 deg); amp_ac on its estimated load reads it 2.8 to 24.3 deg higher. The open-loop gain misses 66 dB hot at
-fast transistors (55.7 dB at 1.08 V, 59.3 dB at 1.32 V) and at tt, 1.32 V, 85 C (65.6 dB at +-0.5 V
-output); 66 dB is the ss_hot corner's row, and the gain at the crossings is not mended yet. On the earlier
-design, at ss, -40 C with bcs passives, the model's SNDR was 44.5 dB and it disagreed with the transistors
-by 2 LSB on one level; on transistors every crossing that ran converted the levels within 1 LSB, and the
-output common mode missed its 30 mV as at the corners. The wcs crossing's converter run stopped in its 50 ns
-supply ramp at reltol 1e-3 with xtrtol 7; with reltol 1e-4 by hand the same decks converted the levels
-within 1 LSB.
+fast transistors (55.7 dB at 1.08 V, 59.3 dB at 1.32 V), at tt, 1.32 V, 85 C (65.6 dB at +-0.5 V output),
+and also at ss, 1.08 V, 85 C with bcs passives, a crossing that is not in the table; 66 dB is the ss_hot
+corner's row, and the gain at the crossings is not mended yet. On the earlier design, at ss, -40 C with bcs
+passives, the model's SNDR was 44.5 dB and it disagreed with the transistors by 2 LSB on one level; on
+transistors every crossing that ran converted the levels within 1 LSB, and the output common mode missed its
+30 mV as at the corners. The wcs crossing's converter run stopped in its 50 ns supply ramp at reltol 1e-3
+with xtrtol 7; with reltol 1e-4 by hand the same decks converted the levels within 1 LSB.
 
 ## Integration notes
 
