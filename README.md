@@ -146,6 +146,9 @@ minutes in because signoff starts the runs in the order of the rows, set the spe
 row ahead of conv_offset's, the second run (commit a244e04) started it 38 minutes in, but still took 4839 s
 (32681 s of CPU time): its spec check ended only 26 s sooner, with startup's last corners and conv_offset's
 last samples, and its faults took 714 s. The run is bound by CPU time, so only a shorter bench shortens it.
+The latest whole run (fresh clone, 8 cores, 2026-12-26 03:08 UTC, commit 0784293, which differs from 4c7c657
+in documents alone) took 5870 s (97.8 minutes, 39653 s user CPU) with the same figures and verdicts: the
+same work took 21% more CPU time on that machine, and CI's own runs have taken 4540 to 6919 s.
 The 30-minute aim is not met. Nearly all of startup's time is its two
 100 us ramps with the 64 MHz CMFB clock. Refreshing the CMFB on one CLKF cycle in four while RST_N is low
 cut that to about 11 minutes a corner, but the converter runs then stopped with 'timestep too small' at
