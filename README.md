@@ -100,8 +100,8 @@ conv_dc were run at the crossings on an earlier design only.
 
 doc/residue_tt.png: the residue V(OUTP) - V(OUTN) of the +0.3 V conversion (code 819) at tt, extracted
 amplifier, from conv_dc in the fresh-clone run above; made by `make plots ... CONV_DC=FOLDER` (needs
-matplotlib). The residue changes sign after step 2, where the polarity is reversed. The dashed lines are
-the comparator thresholds, the grey lines the step boundaries.
+matplotlib). From step 2 on the residue has the reversed polarity that set B takes from step 1's output.
+The dashed lines are the comparator thresholds, the grey lines the step boundaries.
 
 ![Model spectrum at ss_cold](doc/model_spectrum.png)
 

@@ -261,8 +261,8 @@ amplitude, the 56 dB limit dashed; made by `make plots`.
 ![Residue of one conversion on transistors](residue_tt.png)
 
 residue_tt.png: the residue V(OUTP) - V(OUTN) of the +0.3 V conversion (code 819) at tt on transistors
-with the extracted amplifier, conv_dc in the run above. The residue changes sign after step 2, where the polarity is
-reversed. The dashed lines are the comparator thresholds, the grey lines the step boundaries.
+with the extracted amplifier, conv_dc in the run above. From step 2 on the residue has the reversed
+polarity that set B takes from step 1's output. The dashed lines are the comparator thresholds, the grey lines the step boundaries.
 
 ![Layout of the amplifier](gs_ota_layout.png)
 
